@@ -5,8 +5,9 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/maincompress.toml
+CROSSING_BENCHES := stage frame reset_switch mirror ota_settle follower logic
 
-.PHONY: all setup build bias check-bias test channel signoff clean
+.PHONY: all setup build bias check-bias test channel signoff crossings clean
 
 all: build
 
@@ -43,3 +44,11 @@ signoff: build
 
 clean:
 	rm -rf build spec
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: build
+	mkdir -p build/crossings
+	python3 benches/make_bias.py --config benches/crossings.toml build/crossings/bias.csv
+	MAINCOMPRESS_BIAS_TABLE=build/crossings/bias.csv signoff sim benches/crossings.toml $(CROSSING_BENCHES) \
+		-j 4 --out build/crossings/runs > build/crossings/summary.txt 2>&1; \
+		status=$$?; cat build/crossings/summary.txt; exit $$status

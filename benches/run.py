@@ -53,8 +53,14 @@ class Context:
         self.seed = os.environ.get("SIGNOFF_SEED", "")
 
 
-def read_bias(corner, table=BIAS_TABLE):
-    """vrst of a corner from the generated bias table."""
+def read_bias(corner, table=None):
+    """vrst of a corner from the generated bias table.
+
+    MAINCOMPRESS_BIAS_TABLE names another table, for corners outside the
+    specification's (the crossing runs).
+    """
+    if table is None:
+        table = Path(os.environ.get("MAINCOMPRESS_BIAS_TABLE", BIAS_TABLE))
     try:
         with open(table) as handle:
             rows = [row for row in csv.DictReader(line for line in handle if not line.startswith("#"))]
