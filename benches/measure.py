@@ -280,3 +280,79 @@ def noise_sources(vectors, split=()):
     if np.max(np.abs(total - spectrum) / np.maximum(spectrum, 1e-300)) > 0.02:
         raise MeasureError("the noise sources do not add up to the output spectrum")
     return groups
+
+
+def switch_drive(overdrives):
+    """Gate overdrive of a switch: the largest of its devices' (V).
+
+    Each device's overdrive is its gate-source voltage less its threshold,
+    taken against the lower channel terminal of an NMOS and the higher of a
+    PMOS, so the switch conducts wherever the result is positive.
+    """
+    overdrives = [np.asarray(value, dtype=float) for value in overdrives]
+    if not overdrives or any(value.shape != overdrives[0].shape or value.ndim != 1 for value in overdrives):
+        raise MeasureError("a switch needs one or more overdrive vectors of equal length")
+    return np.max(np.vstack(overdrives), axis=0)
+
+
+def on_spans(time, drive):
+    """(start, stop) of every span where drive is positive.
+
+    A span still open at an end of the record runs to that end. A drive
+    that never turns on and off again inside the record fails.
+    """
+    time = np.asarray(time, dtype=float)
+    drive = np.asarray(drive, dtype=float)
+    if time.ndim != 1 or time.shape != drive.shape or len(time) < 2:
+        raise MeasureError("time and drive must be equal 1-D vectors")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    if not np.all(np.isfinite(drive)):
+        raise MeasureError("the drive holds a value that is not finite")
+    rises = falling_edges(time, -drive, 0.0)
+    falls = falling_edges(time, drive, 0.0)
+    if len(rises) == 0 or len(falls) == 0:
+        raise MeasureError("the switch does not both close and open in the record")
+    starts = list(rises)
+    stops = list(falls)
+    if drive[0] > 0:
+        starts.insert(0, time[0])
+    if drive[-1] > 0:
+        stops.append(time[-1])
+    if len(starts) != len(stops):
+        raise MeasureError("closings and openings of the switch do not pair up")
+    return np.column_stack([starts, stops])
+
+
+def least_gap(time, first, second):
+    """Least time between one switch opening and the other closing (s).
+
+    first and second are the switches' gate overdrives. Both orders count,
+    and a negative gap is the length of an overlap.
+    """
+    spans_first = on_spans(time, first)
+    spans_second = on_spans(time, second)
+    later_start = np.maximum(spans_first[:, None, 0], spans_second[None, :, 0])
+    earlier_stop = np.minimum(spans_first[:, None, 1], spans_second[None, :, 1])
+    return float(np.min(later_start - earlier_stop))
+
+
+def value_change(time, signal, reference, instant):
+    """signal at instant less signal at reference, both inside the record."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise MeasureError("time and signal must be equal 1-D vectors")
+    for moment in (reference, instant):
+        if not time[0] <= moment <= time[-1]:
+            raise MeasureError(f"{moment:.4g} s lies outside the record")
+    return float(np.interp(instant, time, signal) - np.interp(reference, time, signal))
+
+
+def span_starting(spans, start, stop):
+    """The one span that begins inside [start, stop]."""
+    spans = np.asarray(spans, dtype=float)
+    inside = [span for span in spans if start <= span[0] <= stop]
+    if len(inside) != 1:
+        raise MeasureError(f"{len(inside)} spans begin between {start:.4g} s and {stop:.4g} s, expected one")
+    return inside[0]

@@ -232,6 +232,52 @@ def trimmed_run(context, name):
     return {"trim_code": code, "residual_ua": residual * 1e6, "trim_step_ua": step * 1e6, "vrst_v": vrst}
 
 
+# switches of the channel in the column order of frame_switches.txt, with their device counts
+SWITCH_DEVICES = [("unity", 2), ("phi_a", 4), ("phi_b", 4), ("pre", 4), ("rst", 2), ("sample", 2)]
+
+# pairs that must never conduct at once
+NON_OVERLAPPING = [("unity", "phi_a"), ("unity", "phi_b"), ("phi_a", "phi_b"), ("pre", "phi_a"), ("pre", "phi_b"),
+                   ("rst", "phi_a"), ("sample", "pre"), ("sample", "rst")]
+
+
+def switch_drives(path):
+    """Gate overdrive of each switch against time, from the frame bench's device table."""
+    count = sum(devices for _, devices in SWITCH_DEVICES)
+    table = measure.read_table(path, count + 1)
+    drives, column = {}, 1
+    for name, devices in SWITCH_DEVICES:
+        drives[name] = measure.switch_drive([table[:, column + index] for index in range(devices)])
+        column += devices
+    return table[:, 0], drives
+
+
+def switch_timing(time, drives, tfirst, frames):
+    """Least gap of every pair that must not overlap, and the integration windows (ns).
+
+    Each window is read in frames 1 to frames - 1: phi_a's on-time, and phi_b
+    closing to sample opening.
+    """
+    figures = {}
+    for first, second in NON_OVERLAPPING:
+        figures[f"gap_{first}_{second}_ns"] = measure.least_gap(time, drives[first], drives[second]) * 1e9
+    figures["gap_min_ns"] = min(figures.values())
+
+    spans = {name: measure.on_spans(time, drives[name]) for name in ("phi_a", "phi_b", "sample")}
+    windows_a, windows_b, sample_opens = [], [], []
+    for frame in range(1, frames):
+        start = tfirst + frame * FRAME_CYCLES * CLOCK
+        phi_a = measure.span_starting(spans["phi_a"], start - CLOCK, start + CLOCK)
+        phi_b = measure.span_starting(spans["phi_b"], start + 15 * CLOCK, start + 17 * CLOCK)
+        sample = measure.span_starting(spans["sample"], start + 15 * CLOCK, start + 17 * CLOCK)
+        windows_a.append(phi_a[1] - phi_a[0])
+        windows_b.append(sample[1] - phi_b[0])
+        sample_opens.append(sample[1])
+    figures["window_a_ns"] = windows_a[0] * 1e9
+    figures["window_b_ns"] = windows_b[0] * 1e9
+    figures["window_mismatch_ns"] = float(np.max(np.abs(np.subtract(windows_a, windows_b)))) * 1e9
+    return figures, np.array(sample_opens)
+
+
 def bench_frame(context):
     trim = trimmed_run(context, "frame")
     wave = measure.read_table(context.folder / "frame_wave.txt", 12)
@@ -251,12 +297,22 @@ def bench_frame(context):
     shift = abs(np.interp(end_b[3], time, drive) - np.interp(end_b[1], time, drive)) * 1e3
 
     headroom = float(np.min(context.vdd - wave[window, 11])) * 1e3
+
+    # switch gaps and windows at the switch thresholds, frames 1 to 4
+    switch_time, drives = switch_drives(context.folder / "frame_switches.txt")
+    timing, sample_opens = switch_timing(switch_time, drives, tfirst, frames=5)
+
+    # sum when the sample switch opens, full-scale frame against the empty frame before it
+    excursion = abs(measure.value_change(time, wave[:, 9], sample_opens[0], sample_opens[2])) * 1e3
+
     return {
         **figures,
         "power_mw": power * 1e3,
         **trim,
         "vbn_shift_mv": shift,
         "follower_headroom_mv": headroom,
+        **timing,
+        "sum_excursion_mv": excursion,
     }
 
 

@@ -247,3 +247,101 @@ def test_noise_sources_that_do_not_add_up_fail():
     vectors["onoise_spectrum"] = 2 * vectors["onoise_spectrum"]
     with pytest.raises(measure.MeasureError):
         measure.noise_sources(vectors)
+
+
+# switch gaps
+
+NS = 1e-9
+GRID = np.arange(0, 100, 0.01) * NS
+
+
+def gate(spans, swing=0.6):
+    """Overdrive that is positive exactly inside each (on, off) span, with 0.1 ns ramps."""
+    points_t, points_v = [0.0], [-swing]
+    for on, off in spans:
+        points_t += [(on - 0.05) * NS, (on + 0.05) * NS, (off - 0.05) * NS, (off + 0.05) * NS]
+        points_v += [-swing, swing, swing, -swing]
+    points_t.append(GRID[-1])
+    points_v.append(-swing)
+    return np.interp(GRID, points_t, points_v)
+
+
+def test_least_gap_known_answer():
+    unity = gate([(5, 20), (40, 70)])
+    phi = gate([(20.4, 39.7)])
+    assert measure.least_gap(GRID, unity, phi) == pytest.approx(0.3 * NS, abs=2e-12)
+
+
+@pytest.mark.parametrize("order", ["unity first", "phi first"])
+def test_least_gap_worst_of_both_edges_in_either_order(order):
+    unity = gate([(5, 20), (40, 70)])
+    phi = gate([(20.25, 39.6)])
+    first, second = (unity, phi) if order == "unity first" else (phi, unity)
+    assert measure.least_gap(GRID, first, second) == pytest.approx(0.25 * NS, abs=2e-12)
+
+
+def test_least_gap_overlap_is_negative():
+    pre = gate([(10, 30.2)])
+    phi = gate([(30.05, 60)])
+    assert measure.least_gap(GRID, pre, phi) == pytest.approx(-0.15 * NS, abs=2e-12)
+
+
+def test_least_gap_switch_that_never_opens_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.least_gap(GRID, gate([(10, 20)]), np.full_like(GRID, 0.5))
+
+
+def test_least_gap_switch_that_never_closes_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.least_gap(GRID, gate([(10, 20)]), np.full_like(GRID, -0.5))
+
+
+def test_on_spans_open_at_record_start():
+    drive = gate([(30, 40)])
+    drive[GRID < 10 * NS] = 0.4
+    spans = measure.on_spans(GRID, drive)
+    assert spans.shape == (2, 2)
+    assert spans[0, 0] == 0.0
+    assert spans[1] == pytest.approx([30 * NS, 40 * NS], abs=2e-12)
+
+
+def test_on_spans_rejects_nan():
+    drive = gate([(30, 40)])
+    drive[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.on_spans(GRID, drive)
+
+
+def test_switch_drive_takes_the_device_that_conducts():
+    nmos = np.array([-0.3, -0.2, 0.1])
+    pmos = np.array([-0.5, 0.2, -0.4])
+    assert measure.switch_drive([nmos, pmos]) == pytest.approx([-0.3, 0.2, 0.1])
+
+
+def test_switch_drive_unequal_devices_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.switch_drive([np.zeros(3), np.zeros(4)])
+
+
+def test_span_starting_picks_the_one_span():
+    spans = [[1.0, 2.0], [5.0, 6.5], [9.0, 9.5]]
+    assert list(measure.span_starting(spans, 4.0, 6.0)) == [5.0, 6.5]
+
+
+@pytest.mark.parametrize("window", [(2.5, 4.5), (0.0, 6.0)])
+def test_span_starting_none_or_two_fail(window):
+    with pytest.raises(measure.MeasureError):
+        measure.span_starting([[1.0, 2.0], [5.0, 6.5]], *window)
+
+
+def test_value_change_known_answer():
+    time = np.linspace(0, 10, 11)
+    signal = 0.55 + 0.01 * time
+    assert measure.value_change(time, signal, 2.0, 7.5) == pytest.approx(0.055)
+    assert measure.value_change(time, signal, 7.5, 2.0) == pytest.approx(-0.055)
+
+
+def test_value_change_outside_record_fails():
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.value_change(time, time, 2.0, 10.5)

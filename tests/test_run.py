@@ -67,3 +67,28 @@ def test_context_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(run.BenchError):
         run.Context()
+
+
+def test_switch_drives_missing_table_fails(tmp_path):
+    with pytest.raises(run.measure.MeasureError):
+        run.switch_drives(tmp_path / "absent.txt")
+
+
+def test_switch_drives_short_row_fails(tmp_path):
+    table = tmp_path / "switches.txt"
+    table.write_text("0 " + " ".join(["0.1"] * 17) + "\n")
+    with pytest.raises(run.measure.MeasureError):
+        run.switch_drives(table)
+
+
+def test_switch_drives_group_columns_by_switch(tmp_path):
+    table = tmp_path / "switches.txt"
+    row = [0.0] + [-0.5] * 18
+    row[1 + 2 + 3] = 0.3  # last device of phi_a
+    row[1 + 18 - 1] = 0.2  # sample PMOS
+    table.write_text(" ".join(map(str, row)) + "\n" + " ".join(map(str, [1.0] + row[1:])) + "\n")
+    _, drives = run.switch_drives(table)
+    assert drives["phi_a"][0] == pytest.approx(0.3)
+    assert drives["sample"][0] == pytest.approx(0.2)
+    assert drives["unity"][0] == pytest.approx(-0.5)
+    assert drives["phi_b"][0] == pytest.approx(-0.5)
