@@ -49,7 +49,7 @@ csample_b sample_b 0 20f
 
 .control
 set num_threads=1
-save vdd clock phi_a unity_d unity_b phi_a_d phi_a_b phi_b_d phi_b_b sample_d rst_d vsupply#branch
+save vdd clock phi_a unity_d unity_b phi_a_d phi_a_b phi_b_d phi_b_b pre_d sample_d rst_d vsupply#branch
 tran 50p 800n
 
 let half = v(vdd)[0] / 2
@@ -73,10 +73,16 @@ let window_b_ns = (sample_off1 - phi_b_on1) * 1e9
 if abs(frame_ns - 222) > 0.05
   let failures = failures + 1
 end
-if abs(window_a_ns - 48) > 0.1
+* The drivers delay the closing and opening edges of a phase by slightly
+* different amounts, so each window may differ from 48 ns by up to 0.25 ns,
+* but the two windows must agree within 0.1 ns.
+if abs(window_a_ns - 48) > 0.25
   let failures = failures + 1
 end
-if abs(window_b_ns - 48) > 0.1
+if abs(window_b_ns - 48) > 0.25
+  let failures = failures + 1
+end
+if abs(window_a_ns - window_b_ns) > 0.1
   let failures = failures + 1
 end
 
@@ -117,11 +123,15 @@ let clear_unity_phi_a_ns = (phi_a_on1_low - unity_off1_low) * 1e9
 let clear_phi_a_unity_ns = (unity_on1_low - phi_a_off1_low) * 1e9
 let clear_unity_phi_b_ns = (phi_b_on1_low - unity_off2_low) * 1e9
 let clear_phi_b_unity_ns = (unity_on2_low - phi_b_off1_low) * 1e9
-let gaps = vector(4)
+let pre_on1 = 0
+meas tran pre_on1 when v(pre_d)=$&half rise=1 from=100n
+let gap_phi_b_pre_ns = (pre_on1 - phi_b_off1) * 1e9
+let gaps = vector(5)
 let gaps[0] = gap_unity_phi_a_ns
 let gaps[1] = gap_phi_a_unity_ns
 let gaps[2] = gap_unity_phi_b_ns
 let gaps[3] = gap_phi_b_unity_ns
+let gaps[4] = gap_phi_b_pre_ns
 let clears = vector(4)
 let clears[0] = clear_unity_phi_a_ns
 let clears[1] = clear_phi_a_unity_ns
@@ -182,10 +192,10 @@ let last_phi_b_cycle = floor((phi_b_off3 - frame3) / 6n + 0.5) - 1
 meas tran idle_phi_a_max max v(phi_a_d) from=710n to=800n
 meas tran idle_unity_min min v(unity_d) from=710n to=800n
 meas tran idle_rst_min min v(rst_d) from=710n to=800n
-if abs(window_b3_ns - 48) > 0.1
+if abs(window_b3_ns - 48) > 0.25
   let failures = failures + 1
 end
-if abs(phi_b_length3_ns - 54) > 0.1
+if abs(phi_b_length3_ns - 54) > 0.25
   let failures = failures + 1
 end
 if last_sample_cycle <> 23
@@ -215,6 +225,7 @@ echo "gap_unity_phi_a_ns = $&gap_unity_phi_a_ns"
 echo "gap_phi_a_unity_ns = $&gap_phi_a_unity_ns"
 echo "gap_unity_phi_b_ns = $&gap_unity_phi_b_ns"
 echo "gap_phi_b_unity_ns = $&gap_phi_b_unity_ns"
+echo "gap_phi_b_pre_ns = $&gap_phi_b_pre_ns"
 echo "clear_min_ns = $&clear_min_ns"
 echo "skew_unity_ps = $&skew_unity_ps"
 echo "skew_phi_a_ps = $&skew_phi_a_ps"

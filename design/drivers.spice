@@ -11,9 +11,9 @@ XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*w
 
 * Low-threshold inverter and NAND that read the RC nodes
 * A standard gate is close to subthreshold at its switching point at ss_cold,
-* so on a slow ramp it adds 0.2 to 0.3 ns more there than at ff_cold, which
-* is as much as the whole gap tolerance. Low-threshold devices keep the
-* gaps within 0.05 ns of each other over the corners.
+* so on the slow ramp of an RC node it adds up to 0.4 ns there. The gaps then
+* grew from 0.33 ns at ff_cold to 0.73 ns at ss_cold, and with low-threshold
+* devices they stay within 0.34 to 0.42 ns.
 .subckt drivers_inv_lvt in out vdd vss wn=1.5 wp=5
 XMN out in vss vss sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.58)} ps={2*(wn+0.58)}
 XMP out in vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.58)} ps={2*(wp+0.58)}
@@ -28,8 +28,7 @@ XMP2 out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=9.1
 
 * RC delay
 * A poly resistor into MOS gate capacitance. Its 50 percent point moves by
-* under 0.06 ns over the corners, because the gate charge shrinks at the slow
-* corner where the resistor grows.
+* about 15 percent over the corners, far less than the delay of a gate chain.
 .subckt drivers_rc in out vdd vss length=1
 XR in out vss sky130_fd_pr__res_high_po_0p35 l={length}
 XCN vss out vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16 $ NMOS to PMOS area set for equal edges
