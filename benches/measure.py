@@ -337,6 +337,25 @@ def least_gap(time, first, second):
     return float(np.min(later_start - earlier_stop))
 
 
+def handover_gaps(time, first, second):
+    """Every gap from one switch opening to the other closing next (s).
+
+    For each closing of either switch, the time since the other one last
+    opened, wherever the other one opened before it. Overlaps are left to
+    least_gap.
+    """
+    spans = {"first": on_spans(time, first), "second": on_spans(time, second)}
+    gaps = []
+    for closing, opening in (("first", "second"), ("second", "first")):
+        for start in spans[closing][:, 0]:
+            before = spans[opening][:, 1][spans[opening][:, 1] <= start]
+            if len(before) and start > time[0]:
+                gaps.append(start - before.max())
+    if not gaps:
+        raise MeasureError("the two switches never hand over")
+    return np.array(gaps)
+
+
 def value_change(time, signal, reference, instant):
     """signal at instant less signal at reference, both inside the record."""
     time = np.asarray(time, dtype=float)

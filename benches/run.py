@@ -262,6 +262,13 @@ def switch_timing(time, drives, tfirst, frames):
         figures[f"gap_{first}_{second}_ns"] = measure.least_gap(time, drives[first], drives[second]) * 1e9
     figures["gap_min_ns"] = min(figures.values())
 
+    # largest unity handover, to show the gap is not too long either
+    handovers = np.concatenate([measure.handover_gaps(time, drives["unity"], drives[phase]) for phase in ("phi_a", "phi_b")])
+    near = handovers[handovers < CLOCK]
+    if len(near) == 0:
+        raise BenchError("no handover between unity and phi_a or phi_b within a clock cycle")
+    figures["gap_unity_max_ns"] = float(near.max()) * 1e9
+
     spans = {name: measure.on_spans(time, drives[name]) for name in ("phi_a", "phi_b", "sample")}
     windows_a, windows_b, sample_opens = [], [], []
     for frame in range(1, frames):

@@ -345,3 +345,21 @@ def test_value_change_outside_record_fails():
     time = np.linspace(0, 10, 11)
     with pytest.raises(measure.MeasureError):
         measure.value_change(time, time, 2.0, 10.5)
+
+
+def test_handover_gaps_known_answer():
+    unity = gate([(5, 20), (40, 70)])
+    phi = gate([(20.25, 39.6)])
+    gaps = np.sort(measure.handover_gaps(GRID, unity, phi))
+    assert gaps == pytest.approx([0.25 * NS, 0.4 * NS], abs=2e-12)
+
+
+def test_handover_gaps_same_in_either_order():
+    unity = gate([(5, 20), (40, 70)])
+    phi = gate([(20.25, 39.6)])
+    assert np.sort(measure.handover_gaps(GRID, phi, unity)) == pytest.approx([0.25 * NS, 0.4 * NS], abs=2e-12)
+
+
+def test_handover_gaps_without_handover_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.handover_gaps(GRID, gate([(10, 20)]), gate([(15, 30)]))
