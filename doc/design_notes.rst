@@ -110,20 +110,22 @@ Each phase switch (phi_a, phi_b and sample) now has the same path, with one
 RC delay on both edges, so both windows move together. The unity switch opens
 through a single inverter and closes through a longer RC.
 
-**pre closed before phi_b opened.** At cycle 24 to 25 pre closed 0.05 ns (tt)
-and 0.09 ns (ss_cold) before phi_b opened, because its path had the same
-delay as phi_b. For that moment vpre was tied to sum and vref to ota_out, and
-sum dipped by 116 to 153 mV. pre now closes on the unity switch's late edge,
-so it follows phi_b by the same gap as unity does.
+**pre closed before phi_b opened.** At cycle 24 to 25 the earlier drivers
+let pre and phi_b conduct together for 0.045 ns at tt and 0.039 ns at ss_cold
+(the frame bench's gap_pre_phi_b_ns with those drivers), because the pre path
+had the same delay as phi_b. For that moment vpre was tied to sum and vref to
+ota_out. pre now closes on the unity switch's late edge, so it follows phi_b
+by the same gap as unity does.
 
 **The drivers took most of the channel's devices and CPU time.** Two-section
 RC delay pairs with gate chains for corner compensation came to 224 of the
-channel's 307 devices. One core at ss_cold took 65 s for a frame run and
-185 s for a transfer run, against 60 s and 150 s. Each path now has a single
-poly RC delay read by one low-threshold gate, and the drivers have 94 devices.
-The same runs now take 25 s and 65 s (user time of
-`signoff sim signoff/maincompress.toml frame --corner ss_cold --samples 0 -j 1`,
-and the same for transfer, two runs sharing the machine each time).
+channel's 307 devices. Each path now has a single poly RC delay read by one
+low-threshold gate, so the drivers have 94 devices and the channel 177. The
+one-core user time at ss_cold went from 71 s to 39 s for a frame run and from
+176 s to 92 s for a transfer run, with the two benches run side by side on a
+shared machine (`signoff sim signoff/maincompress.toml frame --corner ss_cold
+--samples 0 -j 1`, and the same for transfer). On a quieter machine the new
+drivers took 25 s and 65 s.
 
 **Standard gates reading an RC node spread the gaps over the corners.** With
 standard-threshold sense gates, benches/logic_cosim.sp gave unity gaps of 0.33
@@ -135,32 +137,37 @@ the gaps to 0.34 to 0.42 ns at all four corners in the same bench.
 The frame bench measures every switch on its own gate overdrive, the
 gate-source voltage less the threshold of each device, so a switch counts as
 closed exactly while one of its devices conducts. It prints the least gap of
-every pair that must never conduct at once, the two integration windows and
-their largest mismatch. These are the frame bench's figures at the four
+every pair that must never conduct at once, the largest gap of a unity
+handover, the two integration windows and their largest mismatch. The pairs
+are unity and phi_a, unity and phi_b, phi_a and phi_b, pre and phi_a, pre and
+phi_b, rst and phi_a (the reset must be released before the first
+integration), and sample with pre and with rst (the output is held from cycle
+23 on). These are the frame bench's figures on the schematic at the four
 corners (`signoff sim signoff/maincompress.toml frame --corner C -j 1`):
 
-========  =========  ===========  ========  ==========  =========
-Corner    unity to   pre after    least     window      sum
-          phi (ns)   phi_b (ns)   gap (ns)  mismatch    excursion
-                                            (ns)        (mV)
-========  =========  ===========  ========  ==========  =========
-tt        0.392      0.410        0.392     0.039       54.9
-ss_cold   0.392      0.423        0.392     0.056       47.3
-ss_hot    0.399      0.427        0.399     0.052       52.6
-ff_cold   0.371      0.382        0.371     0.035       54.0
-========  =========  ===========  ========  ==========  =========
+=======  ============  ==========  ========  ==========  =========
+Corner   unity         pre after   least     window      sum
+         handovers     phi_b (ns)  gap (ns)  mismatch    excursion
+         (ns)                                (ns)        (mV)
+=======  ============  ==========  ========  ==========  =========
+tt       0.39 to 0.42  0.41        0.39      0.039       54.9
+ss_cold  0.39 to 0.43  0.42        0.39      0.056       47.3
+ss_hot   0.40 to 0.43  0.43        0.40      0.052       52.6
+ff_cold  0.37 to 0.39  0.38        0.37      0.035       54.0
+=======  ============  ==========  ========  ==========  =========
 
 Each window is about 48.15 ns, since the RC delays a closing edge slightly
-more than an opening one. The sum excursion is sum at the full-scale frame's
+more than an opening one. This is the same for every phase switch, so the two
+windows still agree. The sum excursion is sum at the full-scale frame's
 sampling instant against the empty frame before it. It comes from the OTA's
 limited sinking current, not from the switch timing.
 
 **ota_out still falls to 0.22 V for about 0.3 ns at the full-scale reset** at
-ss_cold (frame bench deck, hand-run with ota_out saved). When phi_b opens,
-sum is still about 50 mV above vref, and the OTA slews its lightly loaded
-output down until unity closes 0.4 ns later. The sample has opened 6 ns
-before, so the held value is not affected. It goes away with the OTA's output
-current.
+ss_cold (the frame bench's deck run by hand with ota_out saved). When phi_b
+opens, sum is still about 50 mV above vref, and the OTA slews its lightly
+loaded output down until unity closes 0.4 ns later. The earlier drivers gave
+0.25 V at the same point. The sample has opened 6 ns before, so the held value
+is not affected. The OTA's output current sets this, not the drivers.
 
 Testbenches
 -----------
