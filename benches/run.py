@@ -262,7 +262,7 @@ def switch_timing(time, drives, tfirst, frames):
         figures[f"gap_{first}_{second}_ns"] = measure.least_gap(time, drives[first], drives[second]) * 1e9
     figures["gap_min_ns"] = min(figures.values())
 
-    # largest unity handover, to show the gap is not too long either
+    # largest unity handover
     handovers = np.concatenate([measure.handover_gaps(time, drives["unity"], drives[phase]) for phase in ("phi_a", "phi_b")])
     near = handovers[handovers < CLOCK]
     if len(near) == 0:

@@ -111,7 +111,7 @@ RC delay on both edges, so both windows move together. The unity switch opens
 through a single inverter and closes through a longer RC.
 
 **pre closed before phi_b opened.** At cycle 24 to 25 the earlier drivers
-let pre and phi_b conduct together for 0.045 ns at tt and 0.039 ns at ss_cold
+let pre and phi_b conduct together for 0.041 ns at tt and 0.034 ns at ss_cold
 (the frame bench's gap_pre_phi_b_ns with those drivers), because the pre path
 had the same delay as phi_b. For that moment vpre was tied to sum and vref to
 ota_out. pre now closes on the unity switch's late edge, so it follows phi_b
@@ -134,9 +134,12 @@ at ss_cold a standard gate is close to subthreshold, so on a ramp of 0.3 to
 0.8 ns it adds up to 0.4 ns. Low-threshold NAND and inverter devices bring
 the gaps to 0.34 to 0.42 ns at all four corners in the same bench.
 
-The frame bench measures every switch on its own gate overdrive, the
-gate-source voltage less the threshold of each device, so a switch counts as
-closed exactly while one of its devices conducts. It prints the least gap of
+The frame bench measures every switch on its gate overdrive, the
+gate-source voltage of each device less the threshold of its type, so a
+switch counts as closed while one of its devices conducts. The thresholds come
+from one probe device of each type in the bench, with its source at 0.5 V,
+so the bench names no device inside the channel and still runs when a fault
+removes one. It prints the least gap of
 every pair that must never conduct at once, the largest gap of a unity
 handover, the two integration windows and their largest mismatch. The pairs
 are unity and phi_a, unity and phi_b, phi_a and phi_b, pre and phi_a, pre and
@@ -150,10 +153,10 @@ Corner   unity         pre after   least     window      sum
          handovers     phi_b (ns)  gap (ns)  mismatch    excursion
          (ns)                                (ns)        (mV)
 =======  ============  ==========  ========  ==========  =========
-tt       0.39 to 0.42  0.41        0.39      0.039       54.9
-ss_cold  0.39 to 0.43  0.42        0.39      0.056       47.3
-ss_hot   0.40 to 0.43  0.43        0.40      0.052       52.6
-ff_cold  0.37 to 0.39  0.38        0.37      0.035       54.0
+tt       0.39 to 0.42  0.41        0.39      0.041       54.9
+ss_cold  0.39 to 0.43  0.43        0.39      0.056       47.4
+ss_hot   0.40 to 0.43  0.43        0.40      0.053       52.6
+ff_cold  0.37 to 0.39  0.38        0.37      0.033       53.9
 =======  ============  ==========  ========  ==========  =========
 
 Each window is about 48.15 ns, since the RC delays a closing edge slightly
