@@ -1,8 +1,6 @@
 * Sequencer and drivers through d_cosim
-* Run from the project root after `make -f mk/logic.mk build/sequencer.vvp`.
-* Models, temperature and vdd come from the corner header placed ahead of it.
-
-.include design/drivers.spice
+* Run by `signoff sim benches/crossings.toml logic` after `make build`, which
+* supplies the drivers, the models, temperature and vdd.
 
 vsupply vdd 0 {vdd}
 
@@ -26,7 +24,7 @@ aclock [enable reset_n clock] [enable_digital reset_digital clock_digital] input
 .model input_bridge adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 asequencer [enable_digital reset_digital clock_digital]
 + [sample_digital phi_b_digital phi_a_digital unity_digital pre_digital rst_digital] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["build/sequencer.vvp"] delay=10p
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"] delay=10p
 aphases [sample_digital phi_b_digital phi_a_digital unity_digital pre_digital rst_digital]
 + [sample phi_b phi_a unity pre rst] output_bridge
 .model output_bridge dac_bridge out_low=0 out_high={vdd} t_rise=0.2n t_fall=0.2n input_load=1f
