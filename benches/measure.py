@@ -193,14 +193,79 @@ def transfer_figures(photons, signal_mv):
     }
 
 
-def cds_weight(frequency, window):
-    """Squared transfer of the flip-capacitor filter from the integrator output.
+def current_weight(frequency, window):
+    """Weight of a current into sum, applied to its spectrum at the integrator output.
 
     The held value is [v(3T) - v(2T)] - [v(T) - v(0)] of the integrator output,
-    so |H|^2 = 16 sin^4(wT/2) cos^2(wT/2).
+    whose squared transfer is 64 sin^4(pi f T) cos^2(pi f T).
     """
-    half_phase = np.pi * np.asarray(frequency, dtype=float) * window
-    return 16.0 * np.sin(half_phase) ** 4 * np.cos(half_phase) ** 2
+    phase = np.pi * np.asarray(frequency, dtype=float) * window
+    return 64.0 * np.sin(phase) ** 4 * np.cos(phase) ** 2
+
+
+def input_weight(frequency, window, ratio, conductance_over_cf):
+    """Weight of a voltage on sum (the OTA input) in the held value.
+
+    A voltage s on sum enters as (1+a) s(3T) - a s(2T) - a s(T) + a s(0), and
+    the current that it drives through the conductance g at sum is integrated
+    like signal, adding (g/Cf) times the integral of s over the second window
+    less that over the first. Both come from the same s, so their transfers
+    add before squaring. ratio is a = C_sum / Cf.
+    """
+    return np.abs(input_transfer(frequency, window, ratio, conductance_over_cf)) ** 2
+
+
+def input_transfer(frequency, window, ratio, conductance_over_cf):
+    """Complex transfer of a voltage on sum to the held value (see input_weight)."""
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2 * np.pi * frequency
+    z = np.exp(1j * omega * window)
+    sampled = (1 + ratio) * z**3 - ratio * z**2 - ratio * z + ratio
+    windows = z**3 - z**2 - z + 1
+    safe = np.where(omega > 0, omega, 1.0)
+    integrated = np.where(omega > 0, conductance_over_cf * windows / (1j * safe), 0.0)
+    return sampled + integrated
+
+
+def sum_current_weight(frequency, window, ratio, conductance_over_cf, cf, to_sum, to_ota):
+    """Weight of a current into sum, applied to its spectrum at ota_out.
+
+    to_sum and to_ota are the closed-loop transfers (V/A) of a current into
+    sum to sum and to ota_out. The held value takes the current's integral
+    over the second window less that over the first, divided by Cf, plus the
+    voltage that it leaves on sum (the OTA's input error), weighted as any
+    voltage on sum.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2 * np.pi * np.where(frequency > 0, frequency, 1.0)
+    z = np.exp(1j * omega * window)
+    integrated = -(z**3 - z**2 - z + 1) / (1j * omega * cf)
+    held = integrated + input_transfer(frequency, window, ratio, conductance_over_cf) * np.asarray(to_sum, dtype=complex)
+    return np.abs(held) ** 2 / np.abs(np.asarray(to_ota, dtype=complex)) ** 2
+
+
+def input_coefficients(frequency, ratio_to_sum, low, high):
+    """a = C_sum / Cf and g / Cf from the AC ratio of ota_out to sum.
+
+    In the second integration ota_out = s (1 + a + g / (j w Cf)) for any
+    voltage s on sum that is not a current into it, so the real part gives a
+    and the imaginary part g / Cf. Both must hold within 10 percent (or 0.01
+    and 1e3 /s) over the band from low to high.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    ratio_to_sum = np.asarray(ratio_to_sum, dtype=complex)
+    band = (frequency >= low) & (frequency <= high)
+    if band.sum() < 3:
+        raise MeasureError(f"fewer than three points between {low:.3g} and {high:.3g} Hz")
+    ratio = ratio_to_sum[band].real - 1.0
+    conductance = -2 * np.pi * frequency[band] * ratio_to_sum[band].imag
+    a, g = float(np.median(ratio)), float(np.median(conductance))
+    if np.ptp(ratio) > max(0.1 * abs(a), 0.01) or np.ptp(conductance) > max(0.1 * abs(g), 1e3):
+        raise MeasureError(f"a ({np.ptp(ratio):.3g} spread) or g/Cf ({np.ptp(conductance):.3g} /s spread) "
+                           "is not flat over the band")
+    if a < 0:
+        raise MeasureError(f"C_sum / Cf is negative ({a:.3g})")
+    return a, g
 
 
 def integrate_log(frequency, density):
@@ -212,27 +277,21 @@ def integrate_log(frequency, density):
     return float(np.trapezoid(density, frequency))
 
 
-def enc_electrons(frequency, output_psd, charge_gain, window):
-    """ENC from the integrator output's noise density (V^2/Hz).
-
-    charge_gain is the held signal per electron (V/e) of the same run.
-    """
-    if not charge_gain > 0:
-        raise MeasureError(f"charge gain {charge_gain} must be positive")
-    variance = integrate_log(frequency, np.asarray(output_psd) * cds_weight(frequency, window))
+def weighted_variance(frequency, density, weight):
+    """Held variance of a spectrum under a weight; it must not be negative."""
+    variance = integrate_log(frequency, np.asarray(density) * np.asarray(weight))
     if variance < 0:
         raise MeasureError("negative noise variance")
+    return variance
+
+
+def enc_electrons(variance, charge_gain):
+    """ENC of a held variance (V^2) with the held signal per electron (V/e)."""
+    if not charge_gain > 0:
+        raise MeasureError(f"charge gain {charge_gain} must be positive")
+    if not variance >= 0:
+        raise MeasureError(f"variance {variance} must not be negative")
     return math.sqrt(variance) / charge_gain
-
-
-def noise_shares(frequency, contributions, window):
-    """Weighted variance of each named contribution, as a share of their sum."""
-    weight = cds_weight(frequency, window)
-    variance = {name: integrate_log(frequency, np.asarray(psd) * weight) for name, psd in contributions.items()}
-    total = sum(variance.values())
-    if not total > 0:
-        raise MeasureError("the contributions add up to no noise")
-    return {name: value / total for name, value in variance.items()}
 
 
 def noise_sources(vectors, split=()):
@@ -248,12 +307,13 @@ def noise_sources(vectors, split=()):
     def add(path, density, flicker):
         tokens = path.split(".")
         group = "bench"
+        inner = []
         if "xchan" in tokens:
             inner = tokens[tokens.index("xchan") + 1:]
             group = inner[0] if inner else "bench"
-            for name in split:
-                if ".".join(inner).startswith(name):
-                    group = name.replace(".", "_")
+        for name in split:
+            if path.startswith(name) or ".".join(inner).startswith(name):
+                group = name.replace(".", "_")
         total, flicker_sum = groups.get(group, (0.0, 0.0))
         if flicker:
             groups[group] = (total, flicker_sum + density)

@@ -3,7 +3,7 @@ maincompress noise at the second integration
 * Phases are held as in the second integration (phi_b and sample on). The
 * integrator has no DC path of its own, so an inductor from ota_out to sum
 * sets its operating point and is open in band. The gate gets its DC level
-* the same way. Both inductors and the test current source are noiseless.
+* the same way. Inductors and current sources make no noise.
 
 .include fixture.sp
 
@@ -19,20 +19,40 @@ Vsample_phase sample vss {vdd}
 Ldc xchan.ota_out level 1meg
 Vlevel level xchan.sum {out_level-vref_level}
 Lgate vrst_source in 1meg
+
+* AC drives: charge at the gate, a voltage on the OTA input through the vref
+* line, and a current into sum
 Itest vss in dc 0 ac 1
+Iinput vss vref dc 0 ac 0
+Ifeedback vss xchan.sum dc 0 ac 0
 
 .control
 set num_threads=1
 set sqrnoise
 op
+
 ac dec 10 10k 10meg
 wrdata noise_gain.txt mag(v(xchan.ota_out)) mag(v(out))
+
+alter @itest[acmag] = 0
+alter @iinput[acmag] = 1
+ac dec 20 10k 20g
+wrdata noise_input.txt real(v(xchan.sum)) imag(v(xchan.sum)) real(v(xchan.ota_out)) imag(v(xchan.ota_out)) real(v(out)) imag(v(out))
+
+alter @iinput[acmag] = 0
+alter @ifeedback[acmag] = 1
+ac dec 20 10k 20g
+wrdata noise_feedback.txt real(v(xchan.sum)) imag(v(xchan.sum)) real(v(xchan.ota_out)) imag(v(xchan.ota_out))
+
+alter @ifeedback[acmag] = 0
+alter @itest[acmag] = 1
 noise v(xchan.ota_out) itest dec 20 10k 20g 1
-setplot noise1
+* the spectral densities are the plot before the integrated noise
+setplot previous
 set filetype=ascii
 write noise_ota.raw all
 noise v(out) itest dec 20 10k 20g 1
-setplot noise3
+setplot previous
 write noise_out.raw all
 .endc
 .end

@@ -298,56 +298,150 @@ def bench_bias(context):
 
 
 WINDOW = 8 * CLOCK
-# nominal Cf of the flip filter, for the kTC estimate
-FEEDBACK_CAPACITANCE = 3.1e-12
+BOLTZMANN = 1.380649e-23
+# noise groups that act as a voltage on sum (the OTA and the vref line)
+INPUT_GROUPS = ("xota", "rref_line")
+# noise groups that are currents into sum
+CURRENT_GROUPS = ("xstage", "xstage_xm1", "xmirror", "xbias", "xreset")
+# switches in series with Cf in the second integration, sampled once at ota_out
+SAMPLED_GROUPS = ("xfilter",)
+NOISE_SPLIT = ("xstage.xm1", "rref_line")
+COEFFICIENT_BAND = (1e5, 1e6)
+
+
+def corner_temperature(context):
+    match = re.search(r"^\.temp\s+([-+0-9.eE]+)", context.header.read_text(), re.MULTILINE)
+    if not match:
+        raise BenchError(f"{context.header} sets no temperature")
+    return float(match.group(1))
+
+
+def complex_columns(table, count):
+    """Complex vectors of a wrdata table of real and imaginary parts."""
+    return [table[:, 4 * index + 1] + 1j * table[:, 4 * index + 3] for index in range(count)]
+
+
+def band_median(frequency, values, name, spread=0.1):
+    low, high = COEFFICIENT_BAND
+    band = (frequency >= low) & (frequency <= high)
+    if band.sum() < 3:
+        raise BenchError(f"{name}: too few points between {low:.0e} and {high:.0e} Hz")
+    values = values[band]
+    middle = float(np.median(values))
+    if np.ptp(values) > spread * abs(middle):
+        raise BenchError(f"{name} is not flat between {low:.0e} and {high:.0e} Hz")
+    return middle
+
+
+def held_charge_gain(context, values):
+    """Held signal per electron at out, from settle, empty and one-photon frames."""
+    tfirst = first_cycle_time("frame.sp")
+    end = sample_edges_expected(tfirst, 3)[-1] + 60e-9
+    control = "\n".join([".control", "set num_threads=1", "save v(out) v(sample)",
+                         f"tran 0.05n {end * 1e9:.1f}n 0 1n", "wrdata noise_frames.txt v(out) v(sample)", ".endc"])
+    run_ngspice(context, "noise_frames", build_deck(context, "frame.sp", values, control=control))
+    wave = measure.read_table(context.folder / "noise_frames.txt", 4)
+    held = held_from_wave(context, wave, tfirst, frames=3)
+    gain = (held[1] - held[2]) / measure.PHOTON_ELECTRONS
+    if not gain > 0:
+        raise BenchError(f"one photon moved the held output by {gain * measure.PHOTON_ELECTRONS * 1e3:.4g} mV")
+    return gain
 
 
 def bench_noise(context):
     """ENC at the second integration, a .noise estimate weighted by the filter.
 
-    The integrator output's spectrum is weighted by the flip filter and
-    referred to the gate with the same run's charge gain. The follower and
-    sample switch are sampled once, so their noise at out counts unweighted.
-    Reset kTC on the gate is stored before the first integration and cancels.
-    The kTC left on Cf when the flip opens it is not in .noise and is printed
-    apart as ktc_flip_e.
+    Every source is referred to the held value at out and divided by the held
+    charge gain of a short transient at the same corner. The reset kTC on the
+    gate is stored before the first integration and cancels.
     """
-    trim = trimmed_run(context, "noise")
+    vrst = read_bias(context.corner)
+    code, _, _ = find_trim(context, vrst)
+    values = {"vrst": vrst, **trim_values(code)}
+    run_ngspice(context, "noise", build_deck(context, "noise.sp", values))
+    charge_gain = held_charge_gain(context, values)
 
+    # small-signal coefficients of the same operating point
     gain = measure.read_table(context.folder / "noise_gain.txt", 4)
-    band = (gain[:, 0] >= 1e5) & (gain[:, 0] <= 1e6)
-    if band.sum() < 3:
-        raise BenchError("the gain sweep has too few points between 100 kHz and 1 MHz")
-    omega = 2 * np.pi * gain[band, 0]
-    plateau = gain[band, 1] * omega**2
-    if np.ptp(plateau) > 0.1 * np.median(plateau):
-        raise BenchError("the charge gain is not flat between 100 kHz and 1 MHz")
-    charge_gain = float(np.median(plateau)) * WINDOW * measure.ELECTRON
-    follower_gain = float(np.median(gain[band, 3] / gain[band, 1]))
+    plateau = band_median(gain[:, 0], gain[:, 1] * (2 * np.pi * gain[:, 0]) ** 2, "the charge gain")
+    drive = measure.read_table(context.folder / "noise_input.txt", 12)
+    frequency = drive[:, 0]
+    on_sum, on_ota, on_out = complex_columns(drive, 3)
+    ratio, conductance_over_cf = measure.input_coefficients(frequency, on_ota / on_sum, *COEFFICIENT_BAND)
+    follower = on_out / on_ota
+    follower_gain = band_median(frequency, np.abs(follower), "the follower gain")
+    feedback = measure.read_table(context.folder / "noise_feedback.txt", 8)
+    if not np.allclose(feedback[:, 0], frequency, rtol=1e-9):
+        raise BenchError("the two AC sweeps are not on the same frequencies")
+    current_to_sum, current_to_ota = complex_columns(feedback, 2)
+    cf = band_median(frequency, 1 / (2 * np.pi * frequency * np.abs(current_to_ota)), "Cf")
 
     integrator = measure.read_raw_ascii(context.folder / "noise_ota.raw")
-    frequency = integrator["frequency"]
-    sources = measure.noise_sources(integrator, split=("xstage.xm1",))
-    weight = measure.cds_weight(frequency, WINDOW)
-    variance = {group: measure.integrate_log(frequency, total * weight) for group, (total, _) in sources.items()}
-    flicker = sum(measure.integrate_log(frequency, part * weight) for _, part in sources.values())
-
     sampled = measure.read_raw_ascii(context.folder / "noise_out.raw")
-    at_out = measure.noise_sources(sampled)
-    follower = measure.integrate_log(sampled["frequency"], at_out["xfollower"][0]) / follower_gain**2
-    variance["xfollower"] = variance.get("xfollower", 0.0) + follower
+    for vectors in (integrator, sampled):
+        if len(vectors["frequency"]) != len(frequency) or not np.allclose(vectors["frequency"], frequency, rtol=1e-2):
+            raise BenchError("the noise and AC sweeps are not on the same frequencies")
+
+    # The AC sweep rounds its points apart from the noise sweep, so it is
+    # interpolated onto the noise frequencies.
+    grid = integrator["frequency"]
+
+    def regrid(values):
+        return (np.interp(np.log(grid), np.log(frequency), values.real)
+                + 1j * np.interp(np.log(grid), np.log(frequency), values.imag))
+
+    follower, current_to_sum, current_to_ota = regrid(follower), regrid(current_to_sum), regrid(current_to_ota)
+    frequency = grid
+    at_ota = measure.noise_sources(integrator, split=NOISE_SPLIT)
+    at_out = measure.noise_sources(sampled, split=NOISE_SPLIT)
+    if set(at_ota) != set(at_out):
+        raise BenchError("the two noise runs found different source groups")
+
+    # A voltage on sum reaches ota_out as 1 + a + g / (j w Cf). The measured
+    # ratio is used only in its band, because above the loop's bandwidth the
+    # drive and the OTA's own sources reach sum by different paths.
+    noise_gain = 1 + ratio + conductance_over_cf / (2j * np.pi * frequency)
+
+    # Each group at out is its integrator part under its weight, then what it
+    # adds after ota_out. Groups that enter neither at sum nor in series with Cf
+    # (drivers, follower, bench) are weighted as integrator output noise.
+    weights = {
+        "current": measure.sum_current_weight(frequency, WINDOW, ratio, conductance_over_cf, cf,
+                                              current_to_sum, current_to_ota),
+        "input": measure.input_weight(frequency, WINDOW, ratio, conductance_over_cf) / np.abs(noise_gain) ** 2,
+        "sampled": np.ones_like(frequency),
+        "other": measure.current_weight(frequency, WINDOW),
+    }
+    variance, flicker, after_total = {}, 0.0, 0.0
+    for group, (density, flicker_density) in at_ota.items():
+        kind = ("input" if group in INPUT_GROUPS else "sampled" if group in SAMPLED_GROUPS
+                else "current" if group in CURRENT_GROUPS else "other")
+        held = measure.weighted_variance(frequency, density, weights[kind]) * follower_gain**2
+        flicker += measure.weighted_variance(frequency, flicker_density, weights[kind]) * follower_gain**2
+        after = measure.integrate_log(frequency, at_out[group][0] - np.abs(follower) ** 2 * density)
+        if after < -0.02 * held:
+            raise BenchError(f"{group} gives less noise at out than through the follower")
+        after = max(after, 0.0)
+        after_total += after
+        variance[group] = held + after
+    kelvin = corner_temperature(context) + 273.15
+    variance["precharge_ktc"] = BOLTZMANN * kelvin / cf * follower_gain**2
 
     total = sum(variance.values())
-    figures = {"enc_e": math.sqrt(total) / charge_gain,
-               "charge_gain_uv_per_e": charge_gain * 1e6,
-               "flicker_share_pct": 100 * flicker / total}
+    figures = {
+        "enc_e": measure.enc_electrons(total, charge_gain),
+        "charge_gain_uv_per_e": charge_gain * 1e6,
+        "ac_charge_gain_uv_per_e": plateau * WINDOW * measure.ELECTRON * follower_gain * 1e6,
+        "sum_over_cf": ratio,
+        "sum_conductance_us": conductance_over_cf * cf * 1e6,
+        "cf_pf": cf * 1e12,
+        "follower_gain": follower_gain,
+        "flicker_share_pct": 100 * flicker / total,
+        "after_ota_out_e": measure.enc_electrons(after_total, charge_gain),
+    }
     for group, value in sorted(variance.items()):
-        figures[f"share_{group}_pct"] = 100 * value / total
-    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    figures["ktc_flip_e"] = math.sqrt(1.380649e-23 * kelvin / FEEDBACK_CAPACITANCE) / charge_gain
-    figures["trim_code"] = trim["trim_code"]
-    print("The reset kTC on the gate is stored before the first integration and cancels in the subtraction.")
-    print("The kTC left on Cf when the flip opens it is not in .noise, and ktc_flip_e estimates it apart.")
+        figures[f"{group}_e"] = measure.enc_electrons(value, charge_gain)
+    figures["trim_code"] = code
     return figures
 
 

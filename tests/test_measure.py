@@ -188,31 +188,139 @@ def test_gm_peak_at_sweep_end_fails():
 
 # noise
 
-def test_cds_weight_zeros():
-    window = 48e-9
-    assert measure.cds_weight(0.0, window) == pytest.approx(0.0)
-    assert measure.cds_weight(1 / (2 * window), window) == pytest.approx(0.0, abs=1e-12)
-    assert measure.cds_weight(1 / window, window) == pytest.approx(0.0, abs=1e-12)
+WINDOW = 48e-9
 
 
-def test_enc_of_white_noise_known_answer():
-    window = 48e-9
-    frequency = np.linspace(0, 2e9, 400001)
-    density = np.full_like(frequency, 1e-12)
-    enc = measure.enc_electrons(frequency, density, 1e-6, window)
-    assert enc == pytest.approx(math.sqrt(1e-12 * 2e9) / 1e-6, rel=0.02)
+def white_samples(count, trials, seed):
+    return np.random.default_rng(seed).standard_normal((trials, count))
 
 
-def test_enc_bad_gain_fails():
+def test_current_weight_zeros():
+    assert measure.current_weight(0.0, WINDOW) == pytest.approx(0.0)
+    assert measure.current_weight(1 / (2 * WINDOW), WINDOW) == pytest.approx(0.0, abs=1e-12)
+    assert measure.current_weight(1 / WINDOW, WINDOW) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_current_weight_four_white_samples():
+    """[v(3T) - v(2T)] - [v(T) - v(0)] of white v: four independent samples, 4 sigma^2.
+
+    The time-domain Monte Carlo of the held value checks the same answer.
+    """
+    step, per_window = 1e-9, 48
+    sigma = 1e-3
+    samples = sigma * white_samples(3 * per_window + 1, 20000, seed=11)
+    held = samples[:, 3 * per_window] - samples[:, 2 * per_window] - samples[:, per_window] + samples[:, 0]
+    assert np.var(held) == pytest.approx(4 * sigma**2, rel=0.05)
+
+    frequency = np.linspace(0, 1 / (2 * step), 200001)
+    density = np.full_like(frequency, 2 * sigma**2 * step)
+    variance = measure.weighted_variance(frequency, density, measure.current_weight(frequency, per_window * step))
+    assert variance == pytest.approx(4 * sigma**2, rel=0.02)
+
+
+def test_white_current_on_cf():
+    """White current S (A^2/Hz, one-sided) integrated on Cf for T, twice: S T / Cf^2."""
+    current, cf = 1e-24, 3e-12
+    frequency = np.linspace(1.0, 4000 / WINDOW, 800001)
+    at_output = current / (2 * np.pi * frequency * cf) ** 2
+    variance = measure.weighted_variance(frequency, at_output, measure.current_weight(frequency, WINDOW))
+    assert variance == pytest.approx(current * WINDOW / cf**2, rel=0.02)
+
+
+def test_flicker_current_on_cf():
+    """Current K/f on Cf: (9 ln 3 - 8 ln 2) K T^2 / Cf^2.
+
+    With x = pi f T the variance is 16 K T^2 / Cf^2 times the integral of
+    sin^4 x cos^2 x / x^3, whose cosine series (1/16, -1/32 cos 2x, -1/16 cos 4x,
+    1/32 cos 6x) integrates to half the sum of c_k k^2 ln k.
+    """
+    coefficient, cf = 1e-18, 3e-12
+    frequency = np.logspace(np.log10(1e-4 / WINDOW), np.log10(1e4 / WINDOW), 400001)
+    at_output = coefficient / frequency / (2 * np.pi * frequency * cf) ** 2
+    variance = measure.weighted_variance(frequency, at_output, measure.current_weight(frequency, WINDOW))
+    expected = (9 * math.log(3) - 8 * math.log(2)) * coefficient * WINDOW**2 / cf**2
+    assert variance == pytest.approx(expected, rel=0.02)
+
+
+def test_input_weight_without_feedback_is_one_sample():
+    """With a = 0 and no conductance the held value is s(3T): one sample's variance."""
+    density, band = 1e-16, 1e9
+    frequency = np.linspace(0, band, 100001)
+    weight = measure.input_weight(frequency, WINDOW, 0.0, 0.0)
+    variance = measure.weighted_variance(frequency, np.full_like(frequency, density), weight)
+    assert variance == pytest.approx(density * band, rel=0.01)
+
+
+def test_input_weight_four_samples():
+    """(1+a) s(3T) - a s(2T) - a s(T) + a s(0) of white s: ((1+a)^2 + 3 a^2) sigma^2."""
+    ratio, step, per_window, sigma = 0.25, 1e-9, 48, 1e-3
+    samples = sigma * white_samples(3 * per_window + 1, 20000, seed=12)
+    held = ((1 + ratio) * samples[:, 3 * per_window] - ratio * samples[:, 2 * per_window]
+            - ratio * samples[:, per_window] + ratio * samples[:, 0])
+    expected = ((1 + ratio) ** 2 + 3 * ratio**2) * sigma**2
+    assert np.var(held) == pytest.approx(expected, rel=0.05)
+
+    frequency = np.linspace(0, 1 / (2 * step), 200001)
+    weight = measure.input_weight(frequency, per_window * step, ratio, 0.0)
+    variance = measure.weighted_variance(frequency, np.full_like(frequency, 2 * sigma**2 * step), weight)
+    assert variance == pytest.approx(expected, rel=0.02)
+
+
+def test_input_weight_conductance_adds_coherently():
+    """s(3T) + (g/Cf) (integral of s over the second window less the first).
+
+    For white s of one-sided density S up to B: S B from the sample, (g/Cf)^2 S T
+    from the two integrals, and 2 (g/Cf) S/4 from the sample and its own window,
+    whose covariance is half the area of the autocorrelation. A flipped sign of
+    the integral gives S/2 (g/Cf) less, about 20 percent here.
+    """
+    density, band = 1e-16, 1e8
+    conductance_over_cf = 2 / WINDOW
+    frequency = np.linspace(0, band, 200001)
+    weight = measure.input_weight(frequency, WINDOW, 0.0, conductance_over_cf)
+    variance = measure.weighted_variance(frequency, np.full_like(frequency, density), weight)
+    expected = density * (band + conductance_over_cf**2 * WINDOW + conductance_over_cf / 2)
+    assert variance == pytest.approx(expected, rel=0.03)
+
+
+def test_sum_current_weight_with_ideal_ota():
+    """An ideal OTA leaves no voltage on sum, so a current sees the integrator alone."""
+    cf = 3e-12
+    frequency = np.logspace(4, 9, 2001)
+    to_ota = 1 / (2j * np.pi * frequency * cf)
+    weight = measure.sum_current_weight(frequency, WINDOW, 0.2, 1e6, cf, np.zeros_like(to_ota), to_ota)
+    assert np.allclose(weight, measure.current_weight(frequency, WINDOW), rtol=1e-9, atol=1e-12)
+
+
+def test_input_coefficients_known_network():
+    frequency = np.logspace(4, 7, 61)
+    ratio_to_sum = 1 + 0.13 + 4e6 / (2j * np.pi * frequency)
+    ratio, conductance_over_cf = measure.input_coefficients(frequency, ratio_to_sum, 1e5, 1e6)
+    assert ratio == pytest.approx(0.13, rel=1e-6)
+    assert conductance_over_cf == pytest.approx(4e6, rel=1e-6)
+
+
+def test_input_coefficients_not_flat_fails():
+    frequency = np.logspace(4, 7, 61)
+    ratio_to_sum = 1 + 0.13 * frequency / 1e5 + 4e6 / (2j * np.pi * frequency)
     with pytest.raises(measure.MeasureError):
-        measure.enc_electrons([1, 2, 3], [1, 1, 1], 0.0, 48e-9)
+        measure.input_coefficients(frequency, ratio_to_sum, 1e5, 1e6)
 
 
-def test_noise_shares_known_ratio():
-    frequency = np.linspace(1e5, 1e9, 10001)
-    shares = measure.noise_shares(frequency, {"a": np.full_like(frequency, 3e-15), "b": np.full_like(frequency, 1e-15)}, 48e-9)
-    assert shares["a"] == pytest.approx(0.75)
-    assert shares["b"] == pytest.approx(0.25)
+def test_input_coefficients_short_band_fails():
+    frequency = np.array([1e4, 1e7])
+    with pytest.raises(measure.MeasureError):
+        measure.input_coefficients(frequency, np.array([1.1, 1.1]), 1e5, 1e6)
+
+
+def test_enc_known_answer():
+    assert measure.enc_electrons(1e-8, 1e-6) == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("variance, gain", [(1e-8, 0.0), (1e-8, -1e-6), (-1e-8, 1e-6), (float("nan"), 1e-6)])
+def test_enc_bad_input_fails(variance, gain):
+    with pytest.raises(measure.MeasureError):
+        measure.enc_electrons(variance, gain)
 
 
 # raw files and noise sources
@@ -240,6 +348,12 @@ def test_noise_sources_groups_and_flicker():
     assert groups["xota"][0][0] == pytest.approx(2e-14)
     assert groups["xmirror"][1][0] == pytest.approx(5e-16)
     assert groups["bench"][0][0] == pytest.approx(4e-16)
+
+
+def test_noise_sources_split_bench_device():
+    groups = measure.noise_sources(measure.read_raw_ascii(CASES / "noise_small_raw.txt"), split=("rpre_line",))
+    assert groups["rpre_line"][0][0] == pytest.approx(4e-16)
+    assert "bench" not in groups
 
 
 def test_noise_sources_that_do_not_add_up_fail():
