@@ -203,7 +203,7 @@ def current_weight(frequency, window):
     return 64.0 * np.sin(phase) ** 4 * np.cos(phase) ** 2
 
 
-def input_weight(frequency, window, ratio, conductance_over_cf):
+def input_weight(frequency, window, ratio, conductance_over_cf, live=1.0):
     """Weight of a voltage on sum (the OTA input) in the held value.
 
     A voltage s on sum enters as (1+a) s(3T) - a s(2T) - a s(T) + a s(0), and
@@ -212,35 +212,39 @@ def input_weight(frequency, window, ratio, conductance_over_cf):
     less that over the first. Both come from the same s, so their transfers
     add before squaring. ratio is a = C_sum / Cf.
     """
-    return np.abs(input_transfer(frequency, window, ratio, conductance_over_cf)) ** 2
+    return np.abs(input_transfer(frequency, window, ratio, conductance_over_cf, live)) ** 2
 
 
-def input_transfer(frequency, window, ratio, conductance_over_cf):
-    """Complex transfer of a voltage on sum to the held value (see input_weight)."""
+def input_transfer(frequency, window, ratio, conductance_over_cf, live=1.0):
+    """Complex transfer of a voltage on sum to the held value (see input_weight).
+
+    The terms of the second window are still moving when the sample opens at
+    3T, so they pass the follower and sample switch, whose transfer relative
+    to DC is live. The terms held on Cf since T are settled by then.
+    """
     frequency = np.asarray(frequency, dtype=float)
     omega = 2 * np.pi * frequency
     z = np.exp(1j * omega * window)
-    sampled = (1 + ratio) * z**3 - ratio * z**2 - ratio * z + ratio
-    windows = z**3 - z**2 - z + 1
     safe = np.where(omega > 0, omega, 1.0)
-    integrated = np.where(omega > 0, conductance_over_cf * windows / (1j * safe), 0.0)
-    return sampled + integrated
+    held = -ratio * z**2 - ratio * z + ratio - np.where(omega > 0, conductance_over_cf * (z - 1) / (1j * safe), 0.0)
+    moving = (1 + ratio) * z**3 + np.where(omega > 0, conductance_over_cf * (z**3 - z**2) / (1j * safe), 0.0)
+    return held + live * moving
 
 
-def sum_current_weight(frequency, window, ratio, conductance_over_cf, cf, to_sum, to_ota):
+def sum_current_weight(frequency, window, ratio, conductance_over_cf, cf, to_sum, to_ota, live=1.0):
     """Weight of a current into sum, applied to its spectrum at ota_out.
 
     to_sum and to_ota are the closed-loop transfers (V/A) of a current into
     sum to sum and to ota_out. The held value takes the current's integral
     over the second window less that over the first, divided by Cf, plus the
     voltage that it leaves on sum (the OTA's input error), weighted as any
-    voltage on sum.
+    voltage on sum. live filters what is still moving at 3T (see input_transfer).
     """
     frequency = np.asarray(frequency, dtype=float)
     omega = 2 * np.pi * np.where(frequency > 0, frequency, 1.0)
     z = np.exp(1j * omega * window)
-    integrated = -(z**3 - z**2 - z + 1) / (1j * omega * cf)
-    held = integrated + input_transfer(frequency, window, ratio, conductance_over_cf) * np.asarray(to_sum, dtype=complex)
+    integrated = ((z - 1) - live * (z**3 - z**2)) / (1j * omega * cf)
+    held = integrated + input_transfer(frequency, window, ratio, conductance_over_cf, live) * np.asarray(to_sum, dtype=complex)
     return np.abs(held) ** 2 / np.abs(np.asarray(to_ota, dtype=complex)) ** 2
 
 
@@ -340,3 +344,63 @@ def noise_sources(vectors, split=()):
     if np.max(np.abs(total - spectrum) / np.maximum(spectrum, 1e-300)) > 0.02:
         raise MeasureError("the noise sources do not add up to the output spectrum")
     return groups
+
+
+def tian_loop_gain(voltage_amp, voltage_out, probe_current):
+    """Loop gain from Tian's two injections at a probe between ota_out and the OTA.
+
+    voltage_amp and voltage_out are the probe's two ends in the run with the
+    series voltage injection, probe_current the current through the probe
+    towards the OTA in the run with 1 A injected into ota_out.
+    """
+    voltage_amp = np.asarray(voltage_amp, dtype=complex)
+    voltage_out = np.asarray(voltage_out, dtype=complex)
+    probe_current = np.asarray(probe_current, dtype=complex)
+    if not voltage_amp.shape == voltage_out.shape == probe_current.shape:
+        raise MeasureError("the probe vectors differ in length")
+    if np.any(voltage_out == 0) or np.any(probe_current == 1):
+        raise MeasureError("a probe vector is degenerate")
+    by_voltage = -voltage_amp / voltage_out
+    by_current = probe_current / (1 - probe_current)
+    return (by_voltage * by_current - 1) / (by_voltage + by_current + 2)
+
+
+def phase_margin(frequency, loop):
+    """Phase margin (degrees) and crossover (Hz) of a complex loop gain.
+
+    The phase is unwrapped from the first point, which must show negative
+    feedback (within 135 degrees of zero, since a loop through Cf and the
+    conductance at sum starts near +90 degrees). The crossover is the last
+    fall through 0 dB, interpolated in log frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop.shape or len(frequency) < 3:
+        raise MeasureError("frequency and loop gain must be equal vectors of three or more points")
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(loop)):
+        raise MeasureError("frequency must rise and the loop gain must be finite")
+    magnitude = np.abs(loop)
+    if not np.max(magnitude) > 1:
+        raise MeasureError("the loop gain never rises above 0 dB")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 135:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees, not a negative feedback loop")
+    above = magnitude > 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falls) == 0:
+        raise MeasureError("the loop gain never falls through 0 dB")
+    index = falls[-1]
+    decibels = 20 * np.log10(magnitude[index:index + 2])
+    fraction = decibels[0] / (decibels[0] - decibels[1])
+    logf = np.log10(frequency[index:index + 2])
+    crossover = 10 ** (logf[0] + fraction * (logf[1] - logf[0]))
+    crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return 180.0 + crossing_phase, crossover
+
+
+def worst_margin(margins):
+    """The configuration with the least phase margin, from {name: degrees}."""
+    if not margins:
+        raise MeasureError("no loop configuration was measured")
+    name = min(margins, key=margins.get)
+    return name, margins[name]

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command benches of the channel: trim search, frame, transfer and noise."""
+"""Command benches of the channel: trim search, frame, transfer, noise and loop."""
 
 import argparse
 import csv
@@ -405,11 +405,12 @@ def bench_noise(context):
     # Each group at out is its integrator part under its weight, then what it
     # adds after ota_out. Groups that enter neither at sum nor in series with Cf
     # (drivers, follower, bench) are weighted as integrator output noise.
+    live = follower / follower_gain
     weights = {
         "current": measure.sum_current_weight(frequency, WINDOW, ratio, conductance_over_cf, cf,
-                                              current_to_sum, current_to_ota),
-        "input": measure.input_weight(frequency, WINDOW, ratio, conductance_over_cf) / np.abs(noise_gain) ** 2,
-        "sampled": np.ones_like(frequency),
+                                              current_to_sum, current_to_ota, live),
+        "input": measure.input_weight(frequency, WINDOW, ratio, conductance_over_cf, live) / np.abs(noise_gain) ** 2,
+        "sampled": np.abs(live) ** 2,
         "other": measure.current_weight(frequency, WINDOW),
     }
     variance, flicker, after_total = {}, 0.0, 0.0
@@ -445,7 +446,93 @@ def bench_noise(context):
     return figures
 
 
-BENCHES_BY_NAME = {"frame": bench_frame, "transfer": bench_transfer, "bias": bench_bias, "noise": bench_noise}
+# Loop configurations: phases closed, ota_out less sum at the operating point
+# (V), and whether the gate sits at full scale.
+LOOP_CONFIGURATIONS = [
+    ("reset_rest", ("rst", "pre", "unity"), 0.0, False),
+    ("reset_full", ("rst", "pre", "unity"), 0.0, True),
+    ("phi_a_rest", ("phi_a",), -0.12, False),
+    ("phi_a_full", ("phi_a",), -0.2, True),
+    ("flat_rest", ("unity",), 0.0, False),
+    ("flat_full", ("unity",), 0.0, True),
+    ("phi_b_rest", ("phi_b", "sample"), 0.12, False),
+    ("phi_b_full_start", ("phi_b", "sample"), 0.12, True),
+    ("phi_b_full_end", ("phi_b", "sample"), -0.25, True),
+]
+PHASES = ("rst", "pre", "unity", "phi_a", "phi_b", "sample")
+
+
+def loop_channel(text):
+    """The channel with the OTA driving ota_amp, and ota_amp and ota_out as ports."""
+    text, count = re.subn(r"^\.subckt\s+channel\s", ".subckt channel_loop ota_amp ota_out ", text,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    if count != 1:
+        raise BenchError("design/channel.spice has no subcircuit channel")
+    lines, found = [], 0
+    for line in text.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == "xota" and "ota_out" in tokens[1:-1]:
+            tokens = ["ota_amp" if token == "ota_out" else token for token in tokens]
+            line = " ".join(tokens)
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise BenchError("design/channel.spice has no OTA instance xota driving ota_out")
+    return "\n".join(lines) + "\n"
+
+
+def loop_control(vdd, vrst, swing):
+    lines = [".control", "set num_threads=1", "save all"]
+    for name, closed, level, full in LOOP_CONFIGURATIONS:
+        for phase in PHASES:
+            lines.append(f"alter v{phase}_phase dc = {vdd if phase in closed else 0}")
+        lines.append(f"alter vgate dc = {vrst - swing if full else vrst}")
+        lines.append(f"alter vlevel dc = {level}")
+        lines += ["op", "let sink = i(vprobe)", f"echo sink_{name} = $&sink",
+                  "let amp_level = v(ota_amp)", f"echo out_{name} = $&amp_level",
+                  "alter @vprobe[acmag] = 1", "ac dec 40 10k 10g",
+                  f"wrdata loop_{name}_voltage.txt real(v(ota_amp)) imag(v(ota_amp)) real(v(ota_out)) imag(v(ota_out))",
+                  "alter @vprobe[acmag] = 0", "alter @iprobe[acmag] = 1", "ac dec 40 10k 10g",
+                  f"wrdata loop_{name}_current.txt real(i(vprobe)) imag(i(vprobe))",
+                  "alter @iprobe[acmag] = 0"]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def bench_loop(context):
+    """Phase margin of the OTA's loop in every phase's configuration, at rest and full scale."""
+    vrst = read_bias(context.corner)
+    code, _, _ = find_trim(context, vrst)
+    channel = context.folder / "channel_loop.spice"
+    channel.write_text(loop_channel((ROOT / "design" / "channel.spice").read_text()))
+    body = (BENCHES / "loop.sp").read_text()
+    title, _, rest = body.partition("\n")
+    rest = re.sub(r"^\.control.*?^\.endc", loop_control(context.vdd, vrst, 0.69), rest,
+                  flags=re.MULTILINE | re.DOTALL)
+    deck = "\n".join([title, f".include {context.header}", f".include {context.netlist}", f".include {channel}", rest])
+    text = run_ngspice(context, "loop", set_params(deck, {"vrst": vrst, **trim_values(code)}))
+
+    figures, margins = {}, {}
+    for name, _, _, _ in LOOP_CONFIGURATIONS:
+        voltage = measure.read_table(context.folder / f"loop_{name}_voltage.txt", 8)
+        current = measure.read_table(context.folder / f"loop_{name}_current.txt", 4)
+        if len(voltage) != len(current) or not np.allclose(voltage[:, 0], current[:, 0], rtol=1e-9):
+            raise BenchError(f"the two AC runs of {name} are not on the same frequencies")
+        loop = measure.tian_loop_gain(voltage[:, 1] + 1j * voltage[:, 3], voltage[:, 5] + 1j * voltage[:, 7],
+                                      current[:, 1] + 1j * current[:, 3])
+        margin, crossover = measure.phase_margin(voltage[:, 0], loop)
+        margins[name] = margin
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"ugf_{name}_mhz"] = crossover / 1e6
+        figures[f"sink_{name}_ua"] = printed(text, f"sink_{name}")[0] * 1e6
+        figures[f"out_{name}_v"] = printed(text, f"out_{name}")[0]
+    worst, margin = measure.worst_margin(margins)
+    print(f"The least phase margin is in configuration {worst}.")
+    return {"phase_margin_deg": margin, **figures, "trim_code": code}
+
+
+BENCHES_BY_NAME = {"frame": bench_frame, "transfer": bench_transfer, "bias": bench_bias, "noise": bench_noise,
+                   "loop": bench_loop}
 
 
 def main(argv=None):

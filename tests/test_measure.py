@@ -361,3 +361,69 @@ def test_noise_sources_that_do_not_add_up_fail():
     vectors["onoise_spectrum"] = 2 * vectors["onoise_spectrum"]
     with pytest.raises(measure.MeasureError):
         measure.noise_sources(vectors)
+
+
+# loop gain
+
+def test_tian_recovers_a_known_loop():
+    """A transconductor gm with output impedance zo drives a load zl; the load's
+    voltage is fed back ideally with beta. The loop gain is gm beta (zo || zl).
+    Both injections are solved by nodal analysis at the probe."""
+    frequency = np.logspace(4, 9, 11)
+    gm, beta, ro, co, cl = 1e-3, 0.8, 1e6, 0.2e-12, 0.5e-12
+    s = 2j * np.pi * frequency
+    yo, yl = 1 / ro + s * co, s * cl
+    # series 1 V: v_out - v_amp = 1, current through probe out->amp is i; at amp:
+    # i = yo v_amp + gm beta v_out, at out: -i = yl v_out
+    v_out = (yo) / (yo + yl + gm * beta)
+    v_amp = v_out - 1
+    # shunt 1 A into out, probe a short: v_amp = v_out = v, 1 = (yo + yl + gm beta) v,
+    # current through the probe towards amp is yo v + gm beta v
+    v = 1 / (yo + yl + gm * beta)
+    probe = (yo + gm * beta) * v
+    loop = measure.tian_loop_gain(v_amp, v_out, probe)
+    assert np.allclose(loop, gm * beta / (yo + yl), rtol=1e-9)
+
+
+def test_phase_margin_two_pole_known_answer():
+    """T = A0 / ((1 + jf/p1)(1 + jf/p2)) with p1 far below and p2 at the unity
+    frequency GBW: crossover at x = 0.786 GBW (x^2 (1 + x^2) = 1), margin
+    90 - atan(0.786) = 51.8 degrees."""
+    frequency = np.logspace(3, 10, 7001)
+    gbw, p1 = 100e6, 1.0
+    loop = (gbw / p1) / ((1 + 1j * frequency / p1) * (1 + 1j * frequency / gbw))
+    margin, crossover = measure.phase_margin(frequency, loop)
+    x = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(x)), abs=0.2)
+    assert crossover == pytest.approx(x * gbw, rel=0.01)
+
+
+def test_phase_margin_positive_feedback_fails():
+    frequency = np.logspace(3, 10, 701)
+    loop = -1e3 / (1 + 1j * frequency / 1e5)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, loop)
+
+
+def test_phase_margin_no_crossing_fails():
+    frequency = np.logspace(3, 10, 701)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e5))
+
+
+def test_phase_margin_garbled_input_fails():
+    frequency = np.logspace(3, 10, 701)
+    loop = 1e3 / (1 + 1j * frequency / 1e5)
+    loop[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, loop)
+
+
+@pytest.mark.parametrize("margins", [{"unity": 48.5, "integrating": 63.0}, {"integrating": 63.0, "unity": 48.5}])
+def test_worst_margin_either_order(margins):
+    assert measure.worst_margin(margins) == ("unity", 48.5)
+
+
+def test_worst_margin_empty_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst_margin({})

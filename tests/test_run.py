@@ -67,3 +67,24 @@ def test_context_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(run.BenchError):
         run.Context()
+
+
+CHANNEL = """* top
+.subckt channel in out vref
++ vdd vss
+xota vref sum ota_out ota_bias vdd vss ota
+xfollower ota_out out sample_d sample_b fol_bias vdd vss follower
+.ends channel
+"""
+
+
+def test_loop_channel_opens_the_ota_output_only():
+    text = run.loop_channel(CHANNEL)
+    assert ".subckt channel_loop ota_amp ota_out in out vref" in text
+    assert "xota vref sum ota_amp ota_bias vdd vss ota" in text
+    assert "xfollower ota_out out" in text
+
+
+def test_loop_channel_without_ota_fails():
+    with pytest.raises(run.BenchError):
+        run.loop_channel(CHANNEL.replace("xota", "xamp"))
