@@ -203,7 +203,7 @@ def current_weight(frequency, window):
     return 64.0 * np.sin(phase) ** 4 * np.cos(phase) ** 2
 
 
-def input_weight(frequency, window, ratio, conductance_over_cf, live=1.0):
+def input_weight(frequency, window, ratio, conductance_over_cf, live=1.0, charge=1.0):
     """Weight of a voltage on sum (the OTA input) in the held value.
 
     A voltage s on sum enters as (1+a) s(3T) - a s(2T) - a s(T) + a s(0), and
@@ -212,12 +212,15 @@ def input_weight(frequency, window, ratio, conductance_over_cf, live=1.0):
     less that over the first. Both come from the same s, so their transfers
     add before squaring. ratio is a = C_sum / Cf.
     """
-    return np.abs(input_transfer(frequency, window, ratio, conductance_over_cf, live)) ** 2
+    return np.abs(input_transfer(frequency, window, ratio, conductance_over_cf, live, charge)) ** 2
 
 
-def input_transfer(frequency, window, ratio, conductance_over_cf, live=1.0):
+def input_transfer(frequency, window, ratio, conductance_over_cf, live=1.0, charge=1.0):
     """Complex transfer of a voltage on sum to the held value (see input_weight).
 
+    Every term but the direct s(3T) reaches the held value as charge on Cf,
+    which follows sum only through the switches in series with it, so those
+    terms are filtered by charge (the voltage across Cf over its ideal value).
     The terms of the second window are still moving when the sample opens at
     3T, so they pass the follower and sample switch, whose transfer relative
     to DC is live. The terms held on Cf since T are settled by then.
@@ -227,24 +230,25 @@ def input_transfer(frequency, window, ratio, conductance_over_cf, live=1.0):
     z = np.exp(1j * omega * window)
     safe = np.where(omega > 0, omega, 1.0)
     held = -ratio * z**2 - ratio * z + ratio - np.where(omega > 0, conductance_over_cf * (z - 1) / (1j * safe), 0.0)
-    moving = (1 + ratio) * z**3 + np.where(omega > 0, conductance_over_cf * (z**3 - z**2) / (1j * safe), 0.0)
-    return held + live * moving
+    moving = ratio * z**3 + np.where(omega > 0, conductance_over_cf * (z**3 - z**2) / (1j * safe), 0.0)
+    return charge * held + live * (z**3 + charge * moving)
 
 
-def sum_current_weight(frequency, window, ratio, conductance_over_cf, cf, to_sum, to_ota, live=1.0):
+def sum_current_weight(frequency, window, ratio, conductance_over_cf, cf, to_sum, to_ota, live=1.0, charge=1.0):
     """Weight of a current into sum, applied to its spectrum at ota_out.
 
     to_sum and to_ota are the closed-loop transfers (V/A) of a current into
     sum to sum and to ota_out. The held value takes the current's integral
     over the second window less that over the first, divided by Cf, plus the
     voltage that it leaves on sum (the OTA's input error), weighted as any
-    voltage on sum. live filters what is still moving at 3T (see input_transfer).
+    voltage on sum. live and charge are as in input_transfer.
     """
     frequency = np.asarray(frequency, dtype=float)
     omega = 2 * np.pi * np.where(frequency > 0, frequency, 1.0)
     z = np.exp(1j * omega * window)
-    integrated = ((z - 1) - live * (z**3 - z**2)) / (1j * omega * cf)
-    held = integrated + input_transfer(frequency, window, ratio, conductance_over_cf, live) * np.asarray(to_sum, dtype=complex)
+    integrated = charge * ((z - 1) - live * (z**3 - z**2)) / (1j * omega * cf)
+    voltage = input_transfer(frequency, window, ratio, conductance_over_cf, live, charge)
+    held = integrated + voltage * np.asarray(to_sum, dtype=complex)
     return np.abs(held) ** 2 / np.abs(np.asarray(to_ota, dtype=complex)) ** 2
 
 

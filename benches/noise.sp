@@ -37,7 +37,7 @@ wrdata noise_gain.txt mag(v(xchan.ota_out)) mag(v(out))
 alter @itest[acmag] = 0
 alter @iinput[acmag] = 1
 ac dec 20 10k 20g
-wrdata noise_input.txt real(v(xchan.sum)) imag(v(xchan.sum)) real(v(xchan.ota_out)) imag(v(xchan.ota_out)) real(v(out)) imag(v(out))
+wrdata noise_input.txt real(v(xchan.sum)) imag(v(xchan.sum)) real(v(xchan.ota_out)) imag(v(xchan.ota_out)) real(v(out)) imag(v(out)) real(v(xchan.xfilter.plate_b)-v(xchan.xfilter.plate_a)) imag(v(xchan.xfilter.plate_b)-v(xchan.xfilter.plate_a))
 
 alter @iinput[acmag] = 0
 alter @ifeedback[acmag] = 1

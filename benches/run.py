@@ -364,9 +364,10 @@ def bench_noise(context):
     # small-signal coefficients of the same operating point
     gain = measure.read_table(context.folder / "noise_gain.txt", 4)
     plateau = band_median(gain[:, 0], gain[:, 1] * (2 * np.pi * gain[:, 0]) ** 2, "the charge gain")
-    drive = measure.read_table(context.folder / "noise_input.txt", 12)
+    drive = measure.read_table(context.folder / "noise_input.txt", 16)
     frequency = drive[:, 0]
-    on_sum, on_ota, on_out = complex_columns(drive, 3)
+    on_sum, on_ota, on_out, across_cf = complex_columns(drive, 4)
+    charge = across_cf / (on_sum - on_ota)
     ratio, conductance_over_cf = measure.input_coefficients(frequency, on_ota / on_sum, *COEFFICIENT_BAND)
     follower = on_out / on_ota
     follower_gain = band_median(frequency, np.abs(follower), "the follower gain")
@@ -390,7 +391,8 @@ def bench_noise(context):
         return (np.interp(np.log(grid), np.log(frequency), values.real)
                 + 1j * np.interp(np.log(grid), np.log(frequency), values.imag))
 
-    follower, current_to_sum, current_to_ota = regrid(follower), regrid(current_to_sum), regrid(current_to_ota)
+    follower, charge = regrid(follower), regrid(charge)
+    current_to_sum, current_to_ota = regrid(current_to_sum), regrid(current_to_ota)
     frequency = grid
     at_ota = measure.noise_sources(integrator, split=NOISE_SPLIT)
     at_out = measure.noise_sources(sampled, split=NOISE_SPLIT)
@@ -406,10 +408,13 @@ def bench_noise(context):
     # adds after ota_out. Groups that enter neither at sum nor in series with Cf
     # (drivers, follower, bench) are weighted as integrator output noise.
     live = follower / follower_gain
+    if np.max(np.abs(charge[frequency <= COEFFICIENT_BAND[1]] - 1)) > 0.02:
+        raise BenchError("the voltage across Cf does not follow sum less ota_out in band")
     weights = {
         "current": measure.sum_current_weight(frequency, WINDOW, ratio, conductance_over_cf, cf,
-                                              current_to_sum, current_to_ota, live),
-        "input": measure.input_weight(frequency, WINDOW, ratio, conductance_over_cf, live) / np.abs(noise_gain) ** 2,
+                                              current_to_sum, current_to_ota, live, charge),
+        "input": (measure.input_weight(frequency, WINDOW, ratio, conductance_over_cf, live, charge)
+                  / np.abs(noise_gain) ** 2),
         "sampled": np.abs(live) ** 2,
         "other": measure.current_weight(frequency, WINDOW),
     }
