@@ -462,7 +462,7 @@ LOOP_CONFIGURATIONS = [
     ("flat_full", ("unity",), 0.0, True),
     ("phi_b_rest", ("phi_b", "sample"), 0.12, False),
     ("phi_b_full_start", ("phi_b", "sample"), 0.12, True),
-    ("phi_b_full_end", ("phi_b", "sample"), -0.25, True),
+    ("phi_b_full_end", ("phi_b", "sample"), -0.3, True),
 ]
 PHASES = ("rst", "pre", "unity", "phi_a", "phi_b", "sample")
 

@@ -69,6 +69,44 @@ nodes near 0.15 V.
 **The OTA's cascode-gate lines took a 24 mV kick at each flip.** They carry
 only about 3.6 uA. MOS decoupling of 0.8 pF and 0.5 pF now holds them.
 
+**The loop bench hid 49 degrees at ff_cold.** Its lumped 0.6 pF on sum and
+0.15 pF on ota_out left out the stage, mirror, replica, follower and ADC
+load. The loop bench now opens the loop inside the channel itself: it writes a
+copy of design/channel.spice whose OTA drives a separate node, places Tian's
+two probes between that node and ota_out, and holds the switches as each phase
+leaves them (reset, phi_a, flat top, phi_b with the sample closed), with the
+gate at rest and at full scale (vrst less 0.69 V). With the former OTA the
+worst margin was 48.6 degrees at ff_cold in the reset and flat-top
+configurations (unity, 201 MHz crossover), and 56.8 degrees at tt
+(``signoff sim signoff/maincompress.toml loop``, schematic). Note that the
+integrating configurations have little loop gain below a few MHz, because the
+stage's conductance at sum (about 12 uS) takes the current that Cf would carry.
+
+**The OTA could not hold sum at full scale.** Sinking the full-scale current
+(23 to 29 uA over the corners, gate at vrst less 0.69 V) took 46 mV across
+the input pair at ss_cold, and vbn minus sum moved 7.5 mV at tt. The tail now
+carries about 160 uA at tt into a 160 um pair, and each cascode branch about
+35 uA. Sum now moves 25 mV at full scale at tt and ff_cold (loop bench), and
+vbn minus sum 4.6 mV at tt, 3.6 mV at ss_hot, 2.3 mV at ss_cold and 4.4 mV at
+ff_cold (frame bench). This is still above the 1 mV of the plan. A smaller
+excursion needs a class-AB output or a stage whose drive does not depend on
+sum. The channel draws 0.704 mW at tt (frame bench), 0.155 mW more than before.
+
+**The larger pair moved the crossover to 211 MHz and the margin to 52
+degrees.** A load of about 0.6 pF (cap_mim_m3_1, 17.3 um square) through about
+0.9 kOhm of res_high_po is now placed on ota_out. The resistor puts a zero near
+the folding-node pole. The worst margins are 61.8 degrees at ff_cold, 67.5 at
+tt, 72.0 at ss_hot and 73.2 at ss_cold, each in the unity configuration at
+rest (loop bench, schematic). Without the resistor a 0.6 pF load gave 58
+degrees at ff_cold, and 1.35 kOhm pushed the small flip's settling to 10.0 ns
+at ss_hot.
+
+**The flip settles within 10 ns.** The OTA settling testbench
+(benches/blocks/ota_settle.sp, 0.1 percent of the step) gives 8.0 and 9.7 ns at
+ss_hot, 8.3 and 8.6 ns at ss_cold, 9.0 and 9.0 ns at tt and 7.3 and 7.2 ns at
+ff_cold, for the full-size and the empty-frame step. The former OTA gave 9.0
+and 6.9 ns at ss_hot.
+
 Follower and sample switch
 --------------------------
 
@@ -113,6 +151,118 @@ early turn-off and a late turn-on.
 too much for a 0.3 to 0.5 ns gap. The gap is now the difference of two
 poly-resistor delays into MOS capacitance, with gate buffers that take out the
 rest of the corner spread.
+
+Noise estimate
+--------------
+
+ngspice has no periodic noise analysis, so ENC is a .noise estimate at the
+operating point of the second integration (phi_b and sample closed), weighted
+by the filter's transfer from each source to the held sample. Every source's
+density at ota_out and at out comes from two .noise runs, and three AC runs of
+the same operating point give the transfers that the weights need. The held
+value is then divided by the held charge gain of a short transient at the same
+corner (settle, empty and one-photon frames of the frame testbench).
+
+The sources fall into four groups:
+
+- A current into sum (input stage, M1, mirror, bias, reset switch) is
+  integrated over the second window less the first and divided by Cf. For a
+  stationary spectrum at the integrator output this is the weight
+  64 sin^4(pi f T) cos^2(pi f T), with T = 48 ns. The bench also adds the
+  voltage that the current leaves on sum through the OTA's finite
+  transconductance, from the AC transfers of a current into sum.
+- A voltage s on sum (the OTA's own noise and the vref line) enters as
+  (1+a) s(3T) - a s(2T) - a s(T) + a s(0) with a = C_sum / Cf, plus the
+  current that s drives through the conductance g at sum, which is integrated
+  like signal. Both paths are summed before squaring. a and g/Cf come from the
+  AC ratio of ota_out to sum, which is 1 + a + g / (j w Cf) for such a source
+  (at ss_hot a = 0.24 and g = 11.6 uS).
+- The switches in series with Cf in the second integration are sampled once
+  at 3T.
+- The follower, sample switch and ADC capacitor count once at out. The bench
+  takes, for every group, what it adds at out beyond the follower's transfer of
+  its ota_out density.
+
+Two corrections keep the estimate close to the transistors. Every term but the
+direct s(3T) reaches the sample as charge on Cf, which follows sum only through
+the switches in series with Cf (a pole near 80 MHz at ss_hot), so those terms
+are filtered by the measured ratio of the voltage across Cf to sum less
+ota_out. The terms of the second window are still moving when the sample
+opens, so they also pass the follower and sample switch (about 5 ns). The
+precharge leaves kT/Cf on Cf every frame, with Cf taken from the AC run, and it
+is part of enc_e. The sweeps start at 10 kHz. Slower drifts of the OTA's offset
+pass to the output with a weight of one and are treated as a pedestal.
+
+The AC plateau of the charge gain reads 0.92 uV/e at ss_hot at out, the
+transient 0.81 uV/e (noise bench, schematic). The AC plateau only sees the
+integrating part of the transfer. In the transient the OTA must sink the signal
+current, which leaves an input error of the current over its transconductance
+(about 2.2 kOhm at ss_hot with the former OTA) on sum at 3T, so the held signal
+loses about Cf / (Gm T), 17 percent with the former OTA and 8 percent now. The
+sample switch and 1 pF lag the ramp by a little more. The bench therefore
+divides by the transient's gain and prints the AC figure beside it.
+
+**The estimate was checked on transistors.** benches/blocks/noise_check.py
+runs 51 frames of the frame testbench at tt with no charge, and a seeded PWL
+current into sum (independent samples every 1 ns, 7.2e-22 A^2/Hz). Over the
+last 50 frames the held output at out varies by 1.662 mV rms, and the noise
+bench's weights for that source predict 1.712 mV, a ratio of variances of
+0.94 against a one-sigma spread of 0.20 for 50 frames. The run was
+``python3 benches/blocks/noise_check.py build/signoff/maincompress.sim.noise/spec/noise/tt``
+after ``signoff sim signoff/maincompress.toml noise --corner tt``, with the
+first OTA change below (schematic). The former weight of 16 sin^4 cos^2 would
+have predicted half that rms.
+
+**ENC is about 580 e at ss_hot against 300 e.** The shares below come from
+``signoff sim signoff/maincompress.toml noise --corner ss_hot`` (schematic), in
+e rms. The bias block's replica chain and the mirror are changed separately.
+
+================================  ===========  ===========  ===========  ===========
+Source                            Former OTA   Attempt 1    Attempt 2    Attempt 3  
+================================  ===========  ===========  ===========  ===========
+bias block (replica chain)        532          492          495          502        
+input stage without M1            155          145          143          147        
+M1                                130          120          120          122        
+subtraction mirror                139          125          124          125        
+OTA                               232          142          125          115        
+vref line                         33           31           31           28         
+follower, sample switch and ADC   140          125          124          120        
+filter switches                   27           23           23           20         
+drivers                           71           59           59           61         
+precharge kT/Cf                   46           43           42           44         
+other bench sources               10           8            8            9          
+enc_e                             652          580          577          582        
+held charge gain (uV/e at out)    0.738        0.803        0.809        0.775      
+================================  ===========  ===========  ===========  ===========
+
+Attempt 1 doubled the tail current to about 130 uA into a 160 um pair, gave
+the folding sources 2 um length and about 0.12 V of saturation voltage, and
+added the compensating load described under the integrator. The OTA fell from
+232 to 142 e, most of it from the pair's larger transconductance and from the
+held gain, which rose 9 percent with the smaller input error. The folding
+sources still gave about 100 e each, because the output window leaves them at
+most about 0.17 V, where their transconductance stays near that of the pair.
+
+Attempt 2 moved 20 uA from the cascode branches to the tail (about 150 uA of
+tail, 30 uA per cascode branch). The OTA fell to 125 e. The weaker mirror pole
+then took the margin at ff_cold to 54 degrees, and a larger load (17.3 um
+square) brought it back to 61.8 degrees with 9.7 ns of flip settling at
+ss_hot. This is the design in place.
+
+Attempt 3 halved the sample switch and its dummies on top of attempt 2, to
+halve the noise bandwidth that the sample sees. The OTA fell to 115 e and the
+follower's share to 120 e, but the held gain fell 4 percent, because the
+sample lags the ramp further, and ENC rose to 582 e. It was not kept.
+
+The OTA and the reference lines stay above their 100 e budget at 125 and 31 e.
+A further cut needs the folding sources' transconductance well below the
+pair's, which the 0.25 V bottom of the output window does not allow in a
+folded cascode. What the stages after ota_out add is mostly the follower's
+bias line, not its sampling. Of the 139 e that they add at tt (attempt 1), the
+bias block's follower sink (XMF) gives 91 e, the follower's bias diode 63 e and
+the reference diode 47 e, all through the follower's current source, against
+64 e of kT/C on the ADC's 1 pF. A filter on
+the follower's gate line would take most of this out.
 
 Testbenches
 -----------
