@@ -11,7 +11,7 @@ maincompress loop gain of the integrator OTA inside the channel
 * full-scale current.
 
 .param vref_level=0.55 vpre_level=0.43 vrst=0.69
-.param ibias_level=10u iref_level=7u swing=0.69
+.param ibias_level=10u iref_level=7u
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=1
 
 Vsupply supply 0 {vdd}

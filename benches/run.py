@@ -465,6 +465,8 @@ LOOP_CONFIGURATIONS = [
     ("phi_b_full_end", ("phi_b", "sample"), -0.3, True),
 ]
 PHASES = ("rst", "pre", "unity", "phi_a", "phi_b", "sample")
+# gate swing of 3e6 electrons on about 0.7 pF
+FULL_SCALE_SWING = 0.69
 
 
 def loop_channel(text):
@@ -512,7 +514,7 @@ def bench_loop(context):
     channel.write_text(loop_channel((ROOT / "design" / "channel.spice").read_text()))
     body = (BENCHES / "loop.sp").read_text()
     title, _, rest = body.partition("\n")
-    rest = re.sub(r"^\.control.*?^\.endc", loop_control(context.vdd, vrst, 0.69), rest,
+    rest = re.sub(r"^\.control.*?^\.endc", loop_control(context.vdd, vrst, FULL_SCALE_SWING), rest,
                   flags=re.MULTILINE | re.DOTALL)
     deck = "\n".join([title, f".include {context.header}", f".include {context.netlist}", f".include {channel}", rest])
     text = run_ngspice(context, "loop", set_params(deck, {"vrst": vrst, **trim_values(code)}))

@@ -60,11 +60,14 @@ and on the plates set the settling, not their resistance. Smaller switches
 
 **Phase margin fell to 59 degrees at ss_cold** with ota_out high while sinking,
 where the ota_out-side switch is resistive. A 16 um switch there and a folding
-current at least equal to the tail current restored 67 degrees or more.
+current at least equal to the tail current restored 67 degrees or more. The
+present OTA has a folding current below its tail current, and the loop bench's
+full-scale configurations keep 66 degrees or more at every corner.
 
 **The NMOS cascode of the OTA was in triode with ota_out at 0.25 V.** Wider,
-lower-Vdsat folding sources and a resized cascode-gate diode keep the folding
-nodes near 0.15 V.
+lower-Vdsat folding sources and a resized cascode-gate diode kept the folding
+nodes near 0.15 V. With the present 2 um folding sources they sit near 0.17 V
+at ss_cold.
 
 **The OTA's cascode-gate lines took a 24 mV kick at each flip.** They carry
 only about 3.6 uA. MOS decoupling of 0.8 pF and 0.5 pF now holds them.
