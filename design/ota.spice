@@ -11,13 +11,13 @@ XMPK ncasc bias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=1 ad=0.435 as=0.435 
 XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=7.56 ps=7.56
 
 * nmos cascode gate
-* Sized so that the folding nodes sit near 0.17 V at ss_cold and 0.21 V at tt,
+* Sized so that the folding nodes sit near 0.18 V at ss_cold and 0.21 V at tt,
 * which keeps both the folding sources and the cascodes saturated with ota_out
 * at 0.25 V.
 XMNK ncasc ncasc vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2.6 ad=0.29 as=0.29 pd=3.16 ps=3.16
 
 * pmos cascode gate
-* Sets about 0.2 V across the mirror sources. The mirror carries about 35 uA at
+* Sets about 0.23 V across the mirror sources. The mirror carries about 35 uA at
 * rest and 24 uA with the full-scale 25 uA sink at tt.
 XMNP pcasc nbias vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=7.56 ps=7.56
 XMPP pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=3.16 ps=3.16
@@ -31,7 +31,7 @@ XMIL foldl vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4
 XMIR foldr sum tail vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=321.16 ps=321.16
 
 * folding sources, about 116 uA each
-* Long, so that their transconductance stays near the pair's within the 0.17 V
+* Long, so that their transconductance stays near the pair's within the 0.18 V
 * that the output window leaves them. They are the largest noise source.
 XMNL foldl nbias vss vss sky130_fd_pr__nfet_01v8 w=90 l=2 ad=26.1 as=26.1 pd=181.16 ps=181.16
 XMNR foldr nbias vss vss sky130_fd_pr__nfet_01v8 w=90 l=2 ad=26.1 as=26.1 pd=181.16 ps=181.16

@@ -66,7 +66,7 @@ full-scale configurations keep 66 degrees or more at every corner.
 
 **The NMOS cascode of the OTA was in triode with ota_out at 0.25 V.** Wider,
 lower-Vdsat folding sources and a resized cascode-gate diode kept the folding
-nodes near 0.15 V. With the present 2 um folding sources they sit near 0.17 V
+nodes near 0.15 V. With the present 2 um folding sources they sit near 0.18 V
 at ss_cold.
 
 **The OTA's cascode-gate lines took a 24 mV kick at each flip.** They carry
@@ -244,7 +244,7 @@ added the compensating load described under the integrator. The OTA fell from
 232 to 142 e, most of it from the pair's larger transconductance and from the
 held gain, which rose 9 percent with the smaller input error. The folding
 sources still gave about 100 e each, because the output window leaves them at
-most about 0.17 V, where their transconductance stays near that of the pair.
+most about 0.18 V, where their transconductance stays near that of the pair.
 
 Attempt 2 moved 20 uA from the cascode branches to the tail (about 150 uA of
 tail, 30 uA per cascode branch). The OTA fell to 125 e. The weaker mirror pole
