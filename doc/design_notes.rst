@@ -218,24 +218,26 @@ have predicted half that rms.
 
 **ENC is about 580 e at ss_hot against 300 e.** The shares below come from
 ``signoff sim signoff/maincompress.toml noise --corner ss_hot`` (schematic), in
-e rms. The bias block's replica chain and the mirror are changed separately.
+e rms. The bias block's row includes what its follower sink adds through the
+follower. The bias block's replica chain and the mirror are reworked in their
+own blocks.
 
 ================================  ===========  ===========  ===========  ===========
-Source                            Former OTA   Attempt 1    Attempt 2    Attempt 3  
+Source                            Former OTA   Attempt 1    Attempt 2    Attempt 3
 ================================  ===========  ===========  ===========  ===========
-bias block (replica chain)        532          492          495          502        
-input stage without M1            155          145          143          147        
-M1                                130          120          120          122        
-subtraction mirror                139          125          124          125        
-OTA                               232          142          125          115        
-vref line                         33           31           31           28         
-follower, sample switch and ADC   140          125          124          120        
-filter switches                   27           23           23           20         
-drivers                           71           59           59           61         
-precharge kT/Cf                   46           43           42           44         
-other bench sources               10           8            8            9          
-enc_e                             652          580          577          582        
-held charge gain (uV/e at out)    0.738        0.803        0.809        0.775      
+bias block (replica chain)        532          492          495          502
+input stage without M1            155          145          143          147
+M1                                130          120          120          122
+subtraction mirror                139          125          124          125
+OTA                               232          142          125          115
+vref line                         33           31           31           28
+follower, sample switch and ADC   140          125          124          120
+filter switches                   27           23           23           20
+drivers                           71           59           59           61
+precharge kT/Cf                   46           43           42           44
+other bench sources               10           8            8            9
+enc_e                             652          580          577          582
+held charge gain (uV/e at out)    0.738        0.803        0.809        0.775
 ================================  ===========  ===========  ===========  ===========
 
 Attempt 1 doubled the tail current to about 130 uA into a 160 um pair, gave
