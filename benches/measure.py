@@ -193,14 +193,87 @@ def transfer_figures(photons, signal_mv):
     }
 
 
-def cds_weight(frequency, window):
-    """Squared transfer of the flip-capacitor filter from the integrator output.
+def current_weight(frequency, window):
+    """Weight of a current into sum, applied to its spectrum at the integrator output.
 
     The held value is [v(3T) - v(2T)] - [v(T) - v(0)] of the integrator output,
-    so |H|^2 = 16 sin^4(wT/2) cos^2(wT/2).
+    whose squared transfer is 64 sin^4(pi f T) cos^2(pi f T).
     """
-    half_phase = np.pi * np.asarray(frequency, dtype=float) * window
-    return 16.0 * np.sin(half_phase) ** 4 * np.cos(half_phase) ** 2
+    phase = np.pi * np.asarray(frequency, dtype=float) * window
+    return 64.0 * np.sin(phase) ** 4 * np.cos(phase) ** 2
+
+
+def input_weight(frequency, window, ratio, conductance_over_cf, live=1.0, charge=1.0):
+    """Weight of a voltage on sum (the OTA input) in the held value.
+
+    A voltage s on sum enters as (1+a) s(3T) - a s(2T) - a s(T) + a s(0), and
+    the current that it drives through the conductance g at sum is integrated
+    like signal, adding (g/Cf) times the integral of s over the second window
+    less that over the first. Both come from the same s, so their transfers
+    add before squaring. ratio is a = C_sum / Cf.
+    """
+    return np.abs(input_transfer(frequency, window, ratio, conductance_over_cf, live, charge)) ** 2
+
+
+def input_transfer(frequency, window, ratio, conductance_over_cf, live=1.0, charge=1.0):
+    """Complex transfer of a voltage on sum to the held value (see input_weight).
+
+    Every term but the direct s(3T) reaches the held value as charge on Cf,
+    which follows sum only through the switches in series with it, so those
+    terms are filtered by charge (the voltage across Cf over its ideal value).
+    The terms of the second window are still moving when the sample opens at
+    3T, so they pass the follower and sample switch, whose transfer relative
+    to DC is live. The terms held on Cf since T are settled by then.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2 * np.pi * frequency
+    z = np.exp(1j * omega * window)
+    safe = np.where(omega > 0, omega, 1.0)
+    held = -ratio * z**2 - ratio * z + ratio - np.where(omega > 0, conductance_over_cf * (z - 1) / (1j * safe), 0.0)
+    moving = ratio * z**3 + np.where(omega > 0, conductance_over_cf * (z**3 - z**2) / (1j * safe), 0.0)
+    return charge * held + live * (z**3 + charge * moving)
+
+
+def sum_current_weight(frequency, window, ratio, conductance_over_cf, cf, to_sum, to_ota, live=1.0, charge=1.0):
+    """Weight of a current into sum, applied to its spectrum at ota_out.
+
+    to_sum and to_ota are the closed-loop transfers (V/A) of a current into
+    sum to sum and to ota_out. The held value takes the current's integral
+    over the second window less that over the first, divided by Cf, plus the
+    voltage that it leaves on sum (the OTA's input error), weighted as any
+    voltage on sum. live and charge are as in input_transfer.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2 * np.pi * np.where(frequency > 0, frequency, 1.0)
+    z = np.exp(1j * omega * window)
+    integrated = charge * ((z - 1) - live * (z**3 - z**2)) / (1j * omega * cf)
+    voltage = input_transfer(frequency, window, ratio, conductance_over_cf, live, charge)
+    held = integrated + voltage * np.asarray(to_sum, dtype=complex)
+    return np.abs(held) ** 2 / np.abs(np.asarray(to_ota, dtype=complex)) ** 2
+
+
+def input_coefficients(frequency, ratio_to_sum, low, high):
+    """a = C_sum / Cf and g / Cf from the AC ratio of ota_out to sum.
+
+    In the second integration ota_out = s (1 + a + g / (j w Cf)) for any
+    voltage s on sum that is not a current into it, so the real part gives a
+    and the imaginary part g / Cf. Both must hold within 10 percent (or 0.01
+    and 1e3 /s) over the band from low to high.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    ratio_to_sum = np.asarray(ratio_to_sum, dtype=complex)
+    band = (frequency >= low) & (frequency <= high)
+    if band.sum() < 3:
+        raise MeasureError(f"fewer than three points between {low:.3g} and {high:.3g} Hz")
+    ratio = ratio_to_sum[band].real - 1.0
+    conductance = -2 * np.pi * frequency[band] * ratio_to_sum[band].imag
+    a, g = float(np.median(ratio)), float(np.median(conductance))
+    if np.ptp(ratio) > max(0.1 * abs(a), 0.01) or np.ptp(conductance) > max(0.1 * abs(g), 1e3):
+        raise MeasureError(f"a ({np.ptp(ratio):.3g} spread) or g/Cf ({np.ptp(conductance):.3g} /s spread) "
+                           "is not flat over the band")
+    if a < 0:
+        raise MeasureError(f"C_sum / Cf is negative ({a:.3g})")
+    return a, g
 
 
 def integrate_log(frequency, density):
@@ -212,27 +285,21 @@ def integrate_log(frequency, density):
     return float(np.trapezoid(density, frequency))
 
 
-def enc_electrons(frequency, output_psd, charge_gain, window):
-    """ENC from the integrator output's noise density (V^2/Hz).
-
-    charge_gain is the held signal per electron (V/e) of the same run.
-    """
-    if not charge_gain > 0:
-        raise MeasureError(f"charge gain {charge_gain} must be positive")
-    variance = integrate_log(frequency, np.asarray(output_psd) * cds_weight(frequency, window))
+def weighted_variance(frequency, density, weight):
+    """Held variance of a spectrum under a weight; it must not be negative."""
+    variance = integrate_log(frequency, np.asarray(density) * np.asarray(weight))
     if variance < 0:
         raise MeasureError("negative noise variance")
+    return variance
+
+
+def enc_electrons(variance, charge_gain):
+    """ENC of a held variance (V^2) with the held signal per electron (V/e)."""
+    if not charge_gain > 0:
+        raise MeasureError(f"charge gain {charge_gain} must be positive")
+    if not variance >= 0:
+        raise MeasureError(f"variance {variance} must not be negative")
     return math.sqrt(variance) / charge_gain
-
-
-def noise_shares(frequency, contributions, window):
-    """Weighted variance of each named contribution, as a share of their sum."""
-    weight = cds_weight(frequency, window)
-    variance = {name: integrate_log(frequency, np.asarray(psd) * weight) for name, psd in contributions.items()}
-    total = sum(variance.values())
-    if not total > 0:
-        raise MeasureError("the contributions add up to no noise")
-    return {name: value / total for name, value in variance.items()}
 
 
 def noise_sources(vectors, split=()):
@@ -248,12 +315,13 @@ def noise_sources(vectors, split=()):
     def add(path, density, flicker):
         tokens = path.split(".")
         group = "bench"
+        inner = []
         if "xchan" in tokens:
             inner = tokens[tokens.index("xchan") + 1:]
             group = inner[0] if inner else "bench"
-            for name in split:
-                if ".".join(inner).startswith(name):
-                    group = name.replace(".", "_")
+        for name in split:
+            if path.startswith(name) or ".".join(inner).startswith(name):
+                group = name.replace(".", "_")
         total, flicker_sum = groups.get(group, (0.0, 0.0))
         if flicker:
             groups[group] = (total, flicker_sum + density)
@@ -375,3 +443,63 @@ def span_starting(spans, start, stop):
     if len(inside) != 1:
         raise MeasureError(f"{len(inside)} spans begin between {start:.4g} s and {stop:.4g} s, expected one")
     return inside[0]
+
+
+def tian_loop_gain(voltage_amp, voltage_out, probe_current):
+    """Loop gain from Tian's two injections at a probe between ota_out and the OTA.
+
+    voltage_amp and voltage_out are the probe's two ends in the run with the
+    series voltage injection, probe_current the current through the probe
+    towards the OTA in the run with 1 A injected into ota_out.
+    """
+    voltage_amp = np.asarray(voltage_amp, dtype=complex)
+    voltage_out = np.asarray(voltage_out, dtype=complex)
+    probe_current = np.asarray(probe_current, dtype=complex)
+    if not voltage_amp.shape == voltage_out.shape == probe_current.shape:
+        raise MeasureError("the probe vectors differ in length")
+    if np.any(voltage_out == 0) or np.any(probe_current == 1):
+        raise MeasureError("a probe vector is degenerate")
+    by_voltage = -voltage_amp / voltage_out
+    by_current = probe_current / (1 - probe_current)
+    return (by_voltage * by_current - 1) / (by_voltage + by_current + 2)
+
+
+def phase_margin(frequency, loop):
+    """Phase margin (degrees) and crossover (Hz) of a complex loop gain.
+
+    The phase is unwrapped from the first point, which must show negative
+    feedback (within 135 degrees of zero, since a loop through Cf and the
+    conductance at sum starts near +90 degrees). The crossover is the last
+    fall through 0 dB, interpolated in log frequency.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop = np.asarray(loop, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop.shape or len(frequency) < 3:
+        raise MeasureError("frequency and loop gain must be equal vectors of three or more points")
+    if np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(loop)):
+        raise MeasureError("frequency must rise and the loop gain must be finite")
+    magnitude = np.abs(loop)
+    if not np.max(magnitude) > 1:
+        raise MeasureError("the loop gain never rises above 0 dB")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) > 135:
+        raise MeasureError(f"the loop gain starts at {phase[0]:.1f} degrees, not a negative feedback loop")
+    above = magnitude > 1
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    if len(falls) == 0:
+        raise MeasureError("the loop gain never falls through 0 dB")
+    index = falls[-1]
+    decibels = 20 * np.log10(magnitude[index:index + 2])
+    fraction = decibels[0] / (decibels[0] - decibels[1])
+    logf = np.log10(frequency[index:index + 2])
+    crossover = 10 ** (logf[0] + fraction * (logf[1] - logf[0]))
+    crossing_phase = phase[index] + fraction * (phase[index + 1] - phase[index])
+    return 180.0 + crossing_phase, crossover
+
+
+def worst_margin(margins):
+    """The configuration with the least phase margin, from {name: degrees}."""
+    if not margins:
+        raise MeasureError("no loop configuration was measured")
+    name = min(margins, key=margins.get)
+    return name, margins[name]

@@ -92,3 +92,24 @@ def test_switch_drives_group_columns_by_switch(tmp_path):
     assert drives["sample"][0] == pytest.approx(0.2)
     assert drives["unity"][0] == pytest.approx(-0.5)
     assert drives["phi_b"][0] == pytest.approx(-0.5)
+
+
+CHANNEL = """* top
+.subckt channel in out vref
++ vdd vss
+xota vref sum ota_out ota_bias vdd vss ota
+xfollower ota_out out sample_d sample_b fol_bias vdd vss follower
+.ends channel
+"""
+
+
+def test_loop_channel_opens_the_ota_output_only():
+    text = run.loop_channel(CHANNEL)
+    assert ".subckt channel_loop ota_amp ota_out in out vref" in text
+    assert "xota vref sum ota_amp ota_bias vdd vss ota" in text
+    assert "xfollower ota_out out" in text
+
+
+def test_loop_channel_without_ota_fails():
+    with pytest.raises(run.BenchError):
+        run.loop_channel(CHANNEL.replace("xota", "xamp"))
