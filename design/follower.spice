@@ -4,12 +4,20 @@
 
 * bias diode and x4 source
 * Wide for a Vdsat well under 0.17 V. L stays at 1 um because a larger gate
-* area slows the recovery of ibias after each step on the source node.
+* area slows the recovery of the gate line after each step on the source node.
 XMD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMS1 source ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMS2 source ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMS3 source ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMS4 source ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMS1 source gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMS2 source gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMS3 source gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMS4 source gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=41.16 ps=41.16
+
+* gate line filter, about 20 kOhm into 2 pF
+* The diode and the reference chain behind it reach the held sample four
+* times amplified, so their noise is cut above about 4 MHz. The 40 ns time
+* constant still lets a kick from the source node die out before the next
+* sample, which keeps the frames free of memory.
+XRG ibias gate vss sky130_fd_pr__res_high_po_0p35 l=20
+XCG vdd gate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=12 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * follower in its own well
 * Wide so that Vsg stays near 0.5 V at ss_cold, which leaves the source its 0.17 V

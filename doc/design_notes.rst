@@ -125,6 +125,16 @@ source units are now 20/1 um, with a quarter of the gate area.
 channel charge landed on the sample. A smaller switch with half-size dummies
 on out brings it within 0.2 mV.
 
+**The follower's bias line carried the reference chain's noise into the
+sample.** The bias block's follower sink, the follower's bias diode and the
+reference diode behind them reach the current source four times amplified,
+and with the filter weights of the noise bench they gave about 135 e of the
+ENC at ss_hot (noise bench at ss_hot, schematic, before and after). An RC of
+about 20 kOhm into 2 pF of PMOS gate capacitance now sits between the diode
+and the source devices. Its 40 ns time constant keeps the gate line's kick
+from the source node (1 to 2 mV in a full-scale frame at tt) from reaching the
+next frame, and recovery stays at 0.05 mV (frame bench at tt).
+
 Subtraction mirror
 ------------------
 
