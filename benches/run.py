@@ -368,13 +368,13 @@ def bench_bias(context):
 
 WINDOW = 8 * CLOCK
 BOLTZMANN = 1.380649e-23
-# noise groups that act as a voltage on sum (the OTA and the vref line)
-INPUT_GROUPS = ("xota", "rref_line")
-# noise groups that are currents into sum
+# noise groups that act as a voltage on sum (the OTA, its bias sink and the vref line)
+INPUT_GROUPS = ("xota", "xbias_xmo", "rref_line")
+# noise groups that are currents into sum (the replica chain stays in xbias)
 CURRENT_GROUPS = ("xstage", "xstage_xm1", "xmirror", "xbias", "xreset")
 # switches in series with Cf in the second integration, sampled once at ota_out
 SAMPLED_GROUPS = ("xfilter",)
-NOISE_SPLIT = ("xstage.xm1", "rref_line")
+NOISE_SPLIT = ("xstage.xm1", "rref_line", "xbias.xmr", "xbias.xmo", "xbias.xmf")
 COEFFICIENT_BAND = (1e5, 1e6)
 
 
@@ -402,19 +402,47 @@ def band_median(frequency, values, name, spread=0.1):
     return middle
 
 
-def held_charge_gain(context, values):
-    """Held signal per electron at out, from settle, empty and one-photon frames."""
+def short_frames(context, values, name):
+    """Held outputs of settle, empty and one-photon frames, and the gate's step for the photon."""
     tfirst = first_cycle_time("frame.sp")
     end = sample_edges_expected(tfirst, 3)[-1] + 60e-9
-    control = "\n".join([".control", "set num_threads=1", "save v(out) v(sample)",
-                         f"tran 0.05n {end * 1e9:.1f}n 0 1n", "wrdata noise_frames.txt v(out) v(sample)", ".endc"])
-    run_ngspice(context, "noise_frames", build_deck(context, "frame.sp", values, control=control))
-    wave = measure.read_table(context.folder / "noise_frames.txt", 4)
+    control = "\n".join([".control", "set num_threads=1", "save v(out) v(sample) v(in)",
+                         f"tran 0.05n {end * 1e9:.1f}n 0 1n", f"wrdata {name}.txt v(out) v(sample) v(in)", ".endc"])
+    run_ngspice(context, name, build_deck(context, "frame.sp", values, control=control))
+    wave = measure.read_table(context.folder / f"{name}.txt", 6)
     held = held_from_wave(context, wave, tfirst, frames=3)
+
+    # gate before and after the photon's pulse, both inside the flat top
+    frame = tfirst + 2 * FRAME_CYCLES * CLOCK
+    step = np.interp(frame + 8 * CLOCK, wave[:, 0], wave[:, 5]) - np.interp(frame + 15 * CLOCK, wave[:, 0], wave[:, 5])
+    return held, step
+
+
+def held_charge_gain(context, values):
+    """Held signal per electron at out, and the gate node's capacitance, from short frames."""
+    held, step = short_frames(context, values, "noise_frames")
     gain = (held[1] - held[2]) / measure.PHOTON_ELECTRONS
     if not gain > 0:
         raise BenchError(f"one photon moved the held output by {gain * measure.PHOTON_ELECTRONS * 1e3:.4g} mV")
-    return gain
+    if not step > 0:
+        raise BenchError(f"one photon moved the gate by {step * 1e3:.4g} mV")
+    return gain, measure.PHOTON_ELECTRONS * measure.ELECTRON / step, held[1]
+
+
+# gate offset of the frozen-reset run
+GATE_OFFSET = 1e-3
+
+
+def frozen_reset_sensitivity(context, values, empty):
+    """Held output per volt of a gate level that stays for the whole frame.
+
+    The reset's kTC stays on the gate for the whole frame as a constant
+    current, which the filter cancels only as far as the OTA holds sum, so a
+    second run with vrst raised by GATE_OFFSET gives its weight.
+    """
+    raised = {**values, "vrst": values["vrst"] + GATE_OFFSET}
+    held, _ = short_frames(context, raised, "noise_offset")
+    return (held[1] - empty) / GATE_OFFSET
 
 
 def bench_noise(context):
@@ -428,7 +456,8 @@ def bench_noise(context):
     code, _, _ = find_trim(context, vrst)
     values = {"vrst": vrst, **trim_values(code)}
     run_ngspice(context, "noise", build_deck(context, "noise.sp", values))
-    charge_gain = held_charge_gain(context, values)
+    charge_gain, gate_capacitance, empty = held_charge_gain(context, values)
+    frozen = frozen_reset_sensitivity(context, values, empty)
 
     # small-signal coefficients of the same operating point
     gain = measure.read_table(context.folder / "noise_gain.txt", 4)
@@ -493,14 +522,19 @@ def bench_noise(context):
                 else "current" if group in CURRENT_GROUPS else "other")
         held = measure.weighted_variance(frequency, density, weights[kind]) * follower_gain**2
         flicker += measure.weighted_variance(frequency, flicker_density, weights[kind]) * follower_gain**2
-        after = measure.integrate_log(frequency, at_out[group][0] - np.abs(follower) ** 2 * density)
-        if after < -0.02 * held:
+        # A group that reaches out both through ota_out and after it (the
+        # reference chain) can cancel in part, so a small negative remainder is
+        # taken as zero, which overstates its noise.
+        through = measure.integrate_log(frequency, np.abs(follower) ** 2 * density)
+        after = measure.integrate_log(frequency, at_out[group][0]) - through
+        if after < -0.02 * through:
             raise BenchError(f"{group} gives less noise at out than through the follower")
         after = max(after, 0.0)
         after_total += after
         variance[group] = held + after
     kelvin = corner_temperature(context) + 273.15
     variance["precharge_ktc"] = BOLTZMANN * kelvin / cf * follower_gain**2
+    variance["frozen_reset_ktc"] = frozen**2 * BOLTZMANN * kelvin / gate_capacitance
 
     total = sum(variance.values())
     figures = {
@@ -510,6 +544,8 @@ def bench_noise(context):
         "sum_over_cf": ratio,
         "sum_conductance_us": conductance_over_cf * cf * 1e6,
         "cf_pf": cf * 1e12,
+        "gate_capacitance_pf": gate_capacitance * 1e12,
+        "frozen_reset_weight": abs(frozen),
         "follower_gain": follower_gain,
         "flicker_share_pct": 100 * flicker / total,
         "after_ota_out_e": measure.enc_electrons(after_total, charge_gain),
