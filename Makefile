@@ -5,7 +5,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/maincompress.toml
-CROSSING_BENCHES := stage frame reset_switch mirror ota_settle follower logic
+CROSSING_BENCHES := stage frame loop reset_switch mirror ota_settle follower logic
 
 .PHONY: all setup build bias check-bias test channel signoff crossings clean
 
