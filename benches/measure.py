@@ -8,6 +8,10 @@ import numpy as np
 ELECTRON = 1.602176634e-19
 PHOTON_ELECTRONS = 3000
 
+# the pixel's ADC: 10 bits over 0.5 V
+ADC_SPAN_MV = 500.0
+ADC_BITS = 10
+
 
 class MeasureError(Exception):
     """A table or waveform that cannot give the figure."""
@@ -144,6 +148,28 @@ def gm_peak(gate, current, half_window=0.010, tolerance=0.01):
     return float(gate[peak]), float(level), float(gate[peak] - gate[low]), float(gate[high] - gate[peak])
 
 
+def rest_point(gate, current, offset, half_window=0.010):
+    """Rest point offset above the gm peak, away from the load knee.
+
+    Returns the gate voltage, gm there, and the knee margin: how far the rest
+    point lies above the gate voltage where gm has fallen to half its peak
+    on the knee side (V).
+    """
+    peak, level, _, _ = gm_peak(gate, current, half_window)
+    if not offset >= 0:
+        raise MeasureError(f"rest offset {offset} must not be negative")
+    gate = np.asarray(gate, dtype=float)
+    gm = -np.gradient(np.asarray(current, dtype=float), gate)
+    vrst = peak + offset
+    if vrst > gate[-1]:
+        raise MeasureError("the rest point lies past the end of the sweep")
+    below = np.nonzero((gate < peak) & (gm < 0.5 * level))[0]
+    if len(below) == 0:
+        raise MeasureError("gm never falls to half its peak on the knee side")
+    knee = float(gate[below[-1]])
+    return float(vrst), float(np.interp(vrst, gate, gm)), float(vrst - knee)
+
+
 def signals_mv(held, baseline):
     """Signal of each frame: the held output of the empty frame minus the frame's own."""
     return (baseline - np.asarray(held, dtype=float)) * 1e3
@@ -191,6 +217,33 @@ def transfer_figures(photons, signal_mv):
         "full_scale_mv": at[1000.0] - at[0.0],
         "end_gain_ratio": end_gain,
     }
+
+
+def sqrt_slope_ratio(photons, signal_mv, first=30):
+    """Least ratio of the curve's secant slopes to the square-root code-step bound.
+
+    A code step under sqrt(n)/4 photons needs an incremental gain of at least
+    4 LSB / sqrt(n), whose integral is 8 LSB sqrt(n). For neighbouring sweep
+    points n1 < n2 with n1 >= first, the ratio is the signal rise over that
+    integral's rise, (s2 - s1) / (8 LSB (sqrt(n2) - sqrt(n1))), exact for a
+    square-root curve. Returns the least ratio and the pair where it falls.
+    """
+    photons = np.asarray(photons, dtype=float)
+    signal_mv = np.asarray(signal_mv, dtype=float)
+    if photons.ndim != 1 or photons.shape != signal_mv.shape:
+        raise MeasureError("photons and signal must be equal 1-D vectors")
+    if not np.all(np.isfinite(signal_mv)) or not np.all(np.isfinite(photons)):
+        raise MeasureError("the curve holds a value that is not finite")
+    if np.any(np.diff(photons) <= 0):
+        raise MeasureError("photon counts must increase")
+    inside = photons >= first
+    if inside.sum() < 2:
+        raise MeasureError(f"the sweep has fewer than two points from {first} photons")
+    lsb = ADC_SPAN_MV / 2**ADC_BITS
+    count, value = photons[inside], signal_mv[inside]
+    ratios = np.diff(value) / (8 * lsb * np.diff(np.sqrt(count)))
+    worst = int(np.argmin(ratios))
+    return float(ratios[worst]), (float(count[worst]), float(count[worst + 1]))
 
 
 def cds_weight(frequency, window):

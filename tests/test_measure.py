@@ -149,6 +149,59 @@ def test_transfer_truncated_sweep_fails():
         measure.transfer_figures(PHOTONS, sqrt_curve(5.0)[:-1])
 
 
+# square-root slope bound
+
+LSB_MV = 500 / 1024
+
+
+def test_sqrt_slope_ratio_of_square_root_curve():
+    # a sqrt(n) with a = 16 LSB is twice the bound 8 LSB sqrt(n) at every pair
+    ratio, _ = measure.sqrt_slope_ratio(PHOTONS, 16 * LSB_MV * np.sqrt(PHOTONS))
+    assert ratio == pytest.approx(2.0)
+
+
+def test_sqrt_slope_ratio_of_linear_curve_is_least_at_the_bottom():
+    # 0.1 mV per photon rises 1.5 mV from 35 to 50, where the bound rises 8 LSB (7.071 - 5.916) = 4.51 mV
+    ratio, pair = measure.sqrt_slope_ratio(PHOTONS, 0.1 * np.array(PHOTONS, dtype=float))
+    assert ratio == pytest.approx(1.5 / 4.5113, rel=1e-3)
+    assert pair == (35, 50)
+
+
+@pytest.mark.parametrize("flat, other", [(200, 700), (700, 200)])
+def test_sqrt_slope_ratio_finds_a_flat_stretch_wherever_it_is(flat, other):
+    signal = 16 * LSB_MV * np.sqrt(np.array(PHOTONS, dtype=float))
+    index = PHOTONS.index(flat)
+    signal[index + 1:] -= signal[index + 1] - signal[index]
+    index = PHOTONS.index(other)
+    signal[index + 1:] -= 0.5 * (signal[index + 1] - signal[index])
+    ratio, pair = measure.sqrt_slope_ratio(PHOTONS, signal)
+    assert ratio == pytest.approx(0.0, abs=1e-12)
+    assert pair[0] == flat
+
+
+def test_sqrt_slope_ratio_ignores_points_below_30_photons():
+    signal = 16 * LSB_MV * np.sqrt(np.array(PHOTONS, dtype=float))
+    signal[PHOTONS.index(20)] = signal[PHOTONS.index(10)]
+    ratio, _ = measure.sqrt_slope_ratio(PHOTONS, signal)
+    assert ratio == pytest.approx(2.0)
+
+
+def test_sqrt_slope_ratio_flipped_sign_goes_negative():
+    ratio, _ = measure.sqrt_slope_ratio(PHOTONS, -16 * LSB_MV * np.sqrt(PHOTONS))
+    assert ratio == pytest.approx(-2.0)
+
+
+def test_sqrt_slope_ratio_short_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.sqrt_slope_ratio([0, 1, 10, 35], [0, 2, 20, 60])
+
+
+@pytest.mark.parametrize("signal", [[0, 2, 20, float("nan"), 80], [0, 2, 20, 60]])
+def test_sqrt_slope_ratio_garbled_curve_fails(signal):
+    with pytest.raises(measure.MeasureError):
+        measure.sqrt_slope_ratio([0, 1, 35, 100, 200], signal)
+
+
 # gm peak
 
 def peaked_current(gate, centre, width, rising_slope=0.0):
@@ -184,6 +237,40 @@ def test_gm_peak_at_sweep_end_fails():
     gate = np.arange(0.2, 0.6, 1e-3)
     with pytest.raises(measure.MeasureError):
         measure.gm_peak(gate, peaked_current(gate, 0.7, 0.1))
+
+
+def test_rest_point_known_answer():
+    # parabolic gm, 3e-4 S at 0.7 V and zero 0.1 V away: it halves 0.1/sqrt(2) below the peak
+    gate = np.arange(0.2, 1.2, 0.5e-3)
+    vrst, gm, margin = measure.rest_point(gate, peaked_current(gate, 0.7, 0.1), 0.012)
+    assert vrst == pytest.approx(0.712, abs=1e-3)
+    assert gm == pytest.approx(3e-4 * (1 - 0.12**2), rel=2e-3)
+    assert margin == pytest.approx(0.012 + 0.1 / math.sqrt(2), abs=1e-3)
+
+
+@pytest.mark.parametrize("cliff, expected", [(0.65, 0.062), (0.75, 0.012 + 0.1 / math.sqrt(2))])
+def test_rest_point_margin_counts_the_knee_side_only(cliff, expected):
+    # gm drops to zero past a cliff 50 mV from the peak, on the knee side or on the far side
+    gate = np.arange(0.2, 1.2, 0.5e-3)
+    gm = 3e-4 * (1 - ((gate - 0.7) / 0.1) ** 2)
+    gm[(gate < cliff) if cliff < 0.7 else (gate > cliff)] = 0.0
+    gm = np.clip(gm, 0, None)
+    current = -np.concatenate([[0], np.cumsum(0.5 * (gm[1:] + gm[:-1]) * np.diff(gate))])
+    _, _, margin = measure.rest_point(gate, current, 0.012)
+    assert margin == pytest.approx(expected, abs=1.5e-3)
+
+
+def test_rest_point_negative_offset_fails():
+    gate = np.arange(0.2, 1.2, 0.5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.rest_point(gate, peaked_current(gate, 0.7, 0.1), -0.01)
+
+
+def test_rest_point_without_a_knee_fails():
+    gate = np.arange(0.5, 1.2, 0.5e-3)
+    current = -3e-4 * gate - 2e-4 * (gate - 0.6) ** 2
+    with pytest.raises(measure.MeasureError):
+        measure.rest_point(gate, current, 0.012)
 
 
 # noise
