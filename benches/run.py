@@ -271,30 +271,39 @@ def bench_transfer(context):
     held = held_from_wave(context, wave, tfirst, frames)
     signal = measure.signals_mv(held[1:], held[1])
     figures = measure.transfer_figures(TRANSFER_PHOTONS, signal)
+    ratio, (low, high) = measure.sqrt_slope_ratio(TRANSFER_PHOTONS, signal)
+    print(f"The least slope ratio to the square-root code-step bound falls between {low:.0f} and {high:.0f} photons.")
     curve = context.folder / "transfer_curve.csv"
     with open(curve, "w") as handle:
         handle.write("photons,signal_mv\n")
         for photons, value in zip(TRANSFER_PHOTONS, signal):
             handle.write(f"{photons},{value:.4f}\n")
-    return {**figures, "trim_code": trim["trim_code"], "residual_ua": trim["residual_ua"]}
+    return {**figures, "sqrt_slope_ratio": ratio, "trim_code": trim["trim_code"], "residual_ua": trim["residual_ua"]}
+
+
+# vrst sits this far above the gm peak, away from the knee, so that the knee's
+# mismatch (about 4 mV sigma) never reaches the rest point
+REST_OFFSET = 0.012
 
 
 def bench_bias(context):
-    """gm peak of the input stage on nominal devices, for the bias table."""
+    """Rest point of the input stage on nominal devices, for the bias table."""
     deck = build_deck(context, "bias.sp", {})
     deck = deck.replace(f".include {ROOT / 'design' / 'channel.spice'}\n", "")
     run_ngspice(context, "bias", deck)
     sweep = measure.read_table(context.folder / "bias_sweep.txt", 2)
     gate, current = sweep[:, 0], sweep[:, 1]
-    vrst, gm, below, above = measure.gm_peak(gate, current)
+    peak, peak_gm, _, _ = measure.gm_peak(gate, current)
+    vrst, gm, margin = measure.rest_point(gate, current, REST_OFFSET)
     rest = float(np.interp(vrst, gate, current))
-    row = f"{context.corner},{vrst:.3f},{gm * 1e3:.3f},{below * 1e3:.0f},{above * 1e3:.0f},{rest * 1e6:.1f}\n"
+    row = (f"{context.corner},{vrst:.3f},{gm * 1e3:.3f},{peak:.3f},{peak_gm * 1e3:.3f},"
+           f"{margin * 1e3:.1f},{rest * 1e6:.1f}\n")
     rows = os.environ.get("MAINCOMPRESS_BIAS_ROWS")
     if rows:
         with open(rows, "a") as handle:
             handle.write(row)
-    return {"vrst_v": vrst, "gm_peak_ms": gm * 1e3, "flat_below_mv": below * 1e3, "flat_above_mv": above * 1e3,
-            "rest_current_ua": rest * 1e6}
+    return {"vrst_v": vrst, "gm_rest_ms": gm * 1e3, "gm_peak_v": peak, "gm_peak_ms": peak_gm * 1e3,
+            "knee_margin_mv": margin * 1e3, "rest_current_ua": rest * 1e6}
 
 
 WINDOW = 8 * CLOCK

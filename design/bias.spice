@@ -3,21 +3,29 @@
 .subckt bias ibias ota_bias fol_bias vbn sum vdd vss
 
 * reference diode, 10 uA from the bench
-XMR ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* L=4 for every device on ibias, so the replica feed matches within about 0.5 percent
+XMR ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * 10 uA sinks for the OTA and follower
-XMO ota_bias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
-XMF fol_bias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.6 ps=8.6
+XMO ota_bias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMF fol_bias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* 8 uA into a PMOS diode for the replica feed
-XMP pref ibias vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XPD pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=33 ps=33
-* low Vov so that vbn can reach 1.4 V at 1.62 V
-XPR vbn pref vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=33 ps=33
+* 4 uA into a PMOS diode for the replica feed
+XMP pref ibias vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=7.0 ps=7.0
+XPD pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=66.6 ps=66.6
+
+* feed filter, about 1 MOhm into 10 pF
+* The replica current flows into sum, so the flicker noise of XMR, XMP and XPD is kept
+* out of the 1 to 10 MHz band here. A large C keeps the resistor's own noise low above the pole.
+XRP pref pref_filtered vss sky130_fd_pr__res_high_po_0p35 l=1004.2
+XCP1 vdd pref_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=121.2 ps=121.2
+XCP2 vdd pref_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=121.2 ps=121.2
+
+* low Vov so that vbn can reach 1.35 V at 1.62 V, long L for low flicker noise
+XPR vbn pref_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=66.6 ps=66.6
 
 * load replica with its source on sum, so vbn - sum holds at full scale
-* two separate instances average two mismatch draws
-XRN1 vbn vbn sum vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.2 ad=0.23 as=0.23 pd=2.2 ps=2.2
-XRN2 vbn vbn sum vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.2 ad=0.23 as=0.23 pd=2.2 ps=2.2
+* 4 by 1 um keeps the knee's sigma near 3 mV of gate voltage
+XRN1 vbn vbn sum vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 .ends bias

@@ -3,18 +3,18 @@
 .subckt input_stage in sum vbn vdd vss
 
 * branch 1, high gain
-* degeneration flattens the gm peak that vrst sits on (about 0.55 kOhm)
-XR1 vdd s1 vss sky130_fd_pr__res_high_po_1p41 l=2
-* W/L 80 keeps Vsg near 1.2 V at ss_cold, gate about 0.1 pF
-XM1 d1 in s1 s1 sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=6.0 as=6.96 pd=43 ps=50
-* 10x the replica, so the knee sits near 50 uA at every corner
-* short L keeps the taper soft past the gm peak
-XMN1 d1 vbn sum vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17.2
+* degeneration, about 1.1 kOhm at ss, flattens gm around the rest point
+XR1 vdd s1 vss sky130_fd_pr__res_high_po_1p41 l=3
+* W/L 137 at L=0.35 gives more gm for less gate area than 40/0.5, and lifts vrst by 70 mV
+XM1 d1 in s1 s1 sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=8 ad=7.2 as=8.35 pd=51.6 ps=60
+* 13.5 times the replica's W/L at the replica's L, so the knee sits near 55 uA.
+* L=1 and 60 um keep its threshold sigma near 0.5 mV.
+XMN1 d1 vbn sum vss sky130_fd_pr__nfet_01v8 w=54 l=1 nf=4 ad=7.83 as=11.75 pd=55.2 ps=83
 
-* branch 2, linearised by about 27 kOhm, carries the large signals
-XR2 vdd s2 vss sky130_fd_pr__res_high_po_0p35 l=25
+* branch 2, linearised by about 34 kOhm, carries the large signals
+XR2 vdd s2 vss sky130_fd_pr__res_high_po_0p35 l=32
 XM2 d2 in s2 s2 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
-* bends branch 2 near full scale without clamping it
-XMN2 d2 vbn sum vss sky130_fd_pr__nfet_01v8 w=8 l=0.3 nf=2 ad=1.16 as=2.32 pd=8.6 ps=17.2
+* knee near 27 uA, so branch 2 stays linear to full scale
+XMN2 d2 vbn sum vss sky130_fd_pr__nfet_01v8 w=27 l=1 nf=2 ad=3.92 as=7.83 pd=28.6 ps=57.2
 
 .ends input_stage
