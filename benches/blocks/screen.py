@@ -110,6 +110,59 @@ def trim_currents(corner, seed, design):
     return -np.array(current)
 
 
+# flip-filter weighting of a current into sum, referred to the integrator output
+WINDOW = 48e-9
+FEEDBACK_CAPACITANCE = 3.1e-12
+NOISE_GROUPS = [("xstage.xm1", "M1"), ("xstage", "rest of the stage"), ("xbias", "bias and replica"),
+                ("xmirror", "subtraction mirror")]
+
+
+def noise_shares(corner, design, vrst, code, gain):
+    """ENC (e rms) of each block's current noise into a held sum.
+
+    gain is the held signal per electron at the integrator output (V/e).
+    """
+    with tempfile.TemporaryDirectory() as folder:
+        folder = Path(folder)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        cells = "".join((design / f"{cell}.spice").read_text() for cell in ("input_stage", "bias", "subtract_mirror"))
+        body = (ROOT / "benches" / "blocks" / "stage_noise.sp").read_text()
+        title, _, rest = body.partition("\n")
+        rest = rest.replace("vrst=0.64 code=22", f"vrst={vrst} code={code}")
+        (folder / "deck.sp").write_text("\n".join([title, header(corner, 0), cells, rest]))
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+        if result.returncode != 0 or "error" in result.stdout.lower():
+            raise RuntimeError(result.stdout[-2000:] + result.stderr[-2000:])
+        vectors = measure.read_raw_ascii(folder / "stage_noise.raw")
+    frequency = vectors["frequency"]
+    phase = np.pi * frequency * WINDOW
+    weight = 64 * np.sin(phase) ** 4 * np.cos(phase) ** 2 / (2 * np.pi * frequency * FEEDBACK_CAPACITANCE) ** 2
+    variance = {label: 0.0 for _, label in NOISE_GROUPS}
+    total = 0.0
+    for name, density in vectors.items():
+        # a device's total is onoise.m.PATH.MODEL, its parts carry one more suffix
+        if name.startswith("onoise.m."):
+            path = name[len("onoise.m."):].lower()
+            if not re.search(r"\.msky130_fd_pr__\w+$", path):
+                continue
+        elif name.startswith("onoise_") and name not in ("onoise_spectrum", "onoise_total"):
+            if name.endswith(("_1overf", "_thermal")):
+                continue
+            path = name[len("onoise_"):].removeprefix("r.").lower()
+        else:
+            continue
+        value = float(np.trapezoid(density * weight, frequency))
+        for prefix, label in NOISE_GROUPS:
+            if path.startswith(prefix) or f".{prefix}." in f".{path}":
+                variance[label] += value
+                break
+        total += value
+    spectrum = float(np.trapezoid(vectors["onoise_spectrum"] * weight, frequency))
+    if abs(total - spectrum) > 0.05 * spectrum:
+        print(f"grouped sources give {total:.4g}, the spectrum {spectrum:.4g} V^2")
+    return {label: np.sqrt(value) / gain for label, value in variance.items()}, np.sqrt(spectrum) / gain
+
+
 def figures(gate, current, vrst):
     """gm at vrst over one photon, the gm peak and the knee, all in gate volts."""
     gm = np.gradient(current, -gate)
@@ -198,7 +251,16 @@ def main(argv=None):
     parser.add_argument("-j", type=int, default=2)
     parser.add_argument("--sensitivity", action="store_true")
     parser.add_argument("--trim", action="store_true", help="trim steps of the mirror over the seeds")
+    parser.add_argument("--noise", type=float, metavar="UV_PER_E",
+                        help="ENC shares, given the held gain at the integrator output")
+    parser.add_argument("--code", type=int, default=22)
     args = parser.parse_args(argv)
+    if args.noise:
+        shares, total = noise_shares(args.corner, args.design, args.vrst, args.code, args.noise * 1e-6)
+        for label, value in shares.items():
+            print(f"{label}: {value:.0f} e")
+        print(f"all three blocks: {total:.0f} e")
+        return 0
     if args.trim:
         with concurrent.futures.ThreadPoolExecutor(args.j) as pool:
             runs = list(pool.map(lambda seed: trim_currents(args.corner, seed, args.design),
