@@ -478,11 +478,17 @@ the 0.55 V sum. This has not been changed yet.
 **Trim units shared one mismatch draw.** The cells were single instances with
 m = 2 to 32 and one shared resistor, so the units of a cell drew one threshold
 and the simulated spread of a cell was that of one unit. Every unit is now
-its own 1 by 4 um instance with its own 727 um resistor, so the binary
-weights get their real spread. Over the 24 seeds
-the steps stay between 0.30 and 0.37 uA at ss_hot and ss_cold, so the trim
-stays monotonic (``benches/blocks/screen.py ss_hot --trim``, the mirror alone
-with sum held at 0.55 V).
+its own 1 by 4 um instance, so the binary weights get their real spread.
+
+**A resistor per trim unit took 46 mm of poly.** Each of the 63 units first had
+its own 727 um res_high_po, about 46 mm of resistor in all and 63 extra
+devices in every run. The units of a cell now share one resistor of 727 um
+over the unit count, as before, which keeps 0.25 V of degeneration in 1.4 mm
+of poly. A cell's resistor is one device with one mismatch draw, which is
+what the layout will hold. Over the 24 seeds the steps stay between 0.21 and
+0.40 uA at ss_hot and ss_cold, so the trim stays monotonic
+(``benches/blocks/screen.py ss_hot --trim`` and ss_cold, the mirror alone with
+sum held at 0.55 V, schematic).
 
 **The trim range started above the new stage's rest current.** With the
 replica current halved and the loads at 1 um, the current into sum at vrst
