@@ -42,10 +42,18 @@ between 38 and 42 uA (bias table).
 threshold at -20 C, so with the earlier 40 by 0.5 um M1 vrst was 0.42 V there,
 and the gate reached about -0.27 V at 3e6 electrons (vrst from the bias table
 less the 0.69 V swing). M1 is now 48 by 0.35 um and vrst 0.49 V at ss_cold,
-so the gate reaches about -0.2 V. A wider M1 only lowers this
+so the gate reaches about -0.24 V. A wider M1 only lowers this
 logarithmically, and M1 must stay a pfet_01v8. The reset switch's NMOS
-junction is then forward biased by about 0.2 V at -20 C, which has not been
-simulated at the gate yet. This is listed as open.
+junction is then forward biased by about 0.24 V at -20 C. The junctions are in
+every transient (junction areas on both devices), so we measured what the
+gate loses. In the frame testbench's deck at ss_cold (the deck that
+``signoff sim signoff/maincompress.toml frame --corner ss_cold`` writes, run
+again with v(in) and the vrst line's current saved), the gate's lowest level is
+-0.237 V in the full-scale frame, and the charge that flows through the reset
+switch from the end of the reset to the sample is 5 e, against 0.1 e in an
+empty frame and 3e6 e collected. The junction currents (ibd and ibs of both
+devices) read below 1 pA, the size of the simulator's gmin current. The
+loss is negligible, so the plan's -0.1 V is not a limit here.
 
 **The replica feed was the largest noise source at ss_hot.** The replica's
 8 uA flowed into sum through XPR, whose gate followed the unfiltered flicker
