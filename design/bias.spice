@@ -12,7 +12,7 @@ XMF fol_bias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16
 
 * 4 uA into a PMOS diode for the replica feed
 XMP pref ibias vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=4 ad=0.93 as=0.93 pd=7.0 ps=7.0
-XPD pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=66.6 ps=66.6
+XPD pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=8 ad=27.84 as=27.84 pd=193.2 ps=193.2
 
 * feed filter, about 1 MOhm into 10 pF
 * The replica current flows into sum, so the flicker noise of XMR, XMP and XPD is kept
@@ -21,8 +21,8 @@ XRP pref pref_filtered vss sky130_fd_pr__res_high_po_0p35 l=1004.2
 XCP1 vdd pref_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=121.2 ps=121.2
 XCP2 vdd pref_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=121.2 ps=121.2
 
-* low Vov so that vbn can reach 1.35 V at 1.62 V, long L for low flicker noise
-XPR vbn pref_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=66.6 ps=66.6
+* low Vov so that vbn can reach 1.4 V at 1.62 V (0.22 V left at ss_cold), long L for low flicker noise
+XPR vbn pref_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=8 ad=27.84 as=27.84 pd=193.2 ps=193.2
 
 * load replica with its source on sum, so vbn - sum holds at full scale
 * 4 by 1 um keeps the knee's sigma near 3 mV of gate voltage
