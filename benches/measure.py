@@ -73,14 +73,20 @@ def read_raw_ascii(path):
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def falling_edges(time, signal, threshold):
-    """Times where signal crosses threshold downward, linearly interpolated."""
+def time_series(time, values, name="signal"):
+    """time and values as equal 1-D float vectors, time strictly rising."""
     time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
-        raise MeasureError("time and signal must be equal 1-D vectors")
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise MeasureError(f"time and {name} must be equal 1-D vectors")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time is not strictly increasing")
+    return time, values
+
+
+def falling_edges(time, signal, threshold):
+    """Times where signal crosses threshold downward, linearly interpolated."""
+    time, signal = time_series(time, signal)
     above = signal > threshold
     index = np.nonzero(above[:-1] & ~above[1:])[0]
     fraction = (signal[index] - threshold) / (signal[index] - signal[index + 1])
@@ -422,12 +428,7 @@ def on_spans(time, drive):
     A span still open at an end of the record runs to that end. A drive
     that never turns on and off again inside the record fails.
     """
-    time = np.asarray(time, dtype=float)
-    drive = np.asarray(drive, dtype=float)
-    if time.ndim != 1 or time.shape != drive.shape or len(time) < 2:
-        raise MeasureError("time and drive must be equal 1-D vectors")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time is not strictly increasing")
+    time, drive = time_series(time, drive, "drive")
     if not np.all(np.isfinite(drive)):
         raise MeasureError("the drive holds a value that is not finite")
     rises = falling_edges(time, -drive, 0.0)
@@ -479,10 +480,7 @@ def handover_gaps(time, first, second):
 
 def value_change(time, signal, reference, instant):
     """signal at instant less signal at reference, both inside the record."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
-        raise MeasureError("time and signal must be equal 1-D vectors")
+    time, signal = time_series(time, signal)
     for moment in (reference, instant):
         if not time[0] <= moment <= time[-1]:
             raise MeasureError(f"{moment:.4g} s lies outside the record")

@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import csv
+import os
 import re
 import subprocess
 import sys
@@ -16,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
-COMBINED = "/opt/pdk/sky130A/libs.tech/combined"
+COMBINED = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined")
 CORNERS = {
     "tt": ("tt", "nom", 27, 1.8),
     "ss_cold": ("ss", "high", -20, 1.62),
