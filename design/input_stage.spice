@@ -1,4 +1,4 @@
-* maincompress input stage: two PMOS branches into triode NMOS loads
+* maincompress input stage: three PMOS branches into triode NMOS loads
 
 .subckt input_stage in sum vbn vdd vss
 
@@ -11,10 +11,18 @@ XM1 d1 in s1 s1 sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=8 ad=7.2 as=8.35 pd=51.6 
 * L=1 and 60 um keep its threshold sigma near 0.5 mV.
 XMN1 d1 vbn sum vss sky130_fd_pr__nfet_01v8 w=54 l=1 nf=4 ad=7.83 as=11.75 pd=55.2 ps=83
 
-* branch 2, linearised by about 34 kOhm, carries the large signals
-XR2 vdd s2 vss sky130_fd_pr__res_high_po_0p35 l=32
+* branch 2, linearised by about 51 kOhm, carries the large signals
+* Longer R2 trims the top of the curve, so branch 3 fits in the full scale.
+XR2 vdd s2 vss sky130_fd_pr__res_high_po_0p35 l=48
 XM2 d2 in s2 s2 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * knee near 27 uA, so branch 2 stays linear to full scale
 XMN2 d2 vbn sum vss sky130_fd_pr__nfet_01v8 w=27 l=1 nf=2 ad=3.92 as=7.83 pd=28.6 ps=57.2
+
+* branch 3, about 17 kOhm, fills in between the branch 1 knee and 300 photons
+* It rests near 0.7 uA and adds about 4 percent to the one-photon gain.
+XR3 vdd s3 vss sky130_fd_pr__res_high_po_0p35 l=16
+XM3 d3 in s3 s3 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* 1.25 times the replica, so the branch clamps near 4.5 uA, at about 300 photons
+XMN3 d3 vbn sum vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 .ends input_stage
