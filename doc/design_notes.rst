@@ -36,7 +36,7 @@ the side away from the knee.
 because the replica sees a large drain voltage and the loads a small one. At
 0.2 um the current into sum at vrst stayed between 45 and 51 uA at every
 corner. With the loads and the replica now at the same 1 um length it stays
-between 38 and 42 uA (bias table).
+between 38.6 and 42.6 uA with the third branch (bias table).
 
 **The gate falls below -0.1 V at ss_cold.** pfet_01v8 has about 1.05 V of
 threshold at -20 C, so with the earlier 40 by 0.5 um M1 vrst was 0.42 V there,
@@ -92,15 +92,24 @@ sum carries the noise of XPR itself, which the filter does not reach. A replica 
 does not enter sum (its source on vref, for example) would remove it, at the
 cost of vbn no longer following sum.
 
-**The curve is too flat from 100 to 200 photons (open).** A code step under
-sqrt(n)/4 photons of the 10-bit, 0.5 V ADC (0.488 mV LSB) needs an
+**The curve was too flat from 100 to 200 photons (partly open).** A code
+step under sqrt(n)/4 photons of the 10-bit, 0.5 V ADC (0.488 mV LSB) needs an
 incremental gain of at least 4 LSB / sqrt(n), 1.95 mV / sqrt(n), whose
 integral is 3.9 mV sqrt(n). The transfer bench prints sqrt_slope_ratio, the
 least ratio over neighbouring sweep points from 30 photons up of the signal's
 rise to that integral's rise, (s2 - s1) / (3.9 mV (sqrt(n2) - sqrt(n1))).
 This secant ratio is exact for a square-root curve and is a design figure,
-not a row. The branch 1 clamp leaves only branch 2 between 100 and 200
-photons, and every attempt so far falls short there.
+not a row. We aim for at least 1.15 at ss_cold and ss_hot.
+
+Branch 1 is linear up to its knee near 55 photons and then clamps, and branch
+2 alone gave too little between 100 and 200 photons. A third branch now fills
+that gap. It is a copy of branch 2 with about 17 kOhm of degeneration (R3)
+and a 5 by 1 um load (MN3, 1.25 times the replica), so it rests near 0.7 uA
+and clamps at 4.1 to 4.5 uA near 300 photons. Because branch 2 grows faster
+than linearly, most of the full scale was spent above 400 photons, so R2 went
+from 34 to about 51 kOhm to make room for branch 3 within the full scale at
+ff_cold. The rest current rises by about 0.7 uA (bias table), and branch 3 adds
+about 4 percent to the one-photon gain.
 
 .. list-table::
    :header-rows: 1
@@ -108,31 +117,59 @@ photons, and every attempt so far falls short there.
    * - Attempt
      - Least ratio, ss_hot
      - Least ratio, ss_cold
+     - Full scale, ff_cold
      - Why it fell short
    * - Earlier stage (0.2 um loads, vrst at the gm peak)
      - 0.92 (100 to 200 photons)
      - 
+     - 
      - The short loads taper branch 1 softly, but not past about 100 photons.
-   * - Long matched loads, vrst 12 mV above the peak (this design)
-     - 0.59 (100 to 200 photons)
-     - 0.66 (100 to 200 photons)
+   * - Long matched loads, vrst 12 mV above the peak
+     - 0.56 (100 to 200 photons)
+     - 0.71 (100 to 200 photons)
+     - 473 mV
      - L = 1 um loads clamp harder, so branch 1 adds almost nothing past 100 photons.
    * - Branch 2 stronger or bent earlier (DC sweeps only)
      - 0.8 to 1.0 in the DC estimate
      - 
+     - about 600 mV
      - R2 of 12 kOhm lifts 100 to 200 photons, but the full scale at ff_cold
-       rises to about 600 mV. A smaller MN2 (8 to 14 um at L = 1, or 3 to 6 um
+       rises too far. A smaller MN2 (8 to 14 um at L = 1, or 3 to 6 um
        at L = 0.2 to 0.3) clamps branch 2 above 300 to 400 photons, where the
        curve goes flat.
+   * - 4: third branch (R3 17 kOhm, MN3 4 by 1 um), R2 unchanged
+     - 1.29 (100 to 200 photons)
+     - 1.13 (200 to 400 photons)
+     - 501 mV
+     - The full scale at ff_cold passes the 500 mV of the specification.
+   * - 5: third branch (MN3 5 by 1 um), R2 of 51 kOhm (this design)
+     - 1.05 (400 to 700 photons)
+     - 1.18 (400 to 700 photons)
+     - 468 mV
+     - Met at ss_cold. At ss_hot the weaker branch 2 leaves 400 to 700
+       photons short.
 
-The first two rows come from ``signoff sim signoff/maincompress.toml transfer
---corner ss_hot --samples 0`` (and ss_cold) on the schematic. The DC estimate
-maps the stage's DC current onto the held signal with a gain fitted to the
-transfer at ss_hot. Between 100 and 200 photons the transfer's ratio is about
-0.75 of the DC estimate, because sum rises and the gate capacitance grows at
-large signals. A closer fit needs a third branch whose load
-clamps near 300 to 400 photons, or a branch 1 that tapers from 50 to 300
-photons without giving back the knee's matching.
+Attempt 5 gives a full scale of 296 mV at ss_cold and 268 mV at ss_hot, and
+one photon of 3.45, 2.94 and 4.66 mV at ss_cold, ss_hot and ff_cold. Attempt
+4 gave 324 and 288 mV of full scale at ss_cold and ss_hot. The second row and
+rows 4 and 5 come from ``signoff sim signoff/maincompress.toml transfer
+--corner ss_hot --samples 0`` (and ss_cold, ff_cold) on the schematic. The DC
+estimate maps the stage's DC current onto the held signal with a gain fitted
+to the transfer. Above 100 photons the transfer's ratio is about 0.72 of the
+DC estimate, because sum rises and the gate capacitance grows at large
+signals, so we look for at least 1.6 in the DC estimate.
+
+The DC estimate shows where the rest of the margin lies. Between R2, R3 and
+MN3 we could not lift the least DC ratio at ss_hot above about 1.6 while
+holding the DC full scale at ff_cold to that of the second row, because
+branch 1 still spends about 150 mV at ss_cold on its first 50 photons. With
+vrst at the gm peak instead of 12 mV above it, and attempt 5's branches, the
+DC estimate gives the same least ratio (1.46 at ss_cold and 1.47 at ss_hot)
+with a full scale about 60 mV lower at every corner, which would leave room
+for a stronger branch 2. The rest current then rises by about 4 uA (46.6 uA
+at ss_hot, inside the trim range) and the knee margin falls to about 30 mV.
+This needs a new rule for the bias table and the 24-seed runs, and has not
+been tried in the transfer yet.
 
 Mismatch
 --------
