@@ -151,7 +151,12 @@ about 4 percent to the one-photon gain.
 
 Attempt 5 gives a full scale of 296 mV at ss_cold and 268 mV at ss_hot, and
 one photon of 3.45, 2.94 and 4.66 mV at ss_cold, ss_hot and ff_cold. Attempt
-4 gave 324 and 288 mV of full scale at ss_cold and ss_hot. The second row and
+4 gave 324 and 288 mV of full scale at ss_cold and ss_hot. Over the 24
+mismatch seeds of ``signoff sim signoff/maincompress.toml transfer --corner
+ss_hot --samples 24`` (schematic), attempt 5 gives one photon of 2.89 to
+3.01 mV, a full scale of 243 to 295 mV, an end gain ratio of at most 0.034,
+a gain spread of 1.3 percent and a least ratio of 1.02 to 1.07. The 24-seed
+run at ss_cold has not been made yet. The second row and
 rows 4 and 5 come from ``signoff sim signoff/maincompress.toml transfer
 --corner ss_hot --samples 0`` (and ss_cold, ff_cold) on the schematic. The DC
 estimate maps the stage's DC current onto the held signal with a gain fitted
