@@ -149,8 +149,9 @@ about 4 percent to the one-photon gain.
      - Met at ss_cold. At ss_hot the weaker branch 2 leaves 400 to 700
        photons short.
 
-Attempt 5 gives a full scale of 296 mV at ss_cold and 268 mV at ss_hot, and
-one photon of 3.45, 2.94 and 4.66 mV at ss_cold, ss_hot and ff_cold. Attempt
+Attempt 5 gives a full scale of 296 mV at ss_cold, 268 mV at ss_hot and
+355 mV at tt, one photon of 3.45, 2.94, 4.66 and 3.61 mV at ss_cold, ss_hot,
+ff_cold and tt, and a least ratio of 1.46 at tt. Attempt
 4 gave 324 and 288 mV of full scale at ss_cold and ss_hot. Over the 24
 mismatch seeds of ``signoff sim signoff/maincompress.toml transfer --corner
 ss_hot --samples 24`` (schematic), attempt 5 gives one photon of 2.89 to
