@@ -385,6 +385,10 @@ CURRENT_GROUPS = ("xstage", "xstage_xm1", "xmirror", "xbias", "xreset")
 SAMPLED_GROUPS = ("xfilter",)
 NOISE_SPLIT = ("xstage.xm1", "rref_line", "xbias.xmr", "xbias.xmo", "xbias.xmf")
 COEFFICIENT_BAND = (1e5, 1e6)
+# a and g are read a little higher, above the replica's and the loads' slow
+# poles, which bend a below about 300 kHz, and still well below the loop's
+# bandwidth.
+INPUT_BAND = (3e5, 3e6)
 
 
 def corner_temperature(context):
@@ -475,7 +479,7 @@ def bench_noise(context):
     frequency = drive[:, 0]
     on_sum, on_ota, on_out, across_cf = complex_columns(drive, 4)
     charge = across_cf / (on_sum - on_ota)
-    ratio, conductance_over_cf = measure.input_coefficients(frequency, on_ota / on_sum, *COEFFICIENT_BAND)
+    ratio, conductance_over_cf = measure.input_coefficients(frequency, on_ota / on_sum, *INPUT_BAND)
     follower = on_out / on_ota
     follower_gain = band_median(frequency, np.abs(follower), "the follower gain")
     feedback = measure.read_table(context.folder / "noise_feedback.txt", 8)
