@@ -735,6 +735,61 @@ the reference diode 47 e, all through the follower's current source, against
 64 e of kT/C on the ADC's 1 pF. A filter on
 the follower's gate line would take most of this out.
 
+**The reset's kTC stays on the gate for the whole frame and does not quite
+cancel.** The subtraction removes a constant current only as far as the OTA
+holds sum, and the gate's reset noise is such a current for the whole frame.
+.noise cannot see it, because the reset switch is open in the second
+integration. The noise bench now runs the short frames twice, the second time
+with vrst 1 mV higher, and adds the held output per volt of gate offset
+(0.58 V/V at ss_hot, against about 3.3 V/V for a photon's gate step) times
+sqrt(kT / C_gate), with C_gate from the photon's gate step (0.60 pF). It adds
+53 e at ss_hot. The OTA's own noise at the precharge is not stored on Cf,
+because plate A is precharged from the vref line and not from sum.
+
+**The reference diode's noise reaches out by three paths.** It feeds the OTA,
+the follower and the replica, which can cancel in part at out, so its remainder
+after ota_out came out a few percent negative and stopped the bench. The
+bench now splits the reference diode, the OTA's sink and the follower's sink
+out of the bias block, weights the OTA's sink as a voltage on sum, and takes a
+remainder below zero by less than 2 percent of what passes the follower as
+zero, which overstates the noise slightly.
+
+**a and g drifted across their band with the third branch.** The replica's
+and the loads' slow poles bend the ratio of ota_out to sum below about
+300 kHz, so a spread by 0.034 between 100 kHz and 1 MHz at ss_hot, over the
+bench's 10 percent. a and g are now read between 300 kHz and 3 MHz, still
+well below the loop's bandwidth (0.318 and 8.1 uS at ss_hot).
+
+**ENC is 264 e at ss_hot on the schematic.** The shares of the channel as
+built, from ``signoff sim signoff/maincompress.toml noise --corner ss_hot``,
+in e rms:
+
+==========================================  ======
+Source                                      ENC
+==========================================  ======
+M1                                          109
+input stage without M1                      81
+subtraction mirror                          101
+OTA                                         111
+OTA's bias sink                             9
+vref line                                   27
+bias block, replica chain                   59
+reference diode                             85
+follower's bias sink                        35
+follower, sample switch and ADC             95
+filter switches                             19
+drivers                                     46
+precharge kT/Cf                             35
+reset kTC frozen on the gate                53
+other bench sources                         6
+enc_e                                       264
+held charge gain (uV/e at out)              0.975
+==========================================  ======
+
+The reference diode is now the largest share outside the signal path. It
+reaches the replica through the 16 kHz filter, but the OTA and the follower
+through their own gate lines.
+
 Testbenches
 -----------
 

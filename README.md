@@ -3,8 +3,8 @@
 maincompress is one channel of a hybrid X-ray pixel front end that records
 bursts at 4.5 MHz. It resolves a single 10 keV photon (3000 electrons) and
 still fits 1000 photons into the 0.5 V span of the pixel's 10-bit SAR ADC.
-Two PMOS branches turn the detector charge into a current through NMOS loads
-that sit in triode at rest and rise in resistance with signal, so the
+Three PMOS branches turn the detector charge into a current through NMOS
+loads that sit in triode at rest and rise in resistance with signal, so the
 response bends toward a square root. A flip-capacitor filter integrates that
 current twice around the photon's arrival and subtracts, and a source follower
 hands the result to the ADC's 1 pF sampling capacitor. The channel uses SKY130
@@ -18,7 +18,8 @@ hands the result to the ADC's 1 pF sampling capacitor. The channel uses SKY130
   in ---------+--[input_stage]-- sum ------+--------[flip_filter + ota]-- ota_out --[follower]-- out -> 1 pF ADC
               M1 + MN1 branch    (virtual  |          Cf flips A/B,          pfet_01v8_lvt,
               M2 + MN2 branch     ground)  |          unity switch in        sample switch
-              vbn (load replica)           |          reset and flat top
+              M3 + MN3 branch              |          reset and flat top
+              vbn (load replica)           |
                                    [subtract_mirror] <- iref, trim0..trim5
  clk, rst_n, enable -> [sequencer] -> phases -> [drivers] -> every switch      [bias] <- ibias
 ```
@@ -66,7 +67,7 @@ testbenches feed it as listed here.
 | vpre | bias | 0.43 V, line resistance at most 500 Ohm |
 | iref | bias | 7 uA into the pin from vdd, reference of the subtraction mirror |
 | ibias | bias | 10 uA into the pin from vdd, reference of the OTA and follower bias |
-| trim0 to trim5 | static logic | subtraction trim code, trim0 the least significant bit, about 0.34 uA a step from about 38 uA at code 0 |
+| trim0 to trim5 | static logic | subtraction trim code, trim0 the least significant bit, about 0.33 uA a step from about 34.5 uA at code 0 |
 | rst, pre, unity, phi_a, phi_b, sample | logic | the six phases from the sequencer |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -81,9 +82,11 @@ make channel
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. Each
-make target creates a Python environment in build/venv from
-requirements.txt the first time.
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+`make crossings` runs each block's shortest bench at the crossings of the
+supply, temperature and process ranges (benches/crossings.toml, outside CI),
+and doc/crossings.rst records its results. Each make target creates a Python
+environment in build/venv from requirements.txt the first time.
 
 | Tool | Use |
 |---|---|
@@ -117,7 +120,9 @@ rising clock edge counted from the first edge that samples enable high.
 | design/ | one subcircuit a block, design/channel.spice the top level alone, design/bias.csv the generated gate bias table |
 | rtl/sequencer.sv | the frame sequencer |
 | benches/ | testbench decks, the command-bench driver run.py and the measurements in measure.py |
-| benches/blocks/, benches/logic_cosim.sp | development testbenches of single blocks, run by hand with a corner's model header placed ahead of them |
+| benches/blocks/ | development testbenches and screening scripts of single blocks, run by hand with a corner's model header placed ahead of them, or by `make crossings` |
+| benches/logic_cosim.sp | the sequencer and drivers through d_cosim, run by `make crossings` |
+| benches/crossings.toml | the crossing corners and the block budgets that `make crossings` judges |
 | signoff/ | the locked limits, the configuration and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the crossing runs |
