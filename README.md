@@ -27,31 +27,42 @@ hands the result to the ADC's 1 pF sampling capacitor. The channel uses SKY130
 ## Results
 
 Every figure below comes from the schematic with junction areas and
-estimated wire loads, simulated in ngspice 45 by
-`signoff run signoff/maincompress.toml` (the frame, transfer, noise and loop
-benches), and is judged against the specification's row. Mismatch rows use
-24 fixed seeds at ss_cold and ss_hot. Open rows are listed in signoff/pending
-with their reasons. The noise figure is a .noise estimate weighted by the
-filter's weighting function.
+estimated wire loads, simulated in ngspice 45 by `signoff sim
+signoff/maincompress.toml BENCH --corner CORNER`, one bench at one corner
+(the frame, transfer, noise and loop benches), and by `signoff sim
+signoff/maincompress.toml transfer --corner ss_cold,ss_hot --samples 24` for
+the mismatch rows (24 fixed seeds at each corner). `signoff run` in CI judges
+the same benches against the specification's rows. Open rows and items are
+listed in signoff/pending with their reasons. The noise figure is a .noise
+estimate weighted by the filter's weighting function, plus the reset's kTC
+frozen on the gate from two short transients.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| function_tt, one photon at tt | at least 2 mV | 2.84 mV | tt | met |
-| one_photon | at least 2 mV | 2.22 to 3.83 mV | worst ss_hot | met |
-| rises, least rise between sweep points | at least 0.05 mV | 2.22 mV | ss_hot | met |
-| full_scale, output at 3e6 e | at most 500 mV | 218 to 398 mV | worst ff_cold | met |
-| end_gain, incremental gain at 3e6 e over small-signal gain | at most 0.25 | 0.046 to 0.074 | worst ff_cold | met |
-| recovery, empty frame after full scale | at most 1 mV | 0.015 to 0.045 mV | worst ss_hot | met |
-| power | at most 0.9 mW | 0.549 mW | tt | met |
-| stability, worst phase margin | at least 60 deg | 66.9 deg | ss_hot | met |
-| enc | at most 300 e | 506 e | ss_hot | open |
-| one_photon_mismatch | at least 2 mV | 0.22 mV in the worst of 48 samples | ss_hot | open |
-| rises_mismatch | at least 0.05 mV | 0.22 mV | ss_hot | met |
-| full_scale_mismatch | at most 500 mV | 335 mV | ss_cold | met |
-| end_gain_mismatch | at most 0.25 | 0.72 | ss_cold | open |
-| gain_spread, sigma over mean | at most 0.03 | 0.32 | ss_cold | open |
+| function_tt, one photon at tt | at least 2 mV | 3.59 mV | tt | met |
+| one_photon | at least 2 mV | 2.92 to 4.65 mV | worst ss_hot | met |
+| rises, least rise between sweep points | at least 0.05 mV | 2.92 mV | ss_hot | met |
+| full_scale, output at 3e6 e | at most 500 mV | 270 to 464 mV | worst ff_cold | met |
+| end_gain, incremental gain at 3e6 e over small-signal gain | at most 0.25 | 0.030 to 0.037 | worst tt | met |
+| recovery, empty frame after full scale | at most 1 mV | 0.062 to 0.081 mV | worst ff_cold | met |
+| power | at most 0.9 mW | 0.672 mW | tt | met |
+| stability, worst phase margin | at least 60 deg | 66.6 deg | ff_cold | met |
+| enc | at most 300 e | 264 e | ss_hot | met on the schematic; the extracted input stage is not drawn yet |
+| one_photon_mismatch | at least 2 mV | 2.87 mV in the worst of 48 samples | ss_hot | met |
+| rises_mismatch | at least 0.05 mV | 2.87 mV | ss_hot | met |
+| full_scale_mismatch | at most 500 mV | 330 mV | ss_cold | met |
+| end_gain_mismatch | at most 0.25 | 0.034 | ss_hot | met |
+| gain_spread, sigma over mean | at most 0.03 | 0.0135 | ss_cold | met |
+| enc_stretch, gain_spread_stretch | 150 e, 0.01 | 264 e, 0.0135 | | stretch, missed |
 | code_step_low, code_step_sqrt, model_agreement | | not built | | open |
 | logic and flow rows | | not built | | open |
+
+Design figures from the same runs: the least ratio of the transfer's secant
+slopes to the code-step bound of 1.95 mV/sqrt(n) from 30 photons up is 1.04
+at ss_hot and 1.17 at ss_cold (1.00 to 1.19 over the seeds), the least gap
+between switches that must not overlap is 0.37 ns, the two integration
+windows agree within 0.06 ns, and vbn less sum moves 5.0 to 6.0 mV from rest
+to full scale. doc/crossings.rst holds the crossing runs.
 
 ## Pins
 
