@@ -793,6 +793,17 @@ through their own gate lines.
 Testbenches
 -----------
 
+**Runs grew slower as the channel grew, and slow down further under load.**
+With the present channel (third branch, 63 trim units as separate instances,
+94 driver devices) a frame run takes 45.9 s and a transfer run 122 s of one
+core at ss_cold, each measured with /usr/bin/time around ``signoff sim
+signoff/maincompress.toml frame --corner ss_cold --samples 0 -j 1`` (and
+transfer) on an otherwise idle machine, against budgets of 60 s and 150 s.
+With eight runs side by side on the eight cores the same transfer run takes
+about 180 s of CPU and 300 s of wall time, so the 48-sample mismatch set took
+23 minutes. A resistor for every trim unit had first added 63 more devices;
+the units of a cell now share one resistor (see the subtraction mirror).
+
 **The baseline drifted by 0.6 mV a frame.** The testbench started with every
 switch open, so sum sat near ground at the operating point. When the reset
 closed, the mirror's output devices left triode and kicked its 15 kHz gate
