@@ -103,8 +103,14 @@ def trim_values(code):
     return {f"trim{bit}": (code >> bit) & 1 for bit in range(TRIM_BITS)}
 
 
-def build_deck(context, template, values, control=None):
-    """A deck from a bench template: header, cells, top level, fixture and body."""
+TOP_LEVEL = ROOT / "design" / "channel.spice"
+
+
+def build_deck(context, template, values, control=None, top=TOP_LEVEL):
+    """A deck from a bench template: header, cells, top level, fixture and body.
+
+    top names another top-level netlist, or None for a bench of blocks alone.
+    """
     body = (BENCHES / template).read_text()
     title, _, rest = body.partition("\n")
     for part in ("fixture.sp", "sequencer.sp"):
@@ -112,15 +118,9 @@ def build_deck(context, template, values, control=None):
     rest = rest.replace("$ROOT", str(ROOT))
     if control is not None:
         rest = re.sub(r"^\.control.*?^\.endc", control.strip(), rest, flags=re.MULTILINE | re.DOTALL)
-    deck = "\n".join([
-        title,
-        f".include {context.header}",
-        f".include {context.netlist}",
-        f".include {ROOT / 'design' / 'channel.spice'}",
-        rest,
-    ])
-    defaults = {name: value for name, value in values.items()}
-    return set_params(deck, defaults)
+    includes = [context.header, context.netlist] + ([top] if top is not None else [])
+    deck = "\n".join([title, *(f".include {path}" for path in includes), rest])
+    return set_params(deck, values)
 
 
 def run_ngspice(context, name, deck):
@@ -357,8 +357,7 @@ REST_OFFSET = 0.012
 
 def bench_bias(context):
     """Rest point of the input stage on nominal devices, for the bias table."""
-    deck = build_deck(context, "bias.sp", {})
-    deck = deck.replace(f".include {ROOT / 'design' / 'channel.spice'}\n", "")
+    deck = build_deck(context, "bias.sp", {}, top=None)
     run_ngspice(context, "bias", deck)
     sweep = measure.read_table(context.folder / "bias_sweep.txt", 2)
     gate, current = sweep[:, 0], sweep[:, 1]
@@ -607,7 +606,7 @@ def loop_channel(text):
 
 
 def loop_control(vdd, vrst, swing):
-    lines = [".control", "set num_threads=1", "save all"]
+    lines = [".control", "set num_threads=1", "save v(ota_amp) v(ota_out) i(vprobe)"]
     for name, closed, level, full in LOOP_CONFIGURATIONS:
         for phase in PHASES:
             lines.append(f"alter v{phase}_phase dc = {vdd if phase in closed else 0}")
@@ -629,13 +628,10 @@ def bench_loop(context):
     vrst = read_bias(context.corner)
     code, _, _ = find_trim(context, vrst)
     channel = context.folder / "channel_loop.spice"
-    channel.write_text(loop_channel((ROOT / "design" / "channel.spice").read_text()))
-    body = (BENCHES / "loop.sp").read_text()
-    title, _, rest = body.partition("\n")
-    rest = re.sub(r"^\.control.*?^\.endc", loop_control(context.vdd, vrst, FULL_SCALE_SWING), rest,
-                  flags=re.MULTILINE | re.DOTALL)
-    deck = "\n".join([title, f".include {context.header}", f".include {context.netlist}", f".include {channel}", rest])
-    text = run_ngspice(context, "loop", set_params(deck, {"vrst": vrst, **trim_values(code)}))
+    channel.write_text(loop_channel(TOP_LEVEL.read_text()))
+    deck = build_deck(context, "loop.sp", {"vrst": vrst, **trim_values(code)},
+                      control=loop_control(context.vdd, vrst, FULL_SCALE_SWING), top=channel)
+    text = run_ngspice(context, "loop", deck)
 
     figures, margins = {}, {}
     for name, _, _, _ in LOOP_CONFIGURATIONS:
