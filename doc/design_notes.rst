@@ -38,6 +38,14 @@ because the replica sees a large drain voltage and the loads a small one. At
 corner. With the loads and the replica now at the same 1 um length it stays
 between 38.6 and 42.6 uA with the third branch (bias table).
 
+**The replica feed had 0.21 V of headroom at ss_cold.** At full scale vbn
+reaches 1.41 V at 1.62 V, which left 0.21 V across the 32 by 8 um feed
+device, near its saturation voltage at 4 uA (frame bench deck at ss_cold with
+vbn saved, schematic). XPD and XPR are now 96 by 8 um, which lowers their
+saturation voltage by about the square root of three. vdd less vbn is then
+0.22 V, vbn minus sum moves 5.0 instead of 5.3 mV at ss_cold, and the bias
+table moved by at most 1 mV.
+
 **The gate falls below -0.1 V at ss_cold.** pfet_01v8 has about 1.05 V of
 threshold at -20 C, so with the earlier 40 by 0.5 um M1 vrst was 0.42 V there,
 and the gate reached about -0.27 V at 3e6 electrons (vrst from the bias table
@@ -59,7 +67,7 @@ loss is negligible, so the plan's -0.1 V is not a limit here.
 8 uA flowed into sum through XPR, whose gate followed the unfiltered flicker
 noise of XMR, XMP and XPD, and the small replica devices. The feed is now
 4 uA, XPR's gate is filtered by 1 MOhm of res_high_po into 10 pF of MOS
-capacitance (pole near 16 kHz), and XPD, XPR are 32 by 8 um. We judge the
+capacitance (pole near 16 kHz), and XPD, XPR are long (L = 8 um). We judge the
 shares with a .noise of the current into a held sum
 (benches/blocks/stage_noise.sp, ``benches/blocks/screen.py ss_hot --noise``),
 weighted by 64 sin^4(pi f T) cos^2(pi f T) / (2 pi f Cf)^2 with T = 48 ns and
@@ -290,7 +298,7 @@ transfer runs.
 The stage now works as follows. The loads and the replica share L = 1 um,
 MN1 is 54 by 1 um and MN2 27 by 1 um, and the replica is one 4 by 1 um device
 fed with 4 uA. The feed mirror (XMR, XMP) is at L = 4 um and the PMOS pair
-(XPD, XPR) at 32 by 8 um. M1 is 48 by 0.35 um with about 1.1 kOhm of
+(XPD, XPR) at 96 by 8 um. M1 is 48 by 0.35 um with about 1.1 kOhm of
 degeneration at ss. vrst is placed 12 mV above the gm peak, on the side away
 from the knee (``make bias``, REST_OFFSET in benches/run.py), which leaves
 about 40 mV from the rest point down to the knee on nominal devices
@@ -519,12 +527,13 @@ was cut from 40 to 38 uA, so the range covers about 38 to 60 uA.
 4kT I / V_R. It is now 0.25 V, and the gate filter is 1 MOhm into about 10 pF
 of MOS capacitance, so the filter's own noise stays low in band.
 
-**Mirror noise is still above its budget (open).** With the main output cut
-to 34 uA the mirror gives 138 e at ss_hot against the 120 e of the
-architecture's Noise section (the .noise estimate of the Input stage
-section). Its output noise is near 4kT I / V_R, so more degeneration would
-lower it, but the 0.25 V now in place already uses most of the headroom above
-the 0.55 V sum. This has not been changed yet.
+**Mirror noise looked above its budget in the stage's own estimate.** With
+the main output cut to 34 uA the .noise estimate of the Input stage section
+gave 138 e at ss_hot against the 120 e of the architecture's Noise section.
+That estimate takes a nominal held gain. The noise bench of the whole channel,
+with the held gain of its own transient (0.975 uV/e), gives the mirror 101 e
+at ss_hot (``signoff sim signoff/maincompress.toml noise --corner ss_hot``,
+schematic), within the budget, so the mirror was left as it is.
 
 **Trim units shared one mismatch draw.** The cells were single instances with
 m = 2 to 32 and one shared resistor, so the units of a cell drew one threshold
@@ -549,6 +558,16 @@ about 34.5 to 55 uA.
 
 Drivers and sequencer
 ---------------------
+
+**The unity gaps leave their window at the passive crossings.** The gaps
+are the difference of two poly RC delays read by low-threshold gates, so they
+follow the resistor corner while the gates follow the process. With low
+resistors and the slow process they fall to 0.26 ns, and with high resistors
+and the fast process they reach 0.54 ns, against 0.3 to 0.5 ns (``make
+crossings``, schematic, doc/crossings.rst). No pair overlaps there, and one
+photon and recovery hold, so this is listed as open rather than mended. A delay
+whose resistor and transistor parts track, such as a current-starved stage
+biased from a poly resistor, would hold the window.
 
 **The sequencer counted twice per clock in ngspice.** The adc_bridge passed
 through the unknown state, and Verilog counts both 0 to x and x to 1 as rising
