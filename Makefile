@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/maincompress.toml
 CROSSING_BENCHES := stage frame loop reset_switch mirror ota_settle follower logic
 
-.PHONY: all setup build bias check-bias test channel signoff crossings clean
+.PHONY: all setup build bias check-bias layout test channel signoff crossings clean
 
 all: build
 
@@ -23,6 +23,19 @@ $(VENV)/stamp: requirements.txt
 include mk/logic.mk
 
 build: setup build/sequencer.vvp check-bias
+
+# drawn blocks, from Magic and the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := input_stage reset_switch subtract_mirror
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 \
+		|| { tail -20 $*.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/$*.log; echo "layout/$*.tcl wrote no GDS"; exit 1; }
 
 # vrst for every corner, from the bias bench on nominal devices
 bias: setup

@@ -378,7 +378,7 @@ WINDOW = 8 * CLOCK
 BOLTZMANN = 1.380649e-23
 # noise groups that act as a voltage on sum (the OTA, its bias sink and the vref line)
 INPUT_GROUPS = ("xota", "xbias_xmo", "rref_line")
-# noise groups that are currents into sum (the replica chain stays in xbias)
+# noise groups that are currents into sum (the replica is in xstage, its feed in xbias)
 CURRENT_GROUPS = ("xstage", "xstage_xm1", "xmirror", "xbias", "xreset")
 # switches in series with Cf in the second integration, sampled once at ota_out
 SAMPLED_GROUPS = ("xfilter",)

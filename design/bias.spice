@@ -1,6 +1,6 @@
-* maincompress bias: reference currents and the load replica
+* maincompress bias: reference currents and the replica's filtered feed
 
-.subckt bias ibias ota_bias fol_bias vbn sum vdd vss
+.subckt bias ibias ota_bias fol_bias vbn vdd vss
 
 * reference diode, 10 uA from the bench
 * L=4 for every device on ibias, so the replica feed matches within about 0.5 percent
@@ -24,8 +24,6 @@ XCP2 vdd pref_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=10 ad=17.4 as=17.4
 * low Vov so that vbn can reach 1.4 V at 1.62 V (0.22 V left at ss_cold), long L for low flicker noise
 XPR vbn pref_filtered vdd vdd sky130_fd_pr__pfet_01v8 w=96 l=8 ad=27.84 as=27.84 pd=193.2 ps=193.2
 
-* load replica with its source on sum, so vbn - sum holds at full scale
-* 4 by 1 um keeps the knee's sigma near 3 mV of gate voltage
-XRN1 vbn vbn sum vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
+* The load replica that this feed drives sits in the input stage, drawn beside the loads.
 
 .ends bias

@@ -13,7 +13,7 @@ xfilter sum ota_out vref vpre phi_a_d phi_a_b phi_b_d phi_b_b unity_d unity_b pr
 xfollower ota_out out sample_d sample_b fol_bias vdd vss follower
 
 * support
-xbias ibias ota_bias fol_bias vbn sum vdd vss bias
+xbias ibias ota_bias fol_bias vbn vdd vss bias
 xdrivers rst pre unity phi_a phi_b sample rst_d rst_b pre_d pre_b unity_d unity_b
 + phi_a_d phi_a_b phi_b_d phi_b_b sample_d sample_b vdd vss drivers
 

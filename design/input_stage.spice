@@ -1,4 +1,4 @@
-* maincompress input stage: three PMOS branches into triode NMOS loads
+* maincompress input stage: three PMOS branches into triode NMOS loads, and the loads' replica
 
 .subckt input_stage in sum vbn vdd vss
 
@@ -24,5 +24,9 @@ XR3 vdd s3 vss sky130_fd_pr__res_high_po_0p35 l=16
 XM3 d3 in s3 s3 sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 * 1.25 times the replica, so the branch clamps near 4.5 uA, at about 300 photons
 XMN3 d3 vbn sum vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+
+* load replica, fed 4 uA from the bias block, with its source on sum, so vbn - sum holds at full scale
+* 4 by 1 um keeps the knee's sigma near 3 mV of gate voltage; drawn in the loads' array
+XRN1 vbn vbn sum vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.6 ps=8.6
 
 .ends input_stage

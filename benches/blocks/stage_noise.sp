@@ -24,7 +24,7 @@ Vt4 trim4 0 {vdd*(floor(code/16) - 2*floor(code/32))}
 Vt5 trim5 0 {vdd*(floor(code/32) - 2*floor(code/64))}
 
 xstage in sum vbn vdd vss input_stage
-xbias ibias ota_bias fol_bias vbn sum vdd vss bias
+xbias ibias ota_bias fol_bias vbn vdd vss bias
 xmirror iref sum trim0 trim1 trim2 trim3 trim4 trim5 vdd vss subtract_mirror
 
 .control

@@ -15,7 +15,7 @@ Vfollower fol_bias vss 0.6
 Vgate in vss 0.7
 
 xstage in sum vbn vdd vss input_stage
-xbias ibias ota_bias fol_bias vbn sum vdd vss bias
+xbias ibias ota_bias fol_bias vbn vdd vss bias
 
 .control
 set num_threads=1
