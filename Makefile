@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/maincompress.toml
 CROSSING_BENCHES := stage frame loop reset_switch mirror ota_settle follower logic
 
-.PHONY: all setup build bias check-bias layout test channel signoff crossings clean
+.PHONY: all setup build bias check-bias layout pictures test channel signoff crossings clean
 
 all: build
 
@@ -29,6 +29,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := input_stage reset_switch subtract_mirror
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
+
+# doc/layout_NAME.png of every layout built so far, through a Python that has the klayout module
+pictures:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/picture.py
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
