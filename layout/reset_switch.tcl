@@ -1,7 +1,7 @@
-# Reset switch: XMN and XMP side by side in their own guard rings, nothing matched; each has one in-side junction and a short in strap.
+# Reset switch, nothing matched. XMN and XMP sit side by side in their own guard rings, and node in is a single
+# junction of each device, joined by a short strap to keep the load on the channel gate small.
 
 drc off
-snap internal
 tech unlock *
 cellname rename (UNNAMED) reset_switch
 load reset_switch
@@ -11,7 +11,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# place a generated device with its centre at x, y (its FIXED_BBOX corner goes at the box)
+# The generator puts the corner of the device's FIXED_BBOX at the box, so offset by half its size.
 proc device {kind name half_width half_height x y params} {
     box [expr {$x - $half_width}]um [expr {$y - $half_height}]um [expr {$x - $half_width}]um [expr {$y - $half_height}]um
     eval magic::gencell sky130::$kind $name $params
