@@ -17,7 +17,30 @@ XCC vss iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=21.16 ps
 * gate filter, pole near 15 kHz
 * We take a large C rather than a larger R because the filter's own noise above the
 * pole falls with C times sqrt(R). The reference side, amplified by (40/7)^2, stays out of band.
-XRF gate_ref gate vss sky130_fd_pr__res_high_po_0p35 l=1004.2
+* XRF is 1004.2 um drawn as 22 segments in series. Every segment adds the model's 590 ohm
+* end resistance (0.53 um of body), so the segments are that much shorter per extra end.
+XRF_0 gate_ref filter_1 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_1 filter_1 filter_2 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_2 filter_2 filter_3 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_3 filter_3 filter_4 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_4 filter_4 filter_5 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_5 filter_5 filter_6 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_6 filter_6 filter_7 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_7 filter_7 filter_8 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_8 filter_8 filter_9 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_9 filter_9 filter_10 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_10 filter_10 filter_11 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_11 filter_11 filter_12 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_12 filter_12 filter_13 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_13 filter_13 filter_14 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_14 filter_14 filter_15 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_15 filter_15 filter_16 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_16 filter_16 filter_17 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_17 filter_17 filter_18 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_18 filter_18 filter_19 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_19 filter_19 filter_20 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_20 filter_20 filter_21 vss sky130_fd_pr__res_high_po_0p35 l=45.14
+XRF_21 filter_21 gate vss sky130_fd_pr__res_high_po_0p35 l=45.14
 XCF1 vss gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=121.2 ps=121.2
 XCF2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=121.2 ps=121.2
 
@@ -35,18 +58,41 @@ XMCO sum iref drain vss sky130_fd_pr__nfet_01v8 w=112 l=1 ad=32.48 as=32.48 pd=2
 * each unit gets its own mismatch draw. The units of a cell share one resistor
 * of 727 um over the unit count, which keeps 0.25 V of degeneration and a
 * fraction of the poly area of a resistor per unit. The switch sits in the
-* drain, where its drop does not change the current.
+* drain, where its drop does not change the current. Resistors above 45 um
+* are series segments of about 45 um, shortened like XRF's for their extra ends.
 
 * trim cell 0, 1 unit of 0.345 uA
 XST0 drain trim0 trim_drain0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XMT0_0 trim_drain0 gate trim_source0 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XRT0 trim_source0 vss vss sky130_fd_pr__res_high_po_0p35 l=727.4
+XRT0_0 trim_source0 trim_series0_1 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_1 trim_series0_1 trim_series0_2 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_2 trim_series0_2 trim_series0_3 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_3 trim_series0_3 trim_series0_4 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_4 trim_series0_4 trim_series0_5 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_5 trim_series0_5 trim_series0_6 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_6 trim_series0_6 trim_series0_7 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_7 trim_series0_7 trim_series0_8 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_8 trim_series0_8 trim_series0_9 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_9 trim_series0_9 trim_series0_10 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_10 trim_series0_10 trim_series0_11 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_11 trim_series0_11 trim_series0_12 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_12 trim_series0_12 trim_series0_13 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_13 trim_series0_13 trim_series0_14 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_14 trim_series0_14 trim_series0_15 vss sky130_fd_pr__res_high_po_0p35 l=44.97
+XRT0_15 trim_series0_15 vss vss sky130_fd_pr__res_high_po_0p35 l=44.97
 
 * trim cell 1, 2 units of 0.345 uA
 XST1 drain trim1 trim_drain1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
 XMT1_0 trim_drain1 gate trim_source1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMT1_1 trim_drain1 gate trim_source1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XRT1 trim_source1 vss vss sky130_fd_pr__res_high_po_0p35 l=363.2
+XRT1_0 trim_source1 trim_series1_1 vss sky130_fd_pr__res_high_po_0p35 l=44.94
+XRT1_1 trim_series1_1 trim_series1_2 vss sky130_fd_pr__res_high_po_0p35 l=44.94
+XRT1_2 trim_series1_2 trim_series1_3 vss sky130_fd_pr__res_high_po_0p35 l=44.94
+XRT1_3 trim_series1_3 trim_series1_4 vss sky130_fd_pr__res_high_po_0p35 l=44.94
+XRT1_4 trim_series1_4 trim_series1_5 vss sky130_fd_pr__res_high_po_0p35 l=44.94
+XRT1_5 trim_series1_5 trim_series1_6 vss sky130_fd_pr__res_high_po_0p35 l=44.94
+XRT1_6 trim_series1_6 trim_series1_7 vss sky130_fd_pr__res_high_po_0p35 l=44.94
+XRT1_7 trim_series1_7 vss vss sky130_fd_pr__res_high_po_0p35 l=44.94
 
 * trim cell 2, 4 units of 0.345 uA
 XST2 drain trim2 trim_drain2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=2 ps=2
@@ -54,7 +100,10 @@ XMT2_0 trim_drain2 gate trim_source2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29
 XMT2_1 trim_drain2 gate trim_source2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMT2_2 trim_drain2 gate trim_source2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMT2_3 trim_drain2 gate trim_source2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XRT2 trim_source2 vss vss sky130_fd_pr__res_high_po_0p35 l=181.1
+XRT2_0 trim_source2 trim_series2_1 vss sky130_fd_pr__res_high_po_0p35 l=44.88
+XRT2_1 trim_series2_1 trim_series2_2 vss sky130_fd_pr__res_high_po_0p35 l=44.88
+XRT2_2 trim_series2_2 trim_series2_3 vss sky130_fd_pr__res_high_po_0p35 l=44.88
+XRT2_3 trim_series2_3 vss vss sky130_fd_pr__res_high_po_0p35 l=44.88
 
 * trim cell 3, 8 units of 0.345 uA
 XST3 drain trim3 trim_drain3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.84 ps=2.84
@@ -66,7 +115,8 @@ XMT3_4 trim_drain3 gate trim_source3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29
 XMT3_5 trim_drain3 gate trim_source3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMT3_6 trim_drain3 gate trim_source3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
 XMT3_7 trim_drain3 gate trim_source3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=3.16 ps=3.16
-XRT3 trim_source3 vss vss sky130_fd_pr__res_high_po_0p35 l=90.1
+XRT3_0 trim_source3 trim_series3_1 vss sky130_fd_pr__res_high_po_0p35 l=44.79
+XRT3_1 trim_series3_1 vss vss sky130_fd_pr__res_high_po_0p35 l=44.79
 
 * trim cell 4, 16 units of 0.345 uA
 XST4 drain trim4 trim_drain4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=4.52 ps=4.52

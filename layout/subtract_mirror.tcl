@@ -212,18 +212,18 @@ foreach pattern_row $pattern {
 # Long resistors are equal series segments of about 45 um, joined alternately at top and bottom,
 # so every string with an even count has both ends at the bottom.
 set strings {
-    {XRD0 1 45.645 vss vss}
-    {XRF 22 45.645 gate_ref gate}
-    {XRT0 16 45.46 trim_source0 vss}
-    {XRT1 8 45.4 trim_source1 vss}
-    {XRT2 4 45.275 trim_source2 vss}
-    {XRT3 2 45.05 trim_source3 vss}
+    {XRD0 1 45.14 vss vss}
+    {XRF 22 45.14 gate_ref gate}
+    {XRT0 16 44.97 trim_source0 vss}
+    {XRT1 8 44.94 trim_source1 vss}
+    {XRT2 4 44.88 trim_source2 vss}
+    {XRT3 2 44.79 trim_source3 vss}
     {XRT4 1 44.6 trim_source4 vss}
     {XRR 1 34.9 ref_source vss}
     {XRT5 1 21.8 trim_source5 vss}
     {XRB 1 19.1 iref gate_ref}
     {XRO 1 6.3 out_source vss}
-    {XRD1 1 45.645 vss vss}
+    {XRD1 1 45.14 vss vss}
 }
 set resistor_pitch 0.83
 set resistor_row {}
@@ -271,19 +271,18 @@ for {set slot 0} {$slot < 7} {incr slot} {
     }
 }
 
-# cascodes, bypass and trim switches
-set cascode_row {}
-lappend cascode_row [list mos XMCR [expr {$array_left + 3.0}] {8 1 2} {iref ref_drain gate_ref ref_drain}]
-lappend cascode_row [list mos XMCO [expr {$array_left + 11.0}] {14 1 8} \
+# cascodes and bypass to the left of the mirror row, trim switches to its right
+lappend mirror_row [list mos XMCR [expr {$array_left + 3.0}] {8 1 2} {iref ref_drain gate_ref ref_drain}]
+lappend mirror_row [list mos XMCO [expr {$array_left + 11.0}] {14 1 8} \
     {iref drain sum drain sum drain sum drain sum drain}]
-lappend cascode_row [list mos XCC [expr {$array_left + 23.0}] {10 10 1} {iref vss vss}]
+lappend mirror_row [list mos XCC [expr {$array_left + 23.0}] {10 10 1} {iref vss vss}]
 foreach bit {0 1 2 3 4 5} width {0.42 0.42 0.42 0.84 1.68 3.36} {
-    lappend cascode_row [list mos XST$bit [expr {$array_left + 30.0 + $bit * 1.5}] \
+    lappend mirror_row [list mos XST$bit [expr {$array_centre + 12.5 + $bit * 1.5}] \
         [list $width 0.15 1] [list trim$bit drain trim_drain$bit]]
 }
 
 # rows from the bottom up, each with its tracks below
-set rows [concat [list $resistor_row] $trim_rows [list $mirror_row $cascode_row]]
+set rows [concat [list $resistor_row] $trim_rows [list $mirror_row]]
 set tracks [dict create]
 set reach [dict create]
 set tap_strips {}
