@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while designing the channel, with its cause and
-the fix that went in. Every figure comes from the schematic in ngspice. The
+the fix that went in. Every figure comes from the schematic in ngspice unless
+its note says it comes from an extracted layout. The
 channel figures are from the frame, transfer, noise and bias benches run by
 signoff, and the block figures from the block testbenches in benches/blocks
 and benches/logic_cosim.sp, each run at the four corners with the corner's
@@ -544,8 +545,9 @@ its own 1 by 4 um instance, so the binary weights get their real spread.
 its own 727 um res_high_po, about 46 mm of resistor in all and 63 extra
 devices in every run. The units of a cell now share one resistor of 727 um
 over the unit count, as before, which keeps 0.25 V of degeneration in 1.4 mm
-of poly. A cell's resistor is one device with one mismatch draw, which is
-what the layout will hold. Over the 24 seeds the steps stay between 0.21 and
+of poly. The layout draws a cell's resistor as one string of segments, each
+with its own mismatch draw, which together spread like one resistor of the
+same area. Over the 24 seeds the steps stay between 0.21 and
 0.40 uA at ss_hot and ss_cold, so the trim stays monotonic
 (``benches/blocks/screen.py ss_hot --trim`` and ss_cold, the mirror alone with
 sum held at 0.55 V, schematic).
@@ -808,6 +810,75 @@ held charge gain (uV/e at out)              0.975
 The reference diode is now the largest share outside the signal path. It
 reaches the replica through the 16 kHz filter, but the OTA and the follower
 through their own gate lines.
+
+Layout
+------
+
+Subtraction mirror
+~~~~~~~~~~~~~~~~~~
+
+layout/subtract_mirror.tcl places every device from the kit's generators in
+rows. From the bottom up these are the resistor block with the two gate filter
+capacitors beside it, four rows of trim units, and the mirror row, which has the
+cascodes and the bypass capacitor to its left and the trim switches to its
+right. Gate contacts point up and source and drain strips point down, each into
+the channel of metal2 tracks next to the row, one track a net. A metal3 spine
+a net at the right edge joins the tracks, and every port leaves at the top of
+its spine. A substrate ring and a tap strip in each channel tie vss in metal1.
+
+The mirror row holds XMO1, XMO2, XMR, XMO3 and XMO4 in that order between two
+dummies, all at L = 2 um, so XMR sits on the centroid of the output units. Each
+trim row holds 16 units between two end dummies. Rows 2 and 3 repeat rows 1
+and 0 turned about the array centre, so every cell of two or more units has its
+centroid there. Cell 0 is a single unit next to the centre, with a dummy in the
+slot opposite. The long resistors are strings of segments near 45 um (22 for
+XRF, 16, 8, 4 and 2 for XRT0 to XRT3), with a dummy strip at each end of the
+block.
+
+The figures below come from ``signoff run signoff/subtract_mirror.toml`` (area,
+wiring and the extracted rows) and ``signoff sim signoff/subtract_mirror.toml
+mirror --corner C --schematic`` (schematic rows). The frame figures come from
+``signoff sim signoff/maincompress.toml frame --corner tt -j 1`` with the
+extracted mirror in the channel, and with ``--schematic``.
+
+============================  =================  =================
+Figure                        Extracted layout   Schematic
+============================  =================  =================
+Area                          128.5 x 132.9 um
+Wiring capacitance            1056 fF
+Largest trim step, tt         0.725 %            0.725 %
+Largest trim step, ss_cold    0.714 %            0.714 %
+Largest trim step, ss_hot     0.721 %            0.721 %
+Largest trim step, ff_cold    0.728 %            0.728 %
+Gate filter pole, tt          14.4 kHz           14.7 kHz
+Frame one_photon, tt          3.594 mV           3.594 mV
+Frame recovery, tt            0.069 mV           0.067 mV
+============================  =================  =================
+
+**The extracted trim steps were 17 percent larger than the schematic's.** The
+first extraction gave a largest step of 0.393 uA (0.785 percent of 50 uA) at
+tt against 0.337 uA on the schematic, and cells 0 to 4 together sank 0.056 uA
+less. The kit's res_high_po model puts a 590 ohm end resistance in every
+device, so a string of 16 segments carries 15 ends more than the one resistor
+of the schematic, 1.3 percent more resistance for cells 0 to 3. Shortening the
+drawn strings alone would have missed the 1 percent that LVS allows for XRT0.
+The schematic now holds the same strings as the layout, each segment shortened
+by 0.53 um (590 ohm of body) per extra end, and XRF likewise. The schematic
+and the extracted layout now agree to four digits. The largest step is still
+0.363 uA against 0.337 uA before, because a short segment sees a fraction of
+the voltage and so loses less of the model's negative voltage coefficient.
+
+**Latch-up rule LU.2 failed at 161 places.** Magic's rules in the sign-off DRC
+want every n diffusion within 15 um of a p tap, and the first cut tapped the
+substrate only in the ring around a 128 by 143 um block. A tap strip now runs
+through every channel between its two groups of tracks, where no stub crosses
+it, and tap columns stand beside the 30 um tall filter capacitors.
+
+**The ring's corners broke the contact rules.** Where the licon and mcon strips
+of two sides met, Magic reported metal1 and li enclosures short of 0.06 and
+0.08 um, and then slivers under 0.17 um. The contact strips of each side now
+stop short of the corners, 0.4 um on the horizontal sides and 0.9 um on the
+vertical ones.
 
 Testbenches
 -----------

@@ -130,6 +130,7 @@ rising clock edge counted from the first edge that samples enable high.
 |---|---|
 | design/ | one subcircuit a block, design/channel.spice the top level alone, design/bias.csv the generated gate bias table |
 | rtl/sequencer.sv | the frame sequencer |
+| layout/ | Magic Tcl scripts of the drawn blocks, one a block, written to build/layout by `make layout` |
 | benches/ | testbench decks, the command-bench driver run.py and the measurements in measure.py |
 | benches/blocks/ | development testbenches and screening scripts of single blocks, run by hand with a corner's model header placed ahead of them, or by `make crossings` |
 | benches/logic_cosim.sp | the sequencer and drivers through d_cosim, run by `make crossings` |
