@@ -855,6 +855,11 @@ Frame one_photon, tt          3.594 mV           3.594 mV
 Frame recovery, tt            0.069 mV           0.067 mV
 ============================  =================  =================
 
+With mismatch the largest step stays between 0.68 and 0.95 percent and the
+smallest at 0.23 uA or more, so the extracted trim stays monotonic
+(``signoff sim signoff/subtract_mirror.toml mirror --corner ss_cold --samples
+8``, extracted layout).
+
 **The extracted trim steps were 17 percent larger than the schematic's.** The
 first extraction gave a largest step of 0.393 uA (0.785 percent of 50 uA) at
 tt against 0.337 uA on the schematic, and cells 0 to 4 together sank 0.056 uA

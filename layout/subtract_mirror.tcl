@@ -1,5 +1,6 @@
-# XMR sits between XMO1/XMO2 and XMO3/XMO4 in one L = 2 row (common centroid), and the 63 trim units fill four
-# rows below it, each cell's units placed point-symmetric about the array centre. Every row ends in dummies.
+# XMR sits between XMO1, XMO2 and XMO3, XMO4 in one L = 2 um row (common centroid). The 63 trim units fill four rows
+# below it, every cell point-symmetric about the array centre, and every row ends in dummies. The long resistors are
+# 45 um series segments in one block with a dummy strip at each end.
 
 drc off
 snap internal
@@ -74,14 +75,13 @@ proc place {generator name x y args} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     set width [expr {($x2 - $x1) * 0.005}]
-    set height [expr {($y2 - $y1) * 0.005}]
     move to [um [expr {$x - $width / 2.0}]] [um $y]
     lassign [box values] x1 y1 x2 y2
     select clear
     return [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
 }
 
-# Each terminal is {x tip direction net half_width}; a stub runs from the tip to the net's track.
+# A terminal is {x tip direction net half_width}. Its stub runs from the tip to the net's track.
 proc place_row {row y} {
     global nfet rpoly
     set terminals {}
@@ -134,7 +134,7 @@ proc place_row {row y} {
     return [list $top $terminals]
 }
 
-# tracks: dict of "channel,net" -> y; reach: dict of same key -> {xmin xmax}
+# Tracks below a row take its down terminals, those above the row under it its up terminals.
 # A substrate tap strip runs between the two groups, where no stub crosses it.
 proc make_channel {channel lower upper y} {
     global tracks pitch tap_strips
@@ -410,6 +410,7 @@ set x [dict get $spine_x vss]
 via2 $x 1.2
 rect metal2 [expr {$x - 0.25}] 0.2 [expr {$x + 0.25}] 1.35
 via1 $x 0.4
+
 # port labels at the top of their spines
 set index 1
 foreach net $ports {
@@ -424,10 +425,9 @@ foreach net $ports {
 select top cell
 puts "subtract_mirror bounding box [box values]"
 drc on
-drc catchup
 drc check
 drc catchup
-puts "magic drc count: [drc count total]"
+drc count total
 writeall force
 gds write subtract_mirror.gds
 quit -noprompt
