@@ -844,15 +844,15 @@ extracted mirror in the channel, and with ``--schematic``.
 ============================  =================  =================
 Figure                        Extracted layout   Schematic
 ============================  =================  =================
-Area                          128.5 x 132.9 um
-Wiring capacitance            1056 fF
+Area                          123.1 x 126.1 um
+Wiring capacitance            1111 fF
 Largest trim step, tt         0.725 %            0.725 %
 Largest trim step, ss_cold    0.714 %            0.714 %
 Largest trim step, ss_hot     0.721 %            0.721 %
 Largest trim step, ff_cold    0.728 %            0.728 %
 Gate filter pole, tt          14.4 kHz           14.7 kHz
 Frame one_photon, tt          3.594 mV           3.594 mV
-Frame recovery, tt            0.069 mV           0.067 mV
+Frame recovery, tt            0.070 mV           0.067 mV
 ============================  =================  =================
 
 With mismatch the largest step stays between 0.68 and 0.95 percent and the

@@ -7,8 +7,8 @@ snap internal
 cellname rename (UNNAMED) subtract_mirror
 load subtract_mirror
 
-set pitch 0.6
-set spine_pitch 1.0
+set pitch 0.5
+set spine_pitch 0.8
 set nfet sky130::sky130_fd_pr__nfet_01v8
 set rpoly sky130::sky130_fd_pr__res_high_po_0p35
 
