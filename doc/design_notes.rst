@@ -855,8 +855,8 @@ Frame one_photon, tt          3.594 mV           3.594 mV
 Frame recovery, tt            0.070 mV           0.067 mV
 ============================  =================  =================
 
-With mismatch the largest step stays between 0.68 and 0.95 percent and the
-smallest at 0.23 uA or more, so the extracted trim stays monotonic
+With mismatch the largest step stays between 0.68 and 0.84 percent and the
+smallest at 0.21 uA or more, so the extracted trim stays monotonic
 (``signoff sim signoff/subtract_mirror.toml mirror --corner ss_cold --samples
 8``, extracted layout).
 
