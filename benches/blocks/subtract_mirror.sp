@@ -62,8 +62,8 @@ meas dc v_gate find v(xmirror.gate) at=0.55
 * gate filter pole
 ac dec 50 100 100meg
 let ratio = abs(v(xmirror.gate) / v(xmirror.gate_ref))
-meas ac pole_khz when ratio=0.7071 fall=1
-let pole_khz = pole_khz / 1000
+meas ac pole_hz when ratio=0.7071 fall=1
+let pole_khz = pole_hz / 1000
 print pole_khz
 
 * output current noise at code 30 and code 63
