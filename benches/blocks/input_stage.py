@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""Command bench of the input stage alone: current step for one photon."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import measure  # noqa: E402
+import run  # noqa: E402
+
+# the photon's pulse runs from 100 to 114 ns
+BEFORE = 95e-9
+AFTER = 160e-9
+
+
+def photon_figures(table):
+    """Figures from the wrdata table of v(in), v(vbn) and i(vsum).
+
+    The steps keep their sign: a photon must lower the gate and raise the
+    current into sum, so a step of the wrong sign prints negative.
+    """
+    time, gate, vbn, current = table[:, 0], table[:, 1], table[:, 3], table[:, 5]
+    step = measure.value_change(time, current, BEFORE, AFTER)
+    gate_step = measure.value_change(time, gate, BEFORE, AFTER)
+    return {
+        "photon_current_na": step * 1e9,
+        "gate_step_mv": -gate_step * 1e3,
+        "rest_current_ua": float(np.interp(BEFORE, time, current)) * 1e6,
+        "vbn_v": float(np.interp(BEFORE, time, vbn)),
+    }
+
+
+def main():
+    try:
+        context = run.Context()
+        vrst = run.read_bias(context.corner)
+        deck = run.build_deck(context, "blocks/input_stage.sp", {"vrst": vrst}, top=None)
+        run.run_ngspice(context, "input_stage", deck)
+        table = measure.read_table(context.folder / "stage_wave.txt", 6)
+        figures = photon_figures(table)
+    except (run.BenchError, measure.MeasureError) as error:
+        print(f"input_stage: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"input_stage: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
