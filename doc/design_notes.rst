@@ -839,3 +839,50 @@ kit's models need ngspice's HSPICE compatibility mode, which signoff sets in
 the .spiceinit of its run folders. A plain ngspice run of the same deck
 without it reads the models differently. Decks run by hand must use that
 .spiceinit (set ngbehavior=hsa).
+
+Layout
+------
+
+Input stage
+~~~~~~~~~~~
+
+The stage is drawn by layout/input_stage.tcl in 53.2 by 23.9 um. MN1, MN2,
+MN3 and the replica share one NMOS row of 4 to 5 um fingers at L = 1, with
+the replica and MN3 in the middle and MN1 and MN2 interleaved symmetrically
+about them, between one dummy at each end. Each PMOS branch has its own
+n-well tied to its own source, with its fingers between dummies. The three
+poly resistors lie along x above the wells. It passed Magic and KLayout DRC,
+LVS and extraction at its first `signoff run signoff/input_stage.toml`.
+
+**The extracted stage lost 13 e of the ENC margin at ss_hot.** With the
+extracted stage in the channel, `signoff sim signoff/maincompress.toml noise
+--corner ss_hot` gives 276.7 e against 263.5 e on the schematic. Two causes
+add up. The loads are now 4.5 um fingers where the schematic has 13.5 um
+ones, so the kit's models take them from the bin for 7 um and wider into the
+3 to 5 um bin of the replica. The schematic with MN1 and MN2 split the same
+way gives 271.3 e from the same command. The wiring adds the rest, about
+10 fF on in (the gate capacitance rises from 0.613 to 0.631 pF) and 31 fF on
+sum, mostly between the load buses. We kept the equal fingers, because the
+knee of the loads must track the replica's, and the row still holds with
+23 e to spare.
+
+The stage's own row and the channel checked on the extracted stage:
+
+=======  ===============  ===============  ==============
+Corner   photon current   photon current   ENC, extracted
+         schematic (nA)   extracted (nA)   (e)
+=======  ===============  ===============  ==============
+tt       284.0            280.5            237.5
+ss_cold  291.4            287.2            209.3
+ss_hot   261.8            257.5            276.7
+ff_cold  314.1            312.0            191.2
+=======  ===============  ===============  ==============
+
+The photon current comes from `signoff sim signoff/input_stage.toml stage
+--corner C` (with `--schematic` for the schematic), and the ENC from the
+channel's noise bench at each corner. The frame bench at tt gives one photon
+of 3.51 mV and a recovery of 0.067 mV with the extracted stage, against
+3.59 mV and 0.067 mV on the schematic (`signoff sim
+signoff/maincompress.toml frame --corner tt`). The rest current into sum
+rises by 0.7 percent at tt and 1.3 percent at ff_cold for the same finger
+split, which the trim takes up.
