@@ -39,6 +39,22 @@ def test_record_ending_before_the_reading_fails():
         input_stage.photon_figures(photon_table(300e-9, -0.8e-3, stop=150e-9))
 
 
+def test_wave_file_read_back(tmp_path):
+    np.savetxt(tmp_path / "stage_wave.txt", photon_table(300e-9, -0.8e-3))
+    assert input_stage.read_figures(tmp_path)["photon_current_na"] == pytest.approx(300, rel=1e-6)
+
+
+def test_missing_wave_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        input_stage.read_figures(tmp_path)
+
+
+def test_garbled_wave_file_fails(tmp_path):
+    (tmp_path / "stage_wave.txt").write_text("0 0.7 0 1.3 0 4e-05\n1e-09 0.7 0 1.3 0\n")
+    with pytest.raises(measure.MeasureError):
+        input_stage.read_figures(tmp_path)
+
+
 def test_bench_outside_signoff_exits_nonzero(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)

@@ -33,14 +33,17 @@ def photon_figures(table):
     }
 
 
+def read_figures(folder):
+    return photon_figures(measure.read_table(Path(folder) / "stage_wave.txt", 6))
+
+
 def main():
     try:
         context = run.Context()
         vrst = run.read_bias(context.corner)
         deck = run.build_deck(context, "blocks/input_stage.sp", {"vrst": vrst}, top=None)
         run.run_ngspice(context, "input_stage", deck)
-        table = measure.read_table(context.folder / "stage_wave.txt", 6)
-        figures = photon_figures(table)
+        figures = read_figures(context.folder)
     except (run.BenchError, measure.MeasureError) as error:
         print(f"input_stage: {error}", file=sys.stderr)
         return 1
