@@ -854,35 +854,54 @@ n-well tied to its own source, with its fingers between dummies. The three
 poly resistors lie along x above the wells. It passed Magic and KLayout DRC,
 LVS and extraction at its first `signoff run signoff/input_stage.toml`.
 
-**The extracted stage lost 13 e of the ENC margin at ss_hot.** With the
-extracted stage in the channel, `signoff sim signoff/maincompress.toml noise
---corner ss_hot` gives 276.7 e against 263.5 e on the schematic. Two causes
-add up. The loads are now 4.5 um fingers where the schematic has 13.5 um
-ones, so the kit's models take them from the bin for 7 um and wider into the
-3 to 5 um bin of the replica. The schematic with MN1 and MN2 split the same
-way gives 271.3 e from the same command. The wiring adds the rest, about
-10 fF on in (the gate capacitance rises from 0.613 to 0.631 pF) and 31 fF on
-sum, mostly between the load buses. We kept the equal fingers, because the
-knee of the loads must track the replica's, and the row still holds with
-23 e to spare.
+**The loads' knee moved up by 6 to 10 mV on the extracted stage.** The loads
+are drawn as 4.5 um fingers where the schematic has 13.5 um ones, so the
+kit's models take them from the bin for 7 um and wider into the 3 to 5 um bin
+of the replica. The bias bench on the extracted stage (``make bias`` with the
+stage's layout in signoff/maincompress.toml) puts vrst 6 mV higher at tt and
+10 mV higher at ss_cold, with 3 to 5 percent less gm at rest and 2 to 3 uA
+less rest current. The bias table is now generated on the extracted stage.
+We kept the equal fingers, because the knee of the loads must track the
+replica's, and the channel's gain spread at ss_hot fell to 0.0097 (below).
 
-The stage's own row and the channel checked on the extracted stage:
+**The ENC margin at ss_hot fell from 36 to 24 e.** With the extracted stage,
+``signoff sim signoff/maincompress.toml noise --corner ss_hot`` gives 276.1 e
+against 263.5 e on the schematic, each on its own bias table. Before the
+table was regenerated, the same run gave 276.7 e, and the schematic with MN1
+and MN2 split into the same 4.5 um fingers gave 271.3 e. So about 8 e comes
+from the model bin and about 5 e from the wiring, which adds about 10 fF on
+in (the gate capacitance rises from 0.613 to 0.626 pF) and 31 fF on sum,
+mostly between the load buses.
 
-=======  ===============  ===============  ==============
-Corner   photon current   photon current   ENC, extracted
-         schematic (nA)   extracted (nA)   (e)
-=======  ===============  ===============  ==============
-tt       284.0            280.5            237.5
-ss_cold  291.4            287.2            209.3
-ss_hot   261.8            257.5            276.7
-ff_cold  314.1            312.0            191.2
-=======  ===============  ===============  ==============
+The stage's own row (``signoff sim signoff/input_stage.toml stage --corner
+C``, with ``--schematic`` for the schematic), each on its own bias table:
 
-The photon current comes from `signoff sim signoff/input_stage.toml stage
---corner C` (with `--schematic` for the schematic), and the ENC from the
-channel's noise bench at each corner. The frame bench at tt gives one photon
-of 3.51 mV and a recovery of 0.067 mV with the extracted stage, against
-3.59 mV and 0.067 mV on the schematic (`signoff sim
-signoff/maincompress.toml frame --corner tt`). The rest current into sum
-rises by 0.7 percent at tt and 1.3 percent at ff_cold for the same finger
-split, which the trim takes up.
+=======  ======================  ======================
+Corner   photon current,         photon current,
+         schematic (nA)          extracted (nA)
+=======  ======================  ======================
+tt       284.0                   271.8
+ss_cold  291.4                   271.7
+ss_hot   261.8                   247.3
+ff_cold  314.1                   302.2
+=======  ======================  ======================
+
+The channel on the extracted stage, against the schematic figures of the
+project's results:
+
+==================================  ==========  ==========  ==========
+Figure                              Corner      Schematic   Extracted
+==================================  ==========  ==========  ==========
+one photon (frame bench)            tt          3.59 mV     3.43 mV
+recovery (frame bench)              tt          0.067 mV    0.049 mV
+ENC (noise bench)                   ss_hot      263.5 e     276.1 e
+one photon, nominal (transfer)      ss_hot                  2.75 mV
+one photon, worst of 24 samples     ss_hot      2.87 mV     2.69 mV
+gain spread, 24 samples             ss_hot                  0.0097
+least slope ratio, 24 samples       ss_hot                  0.97
+==================================  ==========  ==========  ==========
+
+The frame figures come from ``signoff sim signoff/maincompress.toml frame
+--corner tt`` and the mismatch figures from ``signoff sim
+signoff/maincompress.toml transfer --corner ss_hot --samples 24``. The
+schematic's worst sample is from 48 samples.
