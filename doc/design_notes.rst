@@ -864,6 +864,17 @@ less rest current. The bias table is now generated on the extracted stage.
 We kept the equal fingers, because the knee of the loads must track the
 replica's, and the channel's gain spread at ss_hot fell to 0.0097 (below).
 
+**Ten of 24 mismatch samples at ss_cold fell below the trim range.** With the
+extracted stage and its bias table, ``signoff sim signoff/maincompress.toml
+transfer --corner ss_cold --samples 24`` stops in samples where the stage
+current lies below the mirror's lowest trim code (code -1), and the nominal
+run trims to code 1 of 63. The cause is the rest current at ss_cold, which
+fell from 38.2 to 34.9 uA with the loads' new model bin (bias table). The same
+run on the extracted stage with the former bias table gave 24 samples, a gain
+spread of 0.021 and one photon of 3.05 mV in the worst sample. This is not
+fixed yet. Either the loads go back to fingers of 7 um or more, in the
+schematic's bin, or the mirror's trim range is centred lower at ss_cold.
+
 **The ENC margin at ss_hot fell from 36 to 24 e.** With the extracted stage,
 ``signoff sim signoff/maincompress.toml noise --corner ss_hot`` gives 276.1 e
 against 263.5 e on the schematic, each on its own bias table. Before the
