@@ -814,6 +814,80 @@ through their own gate lines.
 Layout
 ------
 
+Input stage
+~~~~~~~~~~~
+
+The stage is drawn by layout/input_stage.tcl in 53.2 by 23.9 um. MN1, MN2,
+MN3 and the replica share one NMOS row of 4 to 5 um fingers at L = 1, with
+the replica and MN3 in the middle and MN1 and MN2 interleaved symmetrically
+about them, between one dummy at each end. Each PMOS branch has its own
+n-well tied to its own source, with its fingers between dummies. The three
+poly resistors lie along x above the wells. It passed Magic and KLayout DRC,
+LVS and extraction at its first `signoff run signoff/input_stage.toml`.
+
+**The loads' knee moved up by 6 to 10 mV on the extracted stage.** The loads
+are drawn as 4.5 um fingers where the schematic has 13.5 um ones, so the
+kit's models take them from the bin for 7 um and wider into the 3 to 5 um bin
+of the replica. The bias bench on the extracted stage (``make bias`` with the
+stage's layout in signoff/maincompress.toml) puts vrst 6 mV higher at tt and
+10 mV higher at ss_cold, with 3 to 5 percent less gm at rest and 2 to 3 uA
+less rest current. The bias table is now generated on the extracted stage.
+We kept the equal fingers, because the knee of the loads must track the
+replica's, and the channel's gain spread at ss_hot fell to 0.0097 (below).
+
+**Ten of 24 mismatch samples at ss_cold fell below the trim range.** With the
+extracted stage and its bias table, ``signoff sim signoff/maincompress.toml
+transfer --corner ss_cold --samples 24`` stops in samples where the stage
+current lies below the mirror's lowest trim code (code -1), and the nominal
+run trims to code 1 of 63. The cause is the rest current at ss_cold, which
+fell from 38.2 to 34.9 uA with the loads' new model bin (bias table). The same
+run on the extracted stage with the former bias table gave 24 samples, a gain
+spread of 0.021 and one photon of 3.05 mV in the worst sample. This is not
+fixed yet. Either the loads go back to fingers of 7 um or more, in the
+schematic's bin, or the mirror's trim range is centred lower at ss_cold.
+
+**The ENC margin at ss_hot fell from 36 to 24 e.** With the extracted stage,
+``signoff sim signoff/maincompress.toml noise --corner ss_hot`` gives 276.1 e
+against 263.5 e on the schematic, each on its own bias table. Before the
+table was regenerated, the same run gave 276.7 e, and the schematic with MN1
+and MN2 split into the same 4.5 um fingers gave 271.3 e. So about 8 e comes
+from the model bin and about 5 e from the wiring, which adds about 10 fF on
+in (the gate capacitance rises from 0.613 to 0.626 pF) and 31 fF on sum,
+mostly between the load buses.
+
+The stage's own row (``signoff sim signoff/input_stage.toml stage --corner
+C``, with ``--schematic`` for the schematic), each on its own bias table:
+
+=======  ======================  ======================
+Corner   photon current,         photon current,
+         schematic (nA)          extracted (nA)
+=======  ======================  ======================
+tt       284.0                   271.8
+ss_cold  291.4                   271.7
+ss_hot   261.8                   247.3
+ff_cold  314.1                   302.2
+=======  ======================  ======================
+
+The channel on the extracted stage, against the schematic figures of the
+project's results:
+
+==================================  ==========  ==========  ==========
+Figure                              Corner      Schematic   Extracted
+==================================  ==========  ==========  ==========
+one photon (frame bench)            tt          3.59 mV     3.43 mV
+recovery (frame bench)              tt          0.067 mV    0.049 mV
+ENC (noise bench)                   ss_hot      263.5 e     276.1 e
+one photon, nominal (transfer)      ss_hot                  2.75 mV
+one photon, worst of 24 samples     ss_hot      2.87 mV     2.69 mV
+gain spread, 24 samples             ss_hot                  0.0097
+least slope ratio, 24 samples       ss_hot                  0.97
+==================================  ==========  ==========  ==========
+
+The frame figures come from ``signoff sim signoff/maincompress.toml frame
+--corner tt`` and the mismatch figures from ``signoff sim
+signoff/maincompress.toml transfer --corner ss_hot --samples 24``. The
+schematic's worst sample is from 48 samples.
+
 Subtraction mirror
 ~~~~~~~~~~~~~~~~~~
 
