@@ -22,7 +22,7 @@ $(VENV)/stamp: requirements.txt
 
 include mk/logic.mk
 
-build: setup build/sequencer.vvp check-bias
+build: setup build/sequencer.vvp layout check-bias
 
 # drawn blocks, from Magic and the kit's device generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -43,10 +43,10 @@ build/layout/%.gds: layout/%.tcl
 	test -s $@ || { tail -20 build/layout/$*.log; echo "layout/$*.tcl wrote no GDS"; exit 1; }
 
 # vrst for every corner, from the bias bench on nominal devices
-bias: setup
+bias: setup layout
 	python3 benches/make_bias.py design/bias.csv
 
-check-bias: setup
+check-bias: setup layout
 	python3 benches/make_bias.py build/bias.csv
 	diff -u design/bias.csv build/bias.csv || { echo "design/bias.csv is stale: run make bias"; exit 1; }
 
@@ -57,8 +57,13 @@ test: setup
 channel: build
 	signoff sim $(CONFIG) transfer --corner tt --samples 0
 
+# each drawn block alone, then the channel; every configuration runs even when one fails
+BLOCK_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
+
 signoff: build
-	signoff run $(CONFIG)
+	status=0; \
+	for config in $(BLOCK_CONFIGS) $(CONFIG); do signoff run $$config || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build spec
