@@ -366,10 +366,17 @@ def noise_sources(vectors, split=()):
 
     A device under the channel instance xchan counts to its block (the next
     instance name), or to its own group when its path is in split; anything
-    outside the channel counts as bench. Returns {group: (total, flicker)}
-    and checks that the groups add up to onoise_spectrum.
+    outside the channel counts as bench. split is a sequence of paths, each
+    its own group, or a mapping of paths to group names, so that the fingers
+    of one device in an extracted netlist add up. Returns {group: (total,
+    flicker)} and checks that the groups add up to onoise_spectrum.
     """
+    if not isinstance(split, dict):
+        split = {name: name.replace(".", "_") for name in split}
     groups = {}
+
+    def within(path, name):
+        return path == name or path.startswith(name + ".")
 
     def add(path, density, flicker):
         tokens = path.split(".")
@@ -378,9 +385,9 @@ def noise_sources(vectors, split=()):
         if "xchan" in tokens:
             inner = tokens[tokens.index("xchan") + 1:]
             group = inner[0] if inner else "bench"
-        for name in split:
-            if path.startswith(name) or ".".join(inner).startswith(name):
-                group = name.replace(".", "_")
+        for name, named_group in split.items():
+            if within(path, name) or within(".".join(inner), name):
+                group = named_group
         total, flicker_sum = groups.get(group, (0.0, 0.0))
         if flicker:
             groups[group] = (total, flicker_sum + density)

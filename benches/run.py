@@ -382,12 +382,43 @@ INPUT_GROUPS = ("xota", "xbias_xmo", "rref_line")
 CURRENT_GROUPS = ("xstage", "xstage_xm1", "xmirror", "xbias", "xreset")
 # switches in series with Cf in the second integration, sampled once at ota_out
 SAMPLED_GROUPS = ("xfilter",)
-NOISE_SPLIT = ("xstage.xm1", "rref_line", "xbias.xmr", "xbias.xmo", "xbias.xmf")
+NOISE_SPLIT = ("rref_line", "xbias.xmr", "xbias.xmo", "xbias.xmf")
 COEFFICIENT_BAND = (1e5, 1e6)
 # a and g are read a little higher, above the replica's and the loads' slow
 # poles, which bend a below about 300 kHz, and still well below the loop's
 # bandwidth.
 INPUT_BAND = (3e5, 3e6)
+
+
+def stage_m1_fingers(netlist):
+    """Instance names of M1 in the input stage: the PMOS devices from d1 with their gate on in.
+
+    An extracted stage renumbers its devices and draws M1 as separate fingers,
+    so M1 is found by its nets rather than by its name.
+    """
+    names, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "input_stage"
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x") and len(fields) > 5:
+            drain, gate, model = fields[1], fields[2], fields[5]
+            if "pfet" in model and drain == "d1" and gate == "in":
+                names.append(fields[0])
+    if not names:
+        raise BenchError(f"no M1 device (d1, gate in) in the input stage of {netlist}")
+    return names
+
+
+def noise_split(context):
+    """Noise groups of their own: M1, the reference line and the bias sinks."""
+    split = {name: name.replace(".", "_") for name in NOISE_SPLIT}
+    split.update({f"xstage.{name}": "xstage_xm1" for name in stage_m1_fingers(context.netlist)})
+    return split
 
 
 def corner_temperature(context):
@@ -504,8 +535,9 @@ def bench_noise(context):
     follower, charge = regrid(follower), regrid(charge)
     current_to_sum, current_to_ota = regrid(current_to_sum), regrid(current_to_ota)
     frequency = grid
-    at_ota = measure.noise_sources(integrator, split=NOISE_SPLIT)
-    at_out = measure.noise_sources(sampled, split=NOISE_SPLIT)
+    split = noise_split(context)
+    at_ota = measure.noise_sources(integrator, split=split)
+    at_out = measure.noise_sources(sampled, split=split)
     if set(at_ota) != set(at_out):
         raise BenchError("the two noise runs found different source groups")
 

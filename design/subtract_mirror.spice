@@ -44,14 +44,14 @@ XRF_21 filter_21 gate vss sky130_fd_pr__res_high_po_0p35 l=45.14
 XCF1 vss gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=121.2 ps=121.2
 XCF2 vss gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=10 ad=17.4 as=17.4 pd=121.2 ps=121.2
 
-* main output, 34 uA
-* Four 12.75 um units with the reference's 10.5 um, all wide enough to avoid the
+* main output, about 27 uA, so the stage's rest current sits near mid-range of the trim
+* Four 9.9 um units with the reference's 10.5 um, all wide enough to avoid the
 * narrow-width shift of the model.
-XMO1 drain gate out_source vss sky130_fd_pr__nfet_01v8 w=12.75 l=2 ad=3.70 as=3.70 pd=26.66 ps=26.66
-XMO2 drain gate out_source vss sky130_fd_pr__nfet_01v8 w=12.75 l=2 ad=3.70 as=3.70 pd=26.66 ps=26.66
-XMO3 drain gate out_source vss sky130_fd_pr__nfet_01v8 w=12.75 l=2 ad=3.70 as=3.70 pd=26.66 ps=26.66
-XMO4 drain gate out_source vss sky130_fd_pr__nfet_01v8 w=12.75 l=2 ad=3.70 as=3.70 pd=26.66 ps=26.66
-XRO out_source vss vss sky130_fd_pr__res_high_po_0p35 l=6.3
+XMO1 drain gate out_source vss sky130_fd_pr__nfet_01v8 w=9.9 l=2 ad=2.871 as=2.871 pd=20.96 ps=20.96
+XMO2 drain gate out_source vss sky130_fd_pr__nfet_01v8 w=9.9 l=2 ad=2.871 as=2.871 pd=20.96 ps=20.96
+XMO3 drain gate out_source vss sky130_fd_pr__nfet_01v8 w=9.9 l=2 ad=2.871 as=2.871 pd=20.96 ps=20.96
+XMO4 drain gate out_source vss sky130_fd_pr__nfet_01v8 w=9.9 l=2 ad=2.871 as=2.871 pd=20.96 ps=20.96
+XRO out_source vss vss sky130_fd_pr__res_high_po_0p35 l=8.27
 XMCO sum iref drain vss sky130_fd_pr__nfet_01v8 w=112 l=1 ad=32.48 as=32.48 pd=225.2 ps=225.2
 
 * Every trim unit is a 1 um by 4 um device, drawn as its own instance so that

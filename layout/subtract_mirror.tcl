@@ -222,7 +222,7 @@ set strings {
     {XRR 1 34.9 ref_source vss}
     {XRT5 1 21.8 trim_source5 vss}
     {XRB 1 19.1 iref gate_ref}
-    {XRO 1 6.3 out_source vss}
+    {XRO 1 8.27 out_source vss}
     {XRD1 1 45.14 vss vss}
 }
 set resistor_pitch 0.83
@@ -265,8 +265,8 @@ for {set slot 0} {$slot < 7} {incr slot} {
     set name [lindex $order $slot]
     set x [expr {$array_centre + ($slot - 3) * 3.0}]
     switch -glob $name {
-        XMD* {lappend mirror_row [list dummy $name $x {12.75 2 1} {}]}
-        XMO* {lappend mirror_row [list mos $name $x {12.75 2 1} {gate out_source drain}]}
+        XMD* {lappend mirror_row [list dummy $name $x {9.9 2 1} {}]}
+        XMO* {lappend mirror_row [list mos $name $x {9.9 2 1} {gate out_source drain}]}
         XMR {lappend mirror_row [list mos $name $x {10.5 2 1} {gate_ref ref_source ref_drain}]}
     }
 }

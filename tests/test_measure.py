@@ -630,3 +630,19 @@ def test_worst_margin_either_order(margins):
 def test_worst_margin_empty_fails():
     with pytest.raises(measure.MeasureError):
         measure.worst_margin({})
+
+
+def test_noise_sources_mapping_joins_fingers_by_whole_name():
+    frequency = np.array([1e4, 1e5])
+    first, tenth, twelfth = np.array([1e-14, 2e-14]), np.array([4e-15, 4e-15]), np.array([3e-14, 1e-14])
+    vectors = {
+        "frequency": frequency,
+        "onoise.m.xchan.xstage.x1.msky130_fd_pr__pfet_01v8": first,
+        "onoise.m.xchan.xstage.x10.msky130_fd_pr__nfet_01v8": tenth,
+        "onoise.m.xchan.xstage.x12.msky130_fd_pr__pfet_01v8": twelfth,
+        "onoise_spectrum": first + tenth + twelfth,
+    }
+    groups = measure.noise_sources(vectors, split={"xstage.x1": "xstage_xm1", "xstage.x12": "xstage_xm1"})
+    assert groups["xstage_xm1"][0] == pytest.approx([4e-14, 3e-14])
+    assert groups["xstage"][0] == pytest.approx([4e-15, 4e-15])
+    assert set(groups) == {"xstage_xm1", "xstage"}

@@ -113,3 +113,14 @@ def test_loop_channel_opens_the_ota_output_only():
 def test_loop_channel_without_ota_fails():
     with pytest.raises(run.BenchError):
         run.loop_channel(CHANNEL.replace("xota", "xamp"))
+
+
+def test_stage_m1_fingers_by_nets():
+    assert run.stage_m1_fingers(CASES / "extracted_stage.spice") == ["x0", "x8"]
+
+
+def test_stage_m1_fingers_missing_fails(tmp_path):
+    netlist = tmp_path / "stage.spice"
+    netlist.write_text(".subckt input_stage in sum vbn vdd vss\nX1 d1 vbn sum vss sky130_fd_pr__nfet_01v8 w=4.5 l=1\n.ends\n")
+    with pytest.raises(run.BenchError):
+        run.stage_m1_fingers(netlist)
