@@ -41,8 +41,13 @@ def draw(gds, png, layer_props):
 
     # name and size in the top left corner
     caption = f"{top.name}  {round(box.width(), 3):g} x {round(box.height(), 3):g} um"
-    text = db.DText(caption, db.DTrans(box.left, box.top + MARGIN_UM))
-    text.size = TEXT_UM
+    # caption sized to the block's width, margin and port labels to its size, so
+    # that they read alike at every size
+    scale = max(1.0, max(box.width(), box.height()) / 6.0)
+    margin, label_size = MARGIN_UM * scale, 0.6 * TEXT_UM * scale
+    text_size = min(3 * label_size, box.width() / (0.9 * len(caption)))
+    text = db.DText(caption, db.DTrans(box.left, box.top + margin))
+    text.size = text_size
     top.shapes(layout.layer(NOTE_LAYER)).insert(text)
 
     node = lay.LayerPropertiesNode()
@@ -55,15 +60,15 @@ def draw(gds, png, layer_props):
         ("background-color", "#ffffff"),
         ("grid-visible", "false"),
         ("grid-show-ruler", "false"),
-        ("text-font", "0"),
+        ("text-font", "1"),
         ("apply-text-trans", "true"),
-        ("default-text-size", str(TEXT_UM)),
+        ("default-text-size", str(label_size)),
         ("text-color", "#000000"),
     ):
         view.set_config(key, value)
 
-    frame = db.DBox(box.left, box.bottom, box.right, box.top + MARGIN_UM + 2 * TEXT_UM)
-    frame = frame.enlarged(MARGIN_UM, MARGIN_UM)
+    frame = db.DBox(box.left, box.bottom, box.right, box.top + margin + 2 * text_size)
+    frame = frame.enlarged(margin, margin)
     height_px = max(1, round(WIDTH_PX * frame.height() / frame.width()))
     view.zoom_box(frame)
     view.save_image(png, WIDTH_PX, height_px)
