@@ -826,37 +826,40 @@ poly resistors lie along x above the wells. It passed Magic and KLayout DRC,
 LVS and extraction at its first `signoff run signoff/input_stage.toml`.
 
 **The loads' knee moved up by 6 to 10 mV on the extracted stage.** The loads
-are drawn as 4.5 um fingers where the schematic has 13.5 um ones, so the
-kit's models take them from the bin for 7 um and wider into the 3 to 5 um bin
-of the replica. The bias bench on the extracted stage (``make bias`` with the
-stage's layout in signoff/maincompress.toml) puts vrst 6 mV higher at tt and
-10 mV higher at ss_cold, with 3 to 5 percent less gm at rest and 2 to 3 uA
-less rest current. The bias table is now generated on the extracted stage.
-We kept the equal fingers, because the knee of the loads must track the
-replica's, and the channel's gain spread at ss_hot fell to 0.0097 (below).
+are drawn as 4.5 um fingers where the schematic had 13.5 um ones, so the
+kit's models took them from the bin for 7 um and wider into the 3 to 5 um bin
+of the replica. The bias bench on the extracted stage put vrst 6 mV higher at
+tt and 10 mV higher at ss_cold, with 3 to 5 percent less gm at rest and 2 to
+3 uA less rest current. We kept the equal fingers, because the knee of the
+loads must track the replica's. The schematic is now split as drawn (MN1
+nf=12, MN2 nf=6, M2 and M3 nf=2), and the bias table is generated on the
+extracted stage. The stage's row at tt then reads 276.5 nA on the schematic
+and 271.8 nA extracted, with the same rest current of 39.41 uA (``signoff sim
+signoff/input_stage.toml stage --corner tt``, with and without
+``--schematic``). The rest of the difference is the wiring on in.
 
 **Ten of 24 mismatch samples at ss_cold fell below the trim range.** With the
-extracted stage and its bias table, ``signoff sim signoff/maincompress.toml
-transfer --corner ss_cold --samples 24`` stops in samples where the stage
-current lies below the mirror's lowest trim code (code -1), and the nominal
-run trims to code 1 of 63. The cause is the rest current at ss_cold, which
-fell from 38.2 to 34.9 uA with the loads' new model bin (bias table). The same
-run on the extracted stage with the former bias table gave 24 samples, a gain
-spread of 0.021 and one photon of 3.05 mV in the worst sample. This is not
-fixed yet. Either the loads go back to fingers of 7 um or more, in the
-schematic's bin, or the mirror's trim range is centred lower at ss_cold.
+lower rest current, ``signoff sim signoff/maincompress.toml transfer --corner
+ss_cold --samples 24`` stopped in samples whose stage current lay below the
+mirror's lowest code, and the nominal run trimmed to code 1 of 63. The
+mirror's main output now gives 27.1 uA at code 0 instead of 34.5 uA (four
+9.9 um units over 8.27 um of resistor), so the nominal codes are 23 (ss_cold),
+28 (ff_cold), 34 (tt) and 37 (ss_hot), and the 24 samples trim to codes 19 to
+29 at ss_cold and 33 to 43 at ss_hot.
 
-**The ENC margin at ss_hot fell from 36 to 24 e.** With the extracted stage,
-``signoff sim signoff/maincompress.toml noise --corner ss_hot`` gives 276.1 e
-against 263.5 e on the schematic, each on its own bias table. Before the
-table was regenerated, the same run gave 276.7 e, and the schematic with MN1
-and MN2 split into the same 4.5 um fingers gave 271.3 e. So about 8 e comes
-from the model bin and about 5 e from the wiring, which adds about 10 fF on
-in (the gate capacitance rises from 0.613 to 0.626 pF) and 31 fF on sum,
-mostly between the load buses.
+**The ENC margin at ss_hot fell from 36 to 20 e.** ``signoff sim
+signoff/maincompress.toml noise --corner ss_hot`` gives 279.6 e on the
+extracted core against 263.5 e on the schematic before the layout. The model
+schematic split as drawn, with the mirror centred as below, gives 270.5 e
+(table below), so those two changes give 7 e and the wiring 9 e. Extraction adds 15 fF on in (the gate
+node's capacitance is 0.628 pF against 0.613 pF), which lowers the held
+charge gain from 0.941 to 0.916 uV/e, and 31 fF on sum, mostly between the
+load buses. No row moved by more than its margin between schematic and
+extraction.
 
 The stage's own row (``signoff sim signoff/input_stage.toml stage --corner
-C``, with ``--schematic`` for the schematic), each on its own bias table:
+C``) on the extracted stage, and on the schematic before it was split as
+drawn, each on its own bias table:
 
 =======  ======================  ======================
 Corner   photon current,         photon current,
@@ -868,25 +871,23 @@ ss_hot   261.8                   247.3
 ff_cold  314.1                   302.2
 =======  ======================  ======================
 
-The channel on the extracted stage, against the schematic figures of the
-project's results:
+The channel on its extracted core against the schematic. The extracted
+figures come from ``signoff sim signoff/maincompress.toml BENCH --corner C``
+with the three drawn blocks extracted, and the schematic ones from the same
+command with ``--schematic`` after the changes above. The mismatch figures
+come from ``--samples 24`` at ss_cold and ss_hot.
 
 ==================================  ==========  ==========  ==========
 Figure                              Corner      Schematic   Extracted
 ==================================  ==========  ==========  ==========
-one photon (frame bench)            tt          3.59 mV     3.43 mV
-recovery (frame bench)              tt          0.067 mV    0.049 mV
-ENC (noise bench)                   ss_hot      263.5 e     276.1 e
-one photon, nominal (transfer)      ss_hot                  2.75 mV
-one photon, worst of 24 samples     ss_hot      2.87 mV     2.69 mV
-gain spread, 24 samples             ss_hot                  0.0097
-least slope ratio, 24 samples       ss_hot                  0.97
+one photon (frame bench)            ss_hot      2.82 mV     2.75 mV
+full scale (transfer bench)         ff_cold     460.3 mV    466.8 mV
+ENC (noise bench)                   ss_hot      270.5 e     279.6 e
+gate node capacitance               ss_hot      0.613 pF    0.628 pF
+one photon, worst of 48 samples     ss_hot                  2.69 mV
+gain spread, 24 samples             ss_cold                 0.0125
+least slope ratio, nominal          ss_hot                  1.00
 ==================================  ==========  ==========  ==========
-
-The frame figures come from ``signoff sim signoff/maincompress.toml frame
---corner tt`` and the mismatch figures from ``signoff sim
-signoff/maincompress.toml transfer --corner ss_hot --samples 24``. The
-schematic's worst sample is from 48 samples.
 
 Subtraction mirror
 ~~~~~~~~~~~~~~~~~~
@@ -946,6 +947,12 @@ by 0.53 um (590 ohm of body) per extra end, and XRF likewise. The schematic
 and the extracted layout now agree to four digits. The largest step is still
 0.363 uA against 0.337 uA before, because a short segment sees a fraction of
 the voltage and so loses less of the model's negative voltage coefficient.
+
+The table's frame figures were taken with the mirror's first main output
+(34.5 uA at code 0). The output units are now 9.9 um over 8.27 um of
+resistor, 27.1 uA at code 0, to centre the trim on the extracted stage's rest
+current (see the input stage above). The area, the trim steps and the
+filter pole did not change (``signoff run signoff/subtract_mirror.toml``).
 
 **Latch-up rule LU.2 failed at 161 places.** Magic's rules in the sign-off DRC
 want every n diffusion within 15 um of a p tap, and the first cut tapped the

@@ -26,43 +26,66 @@ hands the result to the ADC's 1 pF sampling capacitor. The channel uses SKY130
 
 ## Results
 
-Every figure below comes from the schematic with junction areas and
-estimated wire loads, simulated in ngspice 45 by `signoff sim
-signoff/maincompress.toml BENCH --corner CORNER`, one bench at one corner
-(the frame, transfer, noise and loop benches), and by `signoff sim
-signoff/maincompress.toml transfer --corner ss_cold,ss_hot --samples 24` for
-the mismatch rows (24 fixed seeds at each corner). `signoff run` in CI judges
-the same benches against the specification's rows. Open rows and items are
-listed in signoff/pending with their reasons. The noise figure is a .noise
-estimate weighted by the filter's weighting function, plus the reset's kTC
-frozen on the gate from two short transients.
+The input stage, the reset switch and the subtraction mirror are drawn in
+Magic, and every channel bench simulates their extracted netlists
+(capacitance only) with the other blocks as schematics with junction areas
+and estimated wire loads. The channel figures below come from ngspice 45 by
+`signoff sim signoff/maincompress.toml BENCH --corner CORNER`, one bench at
+one corner (the frame, transfer, noise and loop benches), and by `signoff sim
+signoff/maincompress.toml transfer --corner ss_cold --samples 24` (and
+ss_hot) for the mismatch rows, 24 fixed seeds at each corner. `signoff run`
+in CI judges the same benches against the specification's rows. Open rows
+and items are listed in signoff/pending with their reasons. The noise figure
+is a .noise estimate weighted by the filter's weighting function, plus the
+reset's kTC frozen on the gate from two short transients. In the Source
+column, "extracted" means the channel on the three extracted blocks and
+"schematic" the channel with every block as a schematic.
 
-| Row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| function_tt, one photon at tt | at least 2 mV | 3.59 mV | tt | met |
-| one_photon | at least 2 mV | 2.92 to 4.65 mV | worst ss_hot | met |
-| rises, least rise between sweep points | at least 0.05 mV | 2.92 mV | ss_hot | met |
-| full_scale, output at 3e6 e | at most 500 mV | 270 to 464 mV | worst ff_cold | met |
-| end_gain, incremental gain at 3e6 e over small-signal gain | at most 0.25 | 0.030 to 0.037 | worst tt | met |
-| recovery, empty frame after full scale | at most 1 mV | 0.062 to 0.081 mV | worst ff_cold | met |
-| power | at most 0.9 mW | 0.672 mW | tt | met |
-| stability, worst phase margin | at least 60 deg | 66.6 deg | ff_cold | met |
-| enc | at most 300 e | 264 e | ss_hot | met on the schematic; the extracted input stage is not drawn yet |
-| one_photon_mismatch | at least 2 mV | 2.87 mV in the worst of 48 samples | ss_hot | met |
-| rises_mismatch | at least 0.05 mV | 2.87 mV | ss_hot | met |
-| full_scale_mismatch | at most 500 mV | 330 mV | ss_cold | met |
-| end_gain_mismatch | at most 0.25 | 0.034 | ss_hot | met |
-| gain_spread, sigma over mean | at most 0.03 | 0.0135 | ss_cold | met |
-| enc_stretch, gain_spread_stretch | 150 e, 0.01 | 264 e, 0.0135 | | stretch, missed |
-| code_step_low, code_step_sqrt, model_agreement | | not built | | open |
-| logic and flow rows | | not built | | open |
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_tt, one photon at tt | at least 2 mV | 3.42 mV | tt | extracted | met |
+| one_photon | at least 2 mV | 2.75 to 4.46 mV | worst ss_hot | extracted | met |
+| rises, least rise between sweep points | at least 0.05 mV | 2.75 mV | ss_hot | extracted | met |
+| full_scale, output at 3e6 e | at most 500 mV | 267 to 467 mV | worst ff_cold | extracted | met |
+| end_gain, incremental gain at 3e6 e over small-signal gain | at most 0.25 | 0.032 to 0.038 | worst tt | extracted | met |
+| recovery, empty frame after full scale | at most 1 mV | 0.050 to 0.071 mV | worst ff_cold | extracted | met |
+| power | at most 0.9 mW | 0.668 mW | tt | extracted | met |
+| stability, worst phase margin | at least 60 deg | 68.6 deg | ff_cold | extracted | met |
+| enc | at most 300 e | 280 e | ss_hot | extracted | met |
+| one_photon_mismatch | at least 2 mV | 2.69 mV in the worst of 48 samples | ss_hot | extracted | met |
+| rises_mismatch | at least 0.05 mV | 2.69 mV | ss_hot | extracted | met |
+| full_scale_mismatch | at most 500 mV | 331 mV | ss_cold | extracted | met |
+| end_gain_mismatch | at most 0.25 | 0.035 | ss_hot | extracted | met |
+| gain_spread, sigma over mean | at most 0.03 | 0.0125 | ss_cold (0.0116 at ss_hot) | extracted | met |
+| enc_stretch, gain_spread_stretch | 150 e, 0.01 | 280 e, 0.0125 | | extracted | stretch, missed |
+| code_step_low, code_step_sqrt, model_agreement | | not built | | | open |
+| logic and flow rows | | not built | | | open |
 
 Design figures from the same runs: the least ratio of the transfer's secant
-slopes to the code-step bound of 1.95 mV/sqrt(n) from 30 photons up is 1.04
-at ss_hot and 1.17 at ss_cold (1.00 to 1.19 over the seeds), the least gap
+slopes to the code-step bound of 1.95 mV/sqrt(n) from 30 photons up is 1.00
+at ss_hot and 1.14 at ss_cold (0.94 to 1.18 over the seeds), the least gap
 between switches that must not overlap is 0.37 ns, the two integration
-windows agree within 0.06 ns, and vbn less sum moves 5.0 to 6.0 mV from rest
-to full scale. doc/crossings.rst holds the crossing runs.
+windows agree within 0.06 ns, and vbn less sum moves 5.0 to 5.9 mV from rest
+to full scale. doc/crossings.rst holds the crossing runs, which were made on
+the schematic before the layout.
+
+## Drawn blocks
+
+Each drawn block has its own configuration of kind analog in signoff/, which
+runs Magic and KLayout DRC, netgen LVS and extraction, and holds the block
+alone to one row of its budget in a short testbench at the four corners.
+`make layout` builds the GDS in build/layout from the scripts in layout/, and
+`make pictures` draws the PNGs in doc/ with KLayout.
+
+| Block | Size | Area | Matching | Row of its own (extracted, worst corner) |
+|---|---|---|---|---|
+| input_stage | 53.2 x 23.9 um | 1272 um2 | MN1, MN2, MN3 and the replica interdigitated in one row at L = 1 between dummies; each PMOS branch in its own well between dummies | photon current at least 156 nA: 247 nA at ss_hot |
+| reset_switch | 4.26 x 5.45 um | 23 um2 | none; the in side is one junction of each device | settling to vrst at most 0.5 mV: 0.0002 mV at tt |
+| subtract_mirror | 123.3 x 126.3 um | 15575 um2 | reference between the four output units in one row, 63 trim units in four rows with every cell centred on the array, dummies at every row's ends | largest trim step at most 2 %: 0.73 % at ff_cold |
+
+![input stage](doc/layout_input_stage.png)
+![reset switch](doc/layout_reset_switch.png)
+![subtraction mirror](doc/layout_subtract_mirror.png)
 
 ## Pins
 
@@ -73,12 +96,12 @@ testbenches feed it as listed here.
 |---|---|---|
 | in | input | the detector (0.5 pF), collected charge is electrons |
 | out | output | the ADC's 1 pF sampling capacitor, held after cycle 23 |
-| vrst | bias | gate reset level, one value per corner from design/bias.csv (0.42 to 0.83 V) |
+| vrst | bias | gate reset level, one value per corner from design/bias.csv (0.50 to 0.91 V) |
 | vref | bias | 0.55 V, line resistance at most 500 Ohm |
 | vpre | bias | 0.43 V, line resistance at most 500 Ohm |
 | iref | bias | 7 uA into the pin from vdd, reference of the subtraction mirror |
 | ibias | bias | 10 uA into the pin from vdd, reference of the OTA and follower bias |
-| trim0 to trim5 | static logic | subtraction trim code, trim0 the least significant bit, about 0.33 uA a step from about 34.5 uA at code 0 |
+| trim0 to trim5 | static logic | subtraction trim code, trim0 the least significant bit, about 0.34 uA a step from about 27.1 uA at code 0 (tt) |
 | rst, pre, unity, phi_a, phi_b, sample | logic | the six phases from the sequencer |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
@@ -93,7 +116,8 @@ make channel
 make test
 ```
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+`make signoff` runs the whole sign-off (the three drawn blocks, then the
+channel), and `.ci/run` is what CI runs.
 `make crossings` runs each block's shortest bench at the crossings of the
 supply, temperature and process ranges (benches/crossings.toml, outside CI),
 and doc/crossings.rst records its results. Each make target creates a Python
@@ -105,7 +129,8 @@ environment in build/venv from requirements.txt the first time.
 | ngspice 45 with the XSPICE d_cosim model and ivlng | every analog bench |
 | Icarus Verilog 13 (/usr/local/bin/iverilog) | the sequencer for d_cosim |
 | Python 3.11 or newer | benches and measurements (numpy, scipy, pytest, matplotlib) |
-| SKY130 PDK in $PDK_ROOT | device models |
+| SKY130 PDK in $PDK_ROOT | device models, Magic's device generators and the DRC and LVS rules |
+| Magic, netgen and KLayout | the drawn blocks: layout scripts, extraction, DRC and LVS (by signoff), and the PNGs (the klayout module of $PYTHON_EXE) |
 
 ## Sequencer timing
 
