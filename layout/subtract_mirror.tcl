@@ -370,35 +370,28 @@ foreach net $nets {
 # substrate ring
 set ring_top [expr {$block_top + 1.7}]
 set ring_right [expr {$block_right + 0.7}]
-proc tap {x1 y1 x2 y2} {
+# a substrate tap with its contacts inset across and along it
+proc tap {x1 y1 x2 y2 edge across along_x along_y} {
     rect psubdiff $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.125}] [expr {$y1 + 0.125}] [expr {$x2 - 0.125}] [expr {$y2 - 0.125}]
-    rect metal1 [expr {$x1 + 0.125}] [expr {$y1 + 0.125}] [expr {$x2 - 0.125}] [expr {$y2 - 0.125}]
+    rect locali [expr {$x1 + $edge}] [expr {$y1 + $edge}] [expr {$x2 - $edge}] [expr {$y2 - $edge}]
+    rect metal1 [expr {$x1 + $edge}] [expr {$y1 + $edge}] [expr {$x2 - $edge}] [expr {$y2 - $edge}]
     if {$x2 - $x1 > $y2 - $y1} {
-        set box [list [expr {$x1 + 1.0}] [expr {$y1 + 0.165}] [expr {$x2 - 1.0}] [expr {$y2 - 0.165}]]
+        set box [list [expr {$x1 + $along_x}] [expr {$y1 + $across}] [expr {$x2 - $along_x}] [expr {$y2 - $across}]]
     } else {
-        set box [list [expr {$x1 + 0.165}] [expr {$y1 + 1.0}] [expr {$x2 - 0.165}] [expr {$y2 - 1.0}]]
+        set box [list [expr {$x1 + $across}] [expr {$y1 + $along_y}] [expr {$x2 - $across}] [expr {$y2 - $along_y}]]
     }
     rect psubdiffcont {*}$box
     rect viali {*}$box
 }
 foreach strip $tap_strips {
-    tap 0.2 $strip [expr {$ring_right - 0.2}] [expr {$strip + 0.5}]
+    tap 0.2 $strip [expr {$ring_right - 0.2}] [expr {$strip + 0.5}] 0.125 0.165 1.0 1.0
 }
 foreach x $filter_taps {
-    tap [expr {$x - 0.25}] [lindex $tap_strips 0] [expr {$x + 0.25}] [expr {[lindex $tap_strips 1] + 0.5}]
+    tap [expr {$x - 0.25}] [lindex $tap_strips 0] [expr {$x + 0.25}] [expr {[lindex $tap_strips 1] + 0.5}] 0.125 0.165 1.0 1.0
 }
+# ring sides stop their contacts short of the corners
 proc ring_side {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect locali [expr {$x1 + 0.225}] [expr {$y1 + 0.225}] [expr {$x2 - 0.225}] [expr {$y2 - 0.225}]
-    rect metal1 [expr {$x1 + 0.225}] [expr {$y1 + 0.225}] [expr {$x2 - 0.225}] [expr {$y2 - 0.225}]
-    if {$x2 - $x1 > $y2 - $y1} {
-        set box [list [expr {$x1 + 0.4}] [expr {$y1 + 0.265}] [expr {$x2 - 0.4}] [expr {$y2 - 0.265}]]
-    } else {
-        set box [list [expr {$x1 + 0.265}] [expr {$y1 + 0.9}] [expr {$x2 - 0.265}] [expr {$y2 - 0.9}]]
-    }
-    rect psubdiffcont {*}$box
-    rect viali {*}$box
+    tap $x1 $y1 $x2 $y2 0.225 0.265 0.4 0.9
 }
 ring_side 0 0 $ring_right 0.7
 ring_side 0 $ring_top $ring_right [expr {$ring_top + 0.7}]
