@@ -155,11 +155,11 @@ rising clock edge counted from the first edge that samples enable high.
 |---|---|
 | design/ | one subcircuit a block, design/channel.spice the top level alone, design/bias.csv the generated gate bias table |
 | rtl/sequencer.sv | the frame sequencer |
-| layout/ | Magic Tcl scripts of the drawn blocks, one a block, written to build/layout by `make layout` |
+| layout/ | Magic Tcl scripts of the drawn blocks, one a block, written to build/layout by `make layout`, and picture.py for their PNGs |
 | benches/ | testbench decks, the command-bench driver run.py and the measurements in measure.py |
 | benches/blocks/ | development testbenches and screening scripts of single blocks, run by hand with a corner's model header placed ahead of them, or by `make crossings` |
 | benches/logic_cosim.sp | the sequencer and drivers through d_cosim, run by `make crossings` |
 | benches/crossings.toml | the crossing corners and the block budgets that `make crossings` judges |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the channel's configuration, one configuration of kind analog for each drawn block, and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the design review table, the design notes and the crossing runs |
+| doc/ | the design review table, the design notes, the crossing runs and the layout pictures |
