@@ -157,7 +157,7 @@ rising clock edge counted from the first edge that samples enable high.
 | rtl/sequencer.sv | the frame sequencer |
 | layout/ | Magic Tcl scripts of the drawn blocks, one a block, written to build/layout by `make layout`, and picture.py for their PNGs |
 | benches/ | testbench decks, the command-bench driver run.py and the measurements in measure.py |
-| benches/blocks/ | development testbenches and screening scripts of single blocks, run by hand with a corner's model header placed ahead of them, or by `make crossings` |
+| benches/blocks/ | testbenches and screening scripts of single blocks. input_stage, reset_switch and subtract_mirror are the benches of the drawn blocks' own configurations; the others run by hand with a corner's model header placed ahead of them, or by `make crossings` |
 | benches/logic_cosim.sp | the sequencer and drivers through d_cosim, run by `make crossings` |
 | benches/crossings.toml | the crossing corners and the block budgets that `make crossings` judges |
 | signoff/ | the locked limits, the channel's configuration, one configuration of kind analog for each drawn block, and the pending list |
