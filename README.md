@@ -77,7 +77,7 @@ alone to one row of its budget in a short testbench at the four corners.
 `make layout` builds the GDS in build/layout from the scripts in layout/, and
 `make pictures` draws the PNGs in doc/ with KLayout.
 
-| Block | Size | Area | Matching | Row of its own (extracted, worst corner) |
+| Block | Size | Area | Matching | Row of its own, extracted layout, worst corner (`signoff run signoff/BLOCK.toml`) |
 |---|---|---|---|---|
 | input_stage | 53.2 x 23.9 um | 1272 um2 | MN1, MN2, MN3 and the replica interdigitated in one row at L = 1 between dummies; each PMOS branch in its own well between dummies | photon current at least 156 nA: 247 nA at ss_hot |
 | reset_switch | 4.26 x 5.45 um | 23 um2 | none; the in side is one junction of each device | settling to vrst at most 0.5 mV: 0.0002 mV at tt |
