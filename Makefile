@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/maincompress.toml
 CROSSING_BENCHES := stage frame loop reset_switch mirror ota_settle follower logic
 
-.PHONY: all setup build bias check-bias layout pictures test channel signoff crossings clean
+.PHONY: all setup build bias check-bias layout pictures test channel signoff crossings flow clean
 
 all: build
 
@@ -67,6 +67,10 @@ signoff: build
 
 clean:
 	rm -rf build spec
+
+# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (build/flow)
+flow:
+	flow/run
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: build
