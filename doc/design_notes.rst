@@ -996,3 +996,19 @@ kit's models need ngspice's HSPICE compatibility mode, which signoff sets in
 the .spiceinit of its run folders. A plain ngspice run of the same deck
 without it reads the models differently. Decks run by hand must use that
 .spiceinit (set ngbehavior=hsa).
+
+Sequencer flow
+--------------
+
+**Hold failed at eight registers after clock tree synthesis.** With the tree
+built, the flow's own timing found hold and removal misses at eight
+endpoints, the worst at reset_meta's RESET_B by 0.628 ns including the
+0.1 ns hold margin (4_1_cts.log of `make flow`). The cause is the tree itself.
+rst_n and enable arrive as early as 0.3 ns after the clock edge at the port,
+while the two levels of clkbuf_8 delay the registers' clock by 0.5 ns at the
+fast corner, and the removal time of dfrtp_1 adds to that. The flow's hold
+repair inserted two delay buffers (one dlygate4sd3_1 on rst_n), and the
+routed layout now has 0.139 ns of hold slack at the fast corner and 0.416 ns
+at the slow one (`signoff sim signoff/maincompress.toml flow --corner tt`,
+routed layout). No other step of the flow failed. The detailed router left 9
+violations after its first pass and none after its fourth.

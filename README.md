@@ -38,8 +38,9 @@ in CI judges the same benches against the specification's rows. Open rows
 and items are listed in signoff/pending with their reasons. The noise figure
 is a .noise estimate weighted by the filter's weighting function, plus the
 reset's kTC frozen on the gate from two short transients. In the Source
-column, "extracted" means the channel on the three extracted blocks and
-"schematic" the channel with every block as a schematic.
+column, "extracted" means the channel on the three extracted blocks,
+"schematic" the channel with every block as a schematic, and "flow" the
+routed sequencer from the stock OpenROAD flow (see Sequencer flow).
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -59,7 +60,10 @@ column, "extracted" means the channel on the three extracted blocks and
 | gain_spread, sigma over mean | at most 0.03 | 0.0125 | ss_cold (0.0116 at ss_hot) | extracted | met |
 | enc_stretch, gain_spread_stretch | 150 e, 0.01 | 280 e, 0.0125 | | extracted | stretch, missed |
 | code_step_low, code_step_sqrt, model_agreement | | not built | | | open |
-| logic and flow rows | | not built | | | open |
+| logic_bench, logic_reset | | not built | | | open |
+| flow_violations, detailed route violations | at most 0 | 0 | slow and fast Liberty | flow | met |
+| flow_setup_slow, flow_setup_fast, with the flow_derate of 5 % early and late | at least 0 ns (derate at least 5 %) | 0.964 ns slow, 2.968 ns fast (derate 5.00 %) | slow and fast Liberty | flow | met |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.416 ns slow, 0.139 ns fast | slow and fast Liberty | flow | met |
 
 Design figures from the same runs: the least ratio of the transfer's secant
 slopes to the code-step bound of 1.95 mV/sqrt(n) from 30 photons up is 1.00
@@ -131,6 +135,7 @@ environment in build/venv from requirements.txt the first time.
 | Python 3.11 or newer | benches and measurements (numpy, scipy, pytest, matplotlib) |
 | SKY130 PDK in $PDK_ROOT | device models, Magic's device generators and the DRC and LVS rules |
 | Magic, netgen and KLayout | the drawn blocks: layout scripts, extraction, DRC and LVS (by signoff), and the PNGs (the klayout module of $PYTHON_EXE) |
+| OpenROAD-flow-scripts in $FLOW_HOME, with Yosys and OpenROAD | the sequencer from RTL to a routed layout on sky130_fd_sc_hd |
 
 ## Sequencer timing
 
@@ -149,12 +154,46 @@ With rst_n low or enable low the sequencer holds the reset phase. A frame
 that has started always runs through cycle 24. Cycle 0 starts on the 12th
 rising clock edge counted from the first edge that samples enable high.
 
+## Sequencer flow
+
+The sequencer goes from rtl/sequencer.sv to a routed layout on
+sky130_fd_sc_hd through the stock OpenROAD-flow-scripts flow, with our
+settings in flow/config.mk and flow/constraint.sdc. The flow repairs timing
+at two corners at once, slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V),
+with a hold margin of 0.1 ns. The clock is 6 ns. Inputs arrive from the
+periphery logic 0.3 to 2.0 ns after the clock edge through a buf_2, and the
+phases must reach the switch drivers (10 fF) within 1.5 ns. A 5 % derate
+(early 0.95, late 1.05) on cell and net delays sits in the SDC, so the flow
+repairs against it and carries it into its final SDC.
+
+`make flow` runs flow/run, which writes everything to build/flow (signoff
+runs the same script as the bench flow, in its own run folder). After the
+flow it times the routed layout (6_final.odb with its extracted SPEF) once at
+each corner alone, and reads the derate back from the constraints that the
+timer held. It prints one figure a line:
+
+| Figure | Meaning |
+|---|---|
+| route_violations | violations left by the detailed router, from its report, which must agree with the router's own count |
+| setup_slack_slow_ns, setup_slack_fast_ns | worst setup and recovery slack over all paths |
+| hold_slack_slow_ns, hold_slack_fast_ns | worst hold and removal slack over all paths |
+| derate_pct | least early or late derate that the timer applied |
+
+`signoff sim signoff/maincompress.toml flow --corner tt` gave 0 violations,
+setup slack of 0.964 ns (slow) and 2.968 ns (fast), hold slack of 0.416 ns
+(slow) and 0.139 ns (fast), and a derate of 5.00 %. The die is 53 by 53 um
+and the core 45 by 44 um, at 37 % utilisation after synthesis (13
+registers). The flow runs on one thread (NUM_CORES=1). Timed by `time
+flow/run`, a whole run took 3 min 37 s of wall time and 3 min 38 s of CPU
+time, about half of it in global and detailed routing.
+
 ## Layout of the project
 
 | Path | Content |
 |---|---|
 | design/ | one subcircuit a block, design/channel.spice the top level alone, design/bias.csv the generated gate bias table |
 | rtl/sequencer.sv | the frame sequencer |
+| flow/ | the sequencer's flow: ORFS configuration, SDC, the script flow/run, its timing script and the report parsing in flow_reports.py |
 | layout/ | Magic Tcl scripts of the drawn blocks, one a block, written to build/layout by `make layout`, and picture.py for their PNGs |
 | benches/ | testbench decks, the command-bench driver run.py and the measurements in measure.py |
 | benches/blocks/ | testbenches and screening scripts of single blocks. input_stage, reset_switch and subtract_mirror are the benches of the drawn blocks' own configurations; the others run by hand with a corner's model header placed ahead of them, or by `make crossings` |
