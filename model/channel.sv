@@ -2,12 +2,12 @@
 
 // Real-number model of one channel. The detector's charge steps the gate along
 // the gate node's charge-voltage curve, and the input stage's current into sum
-// at that gate voltage, less the mirror's, is integrated on Cf in each window:
-// plate A takes the first window and plate B the second after the flip, so the
-// rest current cancels and ota_out ends at its rest level plus (Q_a - Q_b)/Cf.
-// The follower passes ota_out to out, which holds when the sample switch opens.
-// Every table and constant comes from the block runs of one corner (the model
-// bench writes them to the file PARAMETERS).
+// at that gate voltage, less its rest current, is integrated in each window.
+// Plate A of Cf takes the first window and plate B the second after the flip,
+// so ota_out at the sample opening follows the charge of the second window
+// less the first through the integrator's table, and the follower's table
+// gives the held output. Every table and constant comes from the block runs
+// of one corner (the model bench writes them to the file PARAMETERS).
 module channel_model #(
     parameter string PARAMETERS = "channel_model.par",
     parameter int    SEED       = 1,
@@ -20,11 +20,12 @@ module channel_model #(
 );
 
   localparam real ELECTRON = 1.602176634e-19;
+  localparam int RST = 0, PRE = 1, PHI_A = 3, PHI_B = 4, SAMPLE = 5;
   localparam int MAX_POINTS = 512;
 
-  // tables (charge taken from the gate against gate voltage, net current into
-  // sum at vref against gate voltage, out against ota_out) and constants
-  real cf;                       // integrating capacitance, F
+  // tables: gate voltage against charge taken from the gate, net current into
+  // sum against gate voltage, ota_out at the sample opening against the
+  // second window's charge less the first's, held out against that ota_out
   real ota_rest;                 // ota_out at the end of an empty frame, V
   real enc_e;                    // equivalent noise charge, electrons
   real noise_volts;              // held-output noise for that ENC, V rms
@@ -33,15 +34,16 @@ module channel_model #(
   real charge_at_release;        // detector charge when reset last opened
   real charge_a, charge_b;       // charge into sum in each window, C
   real ota_out;                  // at the end of the second window
+
   real last_time;
   int  seed_state;
   string path;
 
-  // piecewise-linear interpolation in table GATE, STAGE or FOLLOWER, straight beyond its ends
-  localparam int GATE = 0, STAGE = 1, FOLLOWER = 2;
-  real xs[3][MAX_POINTS];
-  real ys[3][MAX_POINTS];
-  int  points[3];
+  // piecewise-linear interpolation in a table, straight beyond its ends
+  localparam int GATE = 0, STAGE = 1, INTEGRATOR = 2, FOLLOWER = 3, TABLES = 4;
+  real xs[TABLES][MAX_POINTS];
+  real ys[TABLES][MAX_POINTS];
+  int  points[TABLES];
 
   function automatic real lookup(input int which, input real x);
     int low, high, middle, count;
@@ -66,6 +68,10 @@ module channel_model #(
 
   function automatic real sum_current(input real volts);
     return lookup(STAGE, volts);
+  endfunction
+
+  function automatic real integrator(input real charge);
+    return lookup(INTEGRATOR, charge);
   endfunction
 
   function automatic real follower(input real volts);
@@ -113,10 +119,9 @@ module channel_model #(
 
   // small-signal held volts per electron at rest
   function automatic real rest_gain();
-    real step;
-    step = 100.0 * ELECTRON;
-    return (sum_current(gate_voltage(step)) - sum_current(gate_voltage(0.0))) * WINDOW_NS * 1e-9 / cf
-        * (follower(ota_rest) - follower(ota_rest - 1e-3)) / 1e-3 / 100.0;
+    real charge;
+    charge = (sum_current(gate_voltage(100.0 * ELECTRON)) - sum_current(gate_voltage(0.0))) * WINDOW_NS * 1e-9;
+    return (follower(integrator(charge)) - follower(integrator(0.0))) / 100.0;
   endfunction
 
   initial begin
@@ -124,14 +129,13 @@ module channel_model #(
     if (!$value$plusargs("model_parameters=%s", path)) path = PARAMETERS;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
-    read_value(file, "cf", cf);
     read_value(file, "ota_rest", ota_rest);
     read_value(file, "enc_e", enc_e);
     read_table(file, "gate", GATE);
     read_table(file, "stage", STAGE);
+    read_table(file, "integrator", INTEGRATOR);
     read_table(file, "follower", FOLLOWER);
     $fclose(file);
-    if (!(cf > 0.0)) $fatal(1, "%s: cf must be positive", path);
     noise_volts = $test$plusargs("noiseless") ? 0.0 : enc_e * (rest_gain() < 0.0 ? -rest_gain() : rest_gain());
     seed_state = SEED;
     charge_at_release = 0.0;
@@ -144,36 +148,36 @@ module channel_model #(
 
   // gate charge since reset opened; the reset switch takes it all while closed
   function automatic real gate_charge_now();
-    return phases[0] ? 0.0 : (detector_e - charge_at_release) * ELECTRON;
+    return phases[RST] ? 0.0 : (detector_e - charge_at_release) * ELECTRON;
   endfunction
 
-  // integrate up to now at the gate voltage that held since the last event
+  // integrate up to now with the phases and gate voltage that held since the last event
+  logic [5:0] previous = 6'b000111;
   task automatic advance();
     real span, current;
     span = ($realtime - last_time) * 1e-9;
     current = sum_current(gate) - sum_current(gate_voltage(0.0));
-    if (phases[2]) charge_a += current * span;
-    if (phases[4]) charge_b += current * span;
+    if (previous[PHI_A]) charge_a += current * span;
+    if (previous[PHI_B]) charge_b += current * span;
     last_time = $realtime;
   endtask
 
   // one process for every event, so the hold sees the last window's charge
-  logic [5:0] previous = 6'b000111;
   real normal;
   always @(phases or detector_e) begin
     advance();
 
-    if (phases[0]) charge_at_release = detector_e;
+    if (phases[RST]) charge_at_release = detector_e;
     gate = gate_voltage(gate_charge_now());
 
-    if (phases[1]) begin
+    if (phases[PRE]) begin
       charge_a = 0.0;
       charge_b = 0.0;
     end
-    ota_out = ota_rest + (charge_a - charge_b) / cf;
+    ota_out = integrator(charge_b - charge_a);
 
-    if (phases[5]) out = follower(ota_out);
-    else if (previous[5]) begin
+    if (phases[SAMPLE]) out = follower(ota_out);
+    else if (previous[SAMPLE]) begin
       normal = $dist_normal(seed_state, 0, 1_000_000) / 1.0e6;
       out = follower(ota_out) + noise_volts * normal;
     end

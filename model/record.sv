@@ -5,6 +5,7 @@ module record;
 
   localparam real CLOCK_NS = 6.0;
   localparam real PHOTON_E = 3000.0;
+  localparam int PHI_A = 3, SAMPLE = 5;
 
   logic clk = 1'b0;
   logic rst_n = 1'b0;
@@ -53,10 +54,10 @@ module record;
     // settling frame, then one frame for each count, the photon in the flat top
     frames = 0;
     repeat (photons.size() + 1) begin
-      @(negedge phases[2]);
+      @(negedge phases[PHI_A]);
       #(1.5 * CLOCK_NS);
       if (frames > 0) detector_e += photons[frames - 1] * PHOTON_E;
-      @(negedge phases[5]);
+      @(negedge phases[SAMPLE]);
       #0.001;
       if (frames > 0) $fdisplay(output_file, "%0g,%.9f", photons[frames - 1], out);
       frames++;
