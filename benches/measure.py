@@ -252,6 +252,121 @@ def sqrt_slope_ratio(photons, signal_mv, first=30):
     return float(ratios[worst]), (float(count[worst]), float(count[worst + 1]))
 
 
+ADC_LSB_MV = ADC_SPAN_MV / 2**ADC_BITS
+# the square-root rule starts where it meets the low rule (sqrt(4) / 4 = 0.5 photon)
+SQRT_RULE_FROM = 4
+
+
+def code_steps(photons, signal_mv, lsb_mv=ADC_LSB_MV):
+    """Code steps referred to photons on a fine grid of the transfer curve.
+
+    low is the largest step up to SQRT_RULE_FROM photons, LSB over the secant
+    slope of each interval. sqrt_ratio is the largest step over sqrt(n) from
+    there on, 2 LSB (sqrt(n2) - sqrt(n1)) / (s2 - s1) for each interval, which
+    is exact on a square-root curve. A curve that fails to rise gives an
+    infinite step.
+    """
+    photons = np.asarray(photons, dtype=float)
+    signal_mv = np.asarray(signal_mv, dtype=float)
+    if photons.ndim != 1 or photons.shape != signal_mv.shape or len(photons) < 2:
+        raise MeasureError("photons and signal must be equal 1-D vectors of two or more points")
+    if not np.all(np.isfinite(signal_mv)) or not np.all(np.isfinite(photons)):
+        raise MeasureError("the curve holds a value that is not finite")
+    if np.any(np.diff(photons) <= 0):
+        raise MeasureError("photon counts must increase")
+    if photons[0] > 0 or photons[-1] < SQRT_RULE_FROM:
+        raise MeasureError(f"the grid must run from 0 to at least {SQRT_RULE_FROM} photons")
+    rise = np.diff(signal_mv)
+    first, second = photons[:-1], photons[1:]
+    with np.errstate(divide="ignore"):
+        step = np.where(rise > 0, lsb_mv * np.diff(photons) / np.where(rise > 0, rise, 1), np.inf)
+        ratio = np.where(rise > 0, 2 * lsb_mv * (np.sqrt(second) - np.sqrt(first)) / np.where(rise > 0, rise, 1),
+                         np.inf)
+    low = second <= SQRT_RULE_FROM
+    high = first >= SQRT_RULE_FROM
+    if not high.any():
+        raise MeasureError(f"the grid has no interval from {SQRT_RULE_FROM} photons")
+    worst = int(np.flatnonzero(high)[np.argmax(ratio[high])])
+    return {"low": float(np.max(step[low])), "sqrt_ratio": float(ratio[worst]), "sqrt_at": float(first[worst])}
+
+
+def agreement(photons, model_mv, transistor_mv):
+    """Largest gap between model and transistor signals, in percent of the transistor's full scale.
+
+    Full scale is the transistor signal at the last count. Returns the figure
+    and the count where the gap is largest.
+    """
+    photons = np.asarray(photons, dtype=float)
+    model_mv = np.asarray(model_mv, dtype=float)
+    transistor_mv = np.asarray(transistor_mv, dtype=float)
+    if not (photons.shape == model_mv.shape == transistor_mv.shape) or len(photons) < 2:
+        raise MeasureError("photons, model and transistor signals must be equal vectors")
+    if not (np.all(np.isfinite(model_mv)) and np.all(np.isfinite(transistor_mv))):
+        raise MeasureError("a signal holds a value that is not finite")
+    full_scale = transistor_mv[-1]
+    if not full_scale > 0:
+        raise MeasureError(f"the transistor full scale is {full_scale:.4g} mV")
+    gap = np.abs(model_mv - transistor_mv)
+    worst = int(np.argmax(gap))
+    return float(100 * gap[worst] / full_scale), float(photons[worst])
+
+
+def triangle_sweep(level, currents, down, up, grid, slope):
+    """Static currents and capacitances from a sweep down and back up at the same slope.
+
+    For each current (into a node driven by the sweep, or into another node),
+    the two halves are interpolated onto the grid of levels. Half their sum is
+    the static current, and half their difference over the slope is the
+    capacitance between the swept node and where the current is measured.
+    """
+    level = np.asarray(level, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    down, up = np.asarray(down, dtype=bool), np.asarray(up, dtype=bool)
+    if not slope > 0:
+        raise MeasureError("the slope must be positive")
+    if down.sum() < 3 or up.sum() < 3:
+        raise MeasureError("each half of the sweep needs three or more points")
+    for half, name, sign in ((down, "down", -1), (up, "up", 1)):
+        steps = np.diff(level[half])
+        if np.any(steps * sign <= 0):
+            raise MeasureError(f"the sweep {name} is not monotonic")
+        if grid.min() < level[half].min() or grid.max() > level[half].max():
+            raise MeasureError(f"the grid leaves the sweep {name}")
+    static, capacitance = [], []
+    for current in currents:
+        current = np.asarray(current, dtype=float)
+        if current.shape != level.shape or not np.all(np.isfinite(current)):
+            raise MeasureError("a current is not a finite vector as long as the levels")
+        falling = np.interp(grid, level[down][::-1], current[down][::-1])
+        rising = np.interp(grid, level[up], current[up])
+        static.append((rising + falling) / 2)
+        capacitance.append((rising - falling) / 2 / slope)
+    return static, capacitance
+
+
+def charge_from_capacitance(levels, capacitance, rest):
+    """Charge taken from a node against its voltage, from its capacitance at each level.
+
+    The charge is zero at rest and grows as the node falls below it. Returns
+    charge (rising) and voltage.
+    """
+    levels = np.asarray(levels, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    if levels.shape != capacitance.shape or len(levels) < 2:
+        raise MeasureError("levels and capacitance must be equal vectors of two or more points")
+    if not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
+        raise MeasureError("the capacitance must be finite and positive")
+    order = np.argsort(levels)
+    levels, capacitance = levels[order], capacitance[order]
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("levels repeat")
+    if not levels[0] <= rest <= levels[-1]:
+        raise MeasureError(f"rest {rest:.4g} V lies outside the levels")
+    stored = np.concatenate([[0.0], np.cumsum(np.diff(levels) * (capacitance[1:] + capacitance[:-1]) / 2)])
+    at_rest = float(np.interp(rest, levels, stored))
+    return (at_rest - stored)[::-1], levels[::-1]
+
+
 def current_weight(frequency, window):
     """Weight of a current into sum, applied to its spectrum at the integrator output.
 
