@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Command benches of the channel: trim search, frame, transfer, noise and loop."""
+"""Command benches of the channel: trim search, frame, transfer, noise, loop and model."""
 
 import argparse
 import csv
@@ -454,22 +454,32 @@ def short_frames(context, values, name):
     run_ngspice(context, name, build_deck(context, "frame.sp", values, control=control))
     wave = measure.read_table(context.folder / f"{name}.txt", 6)
     held = held_from_wave(context, wave, tfirst, frames=3)
-
-    # gate before and after the photon's pulse, both inside the flat top
-    frame = tfirst + 2 * FRAME_CYCLES * CLOCK
-    step = np.interp(frame + 8 * CLOCK, wave[:, 0], wave[:, 5]) - np.interp(frame + 15 * CLOCK, wave[:, 0], wave[:, 5])
-    return held, step
+    return held, gate_step(wave[:, 0], wave[:, 5], tfirst, frame=2)
 
 
-def held_charge_gain(context, values):
-    """Held signal per electron at out, and the gate node's capacitance, from short frames."""
-    held, step = short_frames(context, values, "noise_frames")
+def gate_step(time, gate, tfirst, frame):
+    """The gate's fall for a photon in cycle 9, read before and after its pulse, both inside the flat top."""
+    start = tfirst + frame * FRAME_CYCLES * CLOCK
+    return np.interp(start + 8 * CLOCK, time, gate) - np.interp(start + 15 * CLOCK, time, gate)
+
+
+def photon_gain(held, step):
+    """Held signal per electron, the gate node's capacitance and the empty frame's output.
+
+    held holds the settling, empty and one-photon frames first; step is the
+    gate's fall for the photon.
+    """
     gain = (held[1] - held[2]) / measure.PHOTON_ELECTRONS
     if not gain > 0:
         raise BenchError(f"one photon moved the held output by {gain * measure.PHOTON_ELECTRONS * 1e3:.4g} mV")
     if not step > 0:
         raise BenchError(f"one photon moved the gate by {step * 1e3:.4g} mV")
     return gain, measure.PHOTON_ELECTRONS * measure.ELECTRON / step, held[1]
+
+
+def held_charge_gain(context, values):
+    """Held signal per electron at out, and the gate node's capacitance, from short frames."""
+    return photon_gain(*short_frames(context, values, "noise_frames"))
 
 
 # gate offset of the frozen-reset run
@@ -488,18 +498,23 @@ def frozen_reset_sensitivity(context, values, empty):
     return (held[1] - empty) / GATE_OFFSET
 
 
-def bench_noise(context):
+def bench_noise(context, code=None, photon_frame=None):
     """ENC at the second integration, a .noise estimate weighted by the filter.
 
     Every source is referred to the held value at out and divided by the held
     charge gain of a short transient at the same corner. The reset kTC on the
-    gate is stored before the first integration and cancels.
+    gate is stored before the first integration and cancels. A caller that has
+    run the same settling, empty and one-photon frames passes their
+    photon_gain() as photon_frame.
     """
     vrst = read_bias(context.corner)
-    code, _, _ = find_trim(context, vrst)
+    if code is None:
+        code, _, _ = find_trim(context, vrst)
     values = {"vrst": vrst, **trim_values(code)}
     run_ngspice(context, "noise", build_deck(context, "noise.sp", values))
-    charge_gain, gate_capacitance, empty = held_charge_gain(context, values)
+    if photon_frame is None:
+        photon_frame = held_charge_gain(context, values)
+    charge_gain, gate_capacitance, empty = photon_frame
     frozen = frozen_reset_sensitivity(context, values, empty)
 
     # small-signal coefficients of the same operating point
@@ -593,6 +608,7 @@ def bench_noise(context):
         "follower_gain": follower_gain,
         "flicker_share_pct": 100 * flicker / total,
         "after_ota_out_e": measure.enc_electrons(after_total, charge_gain),
+        "empty_out_v": empty,
     }
     for group, value in sorted(variance.items()):
         figures[f"{group}_e"] = measure.enc_electrons(value, charge_gain)
@@ -686,6 +702,15 @@ def bench_loop(context):
 
 BENCHES_BY_NAME = {"frame": bench_frame, "transfer": bench_transfer, "bias": bench_bias, "noise": bench_noise,
                    "loop": bench_loop}
+
+
+def bench_model(context):
+    import model
+
+    return model.bench_model(context)
+
+
+BENCHES_BY_NAME["model"] = bench_model
 
 
 def main(argv=None):
