@@ -57,12 +57,20 @@ test: setup
 channel: build
 	signoff sim $(CONFIG) transfer --corner tt --samples 0
 
-# each drawn block alone, then the channel; every configuration runs even when one fails
+# each drawn block alone beside the channel; every configuration runs even when one fails
+# The block runs are short and mostly single-threaded, so they go in the background
+# while the channel's benches take the cores, and their reports are printed after.
 BLOCK_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
 
 signoff: build
-	status=0; \
-	for config in $(BLOCK_CONFIGS) $(CONFIG); do signoff run $$config || status=1; done; \
+	mkdir -p build/signoff
+	status=0; jobs=""; \
+	for config in $(BLOCK_CONFIGS); do \
+		signoff run $$config > build/signoff/$$(basename $$config .toml).out 2>&1 & jobs="$$jobs $$!"; \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	for job in $$jobs; do wait $$job || status=1; done; \
+	for config in $(BLOCK_CONFIGS); do cat build/signoff/$$(basename $$config .toml).out; done; \
 	exit $$status
 
 clean:
