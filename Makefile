@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/maincompress.toml
 CROSSING_BENCHES := stage frame loop reset_switch mirror ota_settle follower logic
 
-.PHONY: all setup build bias check-bias layout pictures test channel signoff crossings flow clean
+.PHONY: all setup build bias check-bias layout pictures test channel signoff crossings flow datasheet clean
 
 all: build
 
@@ -67,6 +67,12 @@ signoff: build
 
 clean:
 	rm -rf build spec
+
+# datasheet curves and row table in doc/, from a channel sign-off run folder
+RUNS := build/signoff/maincompress
+
+datasheet: setup
+	python3 doc/datasheet.py $(RUNS)
 
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (build/flow)
 flow:
