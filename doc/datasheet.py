@@ -128,19 +128,19 @@ def sample_folders(run, bench, corner):
     return [base / f"{corner}_sample_{number}" for number in numbers]
 
 
-def enc_groups(figures):
+def enc_groups(figures, source="noise bench"):
     """ENC of each noise group (e rms), and the total; the groups must add up to it in quadrature."""
     if "enc_e" not in figures:
-        raise DatasheetError("the noise bench printed no enc_e")
+        raise DatasheetError(f"{source}: no enc_e")
     # charge gains in uV per electron also end in _e
     groups = {name[:-2]: value for name, value in figures.items()
               if name.endswith("_e") and not name.endswith("_per_e") and name not in ENC_SUBTOTALS}
     if not groups:
-        raise DatasheetError("the noise bench printed no group of ENC")
+        raise DatasheetError(f"{source}: no group of ENC")
     total = figures["enc_e"]
     quadrature = math.sqrt(sum(value**2 for value in groups.values()))
     if abs(quadrature - total) > 0.01 * total:
-        raise DatasheetError(f"noise groups add up to {quadrature:.1f} e in quadrature, not to enc_e = {total:g}")
+        raise DatasheetError(f"{source}: groups add up to {quadrature:.1f} e in quadrature, not to enc_e = {total:g}")
     return groups, total
 
 
@@ -280,7 +280,8 @@ def load_run(run):
     data["agreement"] = read_curve(path, ("photons", "model_mv", "transistor_mv"))
     if data["agreement"]["transistor_mv"][-1] <= 0:
         raise DatasheetError(f"{path}: the transistor curve ends at or below 0 mV")
-    data["enc"] = enc_groups(read_figures(spec / "noise" / "ss_hot" / "command.log"))
+    path = spec / "noise" / "ss_hot" / "command.log"
+    data["enc"] = enc_groups(read_figures(path), path)
     return data
 
 
@@ -369,8 +370,9 @@ def draw_agreement(plt, data, out, run):
     upper.legend(fontsize=8)
 
     lower.plot(photons, difference, "o-", markersize=3, color="black")
-    for bound in (-2, 2):
-        lower.axhline(bound, color="k", linestyle="--", linewidth=1)
+    lower.axhline(2, color="k", linestyle="--", linewidth=1, label="limit")
+    lower.axhline(-2, color="k", linestyle="--", linewidth=1)
+    lower.legend(fontsize=8)
     lower.set_xlabel("photons")
     lower.set_ylabel("model - transistor\n(% of full scale)", fontsize=9)
     lower.grid(alpha=0.3)

@@ -145,3 +145,11 @@ def test_picture_names_script_and_run(tmp_path):
         assert image.size == (640, 420)
         assert image.text["Software"] == "doc/datasheet.py"
         assert image.text["Source"] == "runs/example"
+
+
+def test_run_with_missing_input_writes_nothing(tmp_path):
+    run, out = tmp_path / "run", tmp_path / "out"
+    (run / "spec").mkdir(parents=True)
+    with pytest.raises(SystemExit, match="transfer_curve.csv: missing"):
+        datasheet.main([str(run), "--out", str(out)])
+    assert not out.exists()
