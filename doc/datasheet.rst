@@ -1,0 +1,173 @@
+maincompress channel datasheet
+==============================
+
+maincompress is one channel of a hybrid X-ray pixel front end for bursts at
+4.5 MHz, on SKY130 1.8 V devices. It takes the charge of a 0.5 pF sensor
+pixel and gives a held voltage for the pixel's 10-bit SAR ADC (0.5 V span,
+1 pF sampling capacitor). The response is compressed toward a square root, so
+one 10 keV photon (3000 e) moves the output by at least 2 mV and 1000 photons
+(3e6 e) still fit in the ADC's span. Three PMOS branches with NMOS loads
+convert the gate voltage into a current, a flip-capacitor filter integrates
+that current for 48 ns before and after the photon's arrival and subtracts,
+and a source follower drives the ADC. The block diagram is in the README.
+
+The figures and curves below come from the channel sign-off, which CI runs as
+``signoff run signoff/maincompress.toml``. ``make datasheet`` then draws the
+curves and writes the row table from that run's folder
+(build/signoff/maincompress, or another given as ``RUNS=DIR``), and every
+picture names the folder it was made from in its footer.
+
+Pins
+----
+
+The channel is the subcircuit ``channel`` in design/channel.spice. Logic
+levels are 0 V and vdd, and every phase is asserted high.
+
+============================== =========== ==================================== ==============================================================
+Pin                            Direction   Level                                Purpose
+============================== =========== ==================================== ==============================================================
+in                             input       vrst at rest, down to about 0.69 V   sensor pixel (0.5 pF), which collects electrons
+                                           lower at 3e6 e
+out                            output      falls with charge                    ADC sampling capacitor (1 pF), tracks in cycles 16 to 23 and
+                                                                                is held from the end of cycle 23
+vrst                           bias        one value per corner, see below      gate reset level
+vref                           bias        0.55 V                               OTA reference, line resistance at most 500 Ohm
+vpre                           bias        0.43 V                               precharge of the feedback capacitor, line resistance at most
+                                                                                500 Ohm
+iref                           bias        7 uA into the pin from vdd           reference of the subtraction mirror
+ibias                          bias        10 uA into the pin from vdd          reference of the OTA, follower and load replica bias
+trim0 to trim5                 input       static logic                         subtraction trim code, trim0 the least significant bit
+rst, pre, unity                input       logic                                reset, precharge and unity-gain phases from the sequencer
+phi_a, phi_b, sample           input       logic                                integration and sample phases from the sequencer
+vdd                            supply      1.62 to 1.98 V
+vss                            supply      0 V
+============================== =========== ==================================== ==============================================================
+
+Supplies and bias
+-----------------
+
+The channel works from 1.62 to 1.98 V and from -20 to 70 C. vref, vpre, iref
+and ibias are the same at every corner. vrst must sit at the input stage's
+maximum of gm, which moves with process and temperature, so it is set once for
+each corner. The values in design/bias.csv are found by ``make bias`` on
+nominal devices, 12 mV above the maximum of gm averaged over plus and minus
+10 mV.
+
+========= ========== ====== ======== ========================
+Corner    Process    vdd    Temp     vrst
+========= ========== ====== ======== ========================
+tt        tt         1.80 V 27 C     0.782 V
+ss_cold   ss         1.62 V -20 C    0.498 V
+ss_hot    ss         1.62 V 70 C     0.652 V
+ff_cold   ff         1.98 V -20 C    0.906 V
+========= ========== ====== ======== ========================
+
+The subtraction mirror removes the input stage's rest current from the
+summing node. Its trim code (trim5 to trim0) adds about 0.34 uA a step to
+about 27.1 uA at code 0 (tt), and is set once per channel so that the net rest
+current is near zero. The sign-off benches choose the code for every
+corner and mismatch seed from operating points of the channel held in reset
+(code 37 at ss_hot, for example). There is no gain trim.
+
+Timing
+------
+
+The phases come from the sequencer (rtl/sequencer.sv), which is shared by the
+array. It runs from a 6 ns clock (166.7 MHz), and a frame is 37 cycles, which
+is 222 ns or a frame rate of 4.5 MHz. Both integration windows are 48 ns. The
+subtraction cancels the bias current and the reset's kTC charge only while the
+two windows are equal, and the photon must arrive in the flat top.
+
+========= ======= ================================= ==================
+Cycles    Time    Phase                             Phases asserted
+========= ======= ================================= ==================
+0 to 7    48 ns   first integration                 phi_a
+8 to 15   48 ns   flat top, feedback capacitor      unity
+                  flips
+16 to 23  48 ns   second integration, out tracks    phi_b, sample
+24        6 ns    hold                              phi_b
+25 to 34  60 ns   reset                             rst, pre, unity
+35 to 36  12 ns   release                           unity
+========= ======= ================================= ==================
+
+With rst_n low or enable low the sequencer holds the reset phase, and a frame
+that has started always runs through cycle 24. Cycle 0 starts on the 12th
+rising clock edge, counted from the first edge that samples enable high.
+
+Rows of the specification
+-------------------------
+
+Every row is judged at the four corners unless its Where column says
+otherwise, and the mismatch rows over 24 fixed seeds at ss_cold and ss_hot.
+In the Source column, "extracted core" means transistor benches of the whole
+channel in which the input stage, reset switch and subtraction mirror are
+their extracted layouts (capacitance only), and the other blocks are
+schematics with junction areas and estimated wire loads. "model" is the
+real-number channel model (model/channel.sv) with its parameters from block
+runs at the same corner, "logic" the sequencer's benches in Icarus, and
+"flow" the routed sequencer from the stock OpenROAD flow. ENC is a .noise
+estimate weighted by the filter's weighting function, because ngspice has no
+periodic noise analysis.
+
+.. include:: datasheet_rows.rst
+
+Curves
+------
+
+The transfer curve at the four corners, from the transfer bench (extracted
+core). The signal is the held output of an empty frame less that of the frame
+measured.
+
+.. image:: datasheet_transfer.png
+
+Incremental gain at ss_cold and ss_hot, from the model's fine grid and the
+transistor sweep's secants. A code step of sqrt(n)/4 photons needs a slope of
+at least 4 LSB / sqrt(n), which is 1.953 mV / sqrt(n) with an LSB of
+500 mV / 1024.
+
+.. image:: datasheet_gain.png
+
+The ADC code step referred to photons (one LSB over the model's secant
+slope) at ss_cold and ss_hot, against the specification's limits of 0.5 photon
+up to 4 photons and sqrt(n)/4 from there to 1000 photons.
+
+.. image:: datasheet_code_step.png
+
+Model against transistors at tt, from the model bench's own transistor sweep
+(extracted core). The lower plot gives the difference in percent of the
+transistor full scale.
+
+.. image:: datasheet_agreement.png
+
+ENC by source at ss_hot, from the noise bench (extracted core). Each bar is
+the ENC of one group of sources, and the squares of the bars add up to the
+square of the total.
+
+.. image:: datasheet_enc.png
+
+One-photon signal of the 24 mismatch seeds at ss_cold and ss_hot, from the
+transfer bench (extracted core), with the mean and sigma over mean of each
+corner.
+
+.. image:: datasheet_gain_spread.png
+
+Layout
+------
+
+The input stage, reset switch and subtraction mirror are drawn in Magic from
+the PDK's device generators and pass DRC and LVS. The OTA, flip filter,
+follower, drivers and bias are schematics only.
+
+=================== ==================== =========
+Block               Size                 Area
+=================== ==================== =========
+input_stage         53.2 x 23.9 um       1272 um2
+reset_switch        4.26 x 5.45 um       23 um2
+subtract_mirror     123.3 x 126.3 um     15575 um2
+=================== ==================== =========
+
+.. image:: layout_input_stage.png
+
+.. image:: layout_reset_switch.png
+
+.. image:: layout_subtract_mirror.png

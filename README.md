@@ -122,6 +122,10 @@ make test
 
 `make signoff` runs the whole sign-off (the three drawn blocks, then the
 channel), and `.ci/run` is what CI runs.
+`make datasheet` draws the curves of doc/datasheet.rst (doc/datasheet_NAME.png)
+and writes its row table (doc/datasheet_rows.rst) from the channel sign-off's
+run folder, build/signoff/maincompress by default or another given as
+`RUNS=DIR`.
 `make crossings` runs each block's shortest bench at the crossings of the
 supply, temperature and process ranges (benches/crossings.toml, outside CI),
 and doc/crossings.rst records its results. Each make target creates a Python
@@ -201,4 +205,4 @@ time, about half of it in global and detailed routing.
 | benches/crossings.toml | the crossing corners and the block budgets that `make crossings` judges |
 | signoff/ | the locked limits, the channel's configuration, one configuration of kind analog for each drawn block, and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the design review table, the design notes, the crossing runs and the layout pictures |
+| doc/ | the design review table, the design notes, the crossing runs, the layout pictures, and the datasheet with datasheet.py, which draws its curves |
