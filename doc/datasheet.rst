@@ -97,8 +97,10 @@ rising clock edge, counted from the first edge that samples enable high.
 Rows of the specification
 -------------------------
 
-Every row is judged at the four corners unless its Where column says
-otherwise, and the mismatch rows over 24 fixed seeds at ss_cold and ss_hot.
+Every row is judged at the four corners unless the specification names fewer
+(ENC at ss_hot, power and the model's agreement at tt, the code step at
+ss_cold and ss_hot), and the mismatch rows over 24 fixed seeds at ss_cold and
+ss_hot. The Where column gives the corner or seed of the worst figure.
 In the Source column, "extracted core" means transistor benches of the whole
 channel in which the input stage, reset switch and subtraction mirror are
 their extracted layouts (capacitance only), and the other blocks are
