@@ -997,6 +997,58 @@ the .spiceinit of its run folders. A plain ngspice run of the same deck
 without it reads the models differently. Decks run by hand must use that
 .spiceinit (set ngbehavior=hsa).
 
+Sequencer logic bench
+---------------------
+
+**The channel model reads the photon train too high.** In the logic bench
+(``signoff sim signoff/maincompress.toml logic --corner tt``, channel model
+with the parameters of the model bench at tt) the sequencer's timing checks
+all pass, but four of the ten frames miss the transistor curve by more than
+the 15.5 codes allowed (2 % of the 352.98 mV transistor full scale, plus one
+code). Every empty frame reads the pedestal code of 37.
+
+=======  ==========  ================  ==========
+Photons  Model code  Transistor code   Difference
+=======  ==========  ================  ==========
+1        51          44                7
+3        80          58                22
+10       181         107               74
+100      905         476               429
+1000     1023        759               264 (clipped)
+=======  ==========  ================  ==========
+
+The cause is in the model, not the sequencer. Its integration step runs when
+the phases change and credits the time just past to the phases that follow
+the change, not to those that held during it. Window A is also read from the
+unity bit (phases[2]) rather than phi_a (phases[3]). With a photon in the flat
+top at cycle 9.5, the 39 ns of flat top after it are added to window B, so
+87 ns count in place of 48 ns. The model's own recorder waits for unity to fall rather than phi_a,
+so its photon lands 1.5 cycles into the first integration, which gives 57 ns
+of net integration in place of 48 ns. This matches the model bench's 1.35
+ratio of model to transistor gain at rest only in part, and that bench
+reports 35 % of full scale disagreement at tt. A copy of the model that
+integrates each span under the phases held during it, with window A on
+phi_a, was run in the same bench by hand. It read 1, 3 and 10 photons within
+9 codes, but 100 and 1000 photons still 42 and 103 codes high, so the
+large-signal tables need work as well. The bench keeps the transistor codes
+as its reference, and the row stays open until the model is mended.
+
+**A string comparison broke the bench without stopping it.** The first bench
+kept each phase edge's name in a queue of strings and switched on it. Icarus
+13 cannot compare an element of a string queue, printed a VVP ERROR line at
+every frame and still exited with status 0 and a figure. The bench now keeps
+the bit index and level of each edge, and the runner fails on any VVP ERROR,
+FATAL or ERROR line of the simulator as well as on a non-zero exit.
+
+**The reset test cannot see a counter without its reset.** Run by hand with
+a copy of the sequencer whose count register lacked its reset, the reset test
+gave reset_unknowns = 0. Icarus takes an unknown if condition as false, so
+the decode of an unknown count falls through to a known pattern (unity
+alone), and enable low at the next edge loads the idle cycle. The logic
+bench catches it (395 failures), because its reference expects the reset
+pattern there. A copy whose phases register lacked its reset gave
+reset_unknowns = 48.
+
 Sequencer flow
 --------------
 

@@ -131,7 +131,7 @@ environment in build/venv from requirements.txt the first time.
 |---|---|
 | signoff | the project's sign-off command. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is listed in signoff/pending |
 | ngspice 45 with the XSPICE d_cosim model and ivlng | every analog bench |
-| Icarus Verilog 13 (/usr/local/bin/iverilog) | the sequencer for d_cosim |
+| Icarus Verilog 13 (/usr/local/bin/iverilog) | the sequencer for d_cosim, the logic bench and the reset test |
 | Python 3.11 or newer | benches and measurements (numpy, scipy, pytest, matplotlib) |
 | SKY130 PDK in $PDK_ROOT | device models, Magic's device generators and the DRC and LVS rules |
 | Magic, netgen and KLayout | the drawn blocks: layout scripts, extraction, DRC and LVS (by signoff), and the PNGs (the klayout module of $PYTHON_EXE) |
@@ -153,6 +153,37 @@ The sequencer runs from a 166.7 MHz clock (6 ns). A frame is 37 cycles.
 With rst_n low or enable low the sequencer holds the reset phase. A frame
 that has started always runs through cycle 24. Cycle 0 starts on the 12th
 rising clock edge counted from the first edge that samples enable high.
+
+## Sequencer logic bench
+
+The sequencer is checked in Icarus by two testbenches in benches/logic, which
+`make logic` compiles and runs (build/logic holds their logs). signoff runs
+the same script as the command bench logic. The self-checking bench
+(sequencer_tb.sv) drives rtl/sequencer.sv from a 6 ns clock and compares the
+phases after every edge with a reference sequencer. It checks the cycle of
+every phase edge in each frame, both 48 ns windows, and that sample opens
+exactly one cycle before phi_b. It also checks the start on the 12th edge for
+enable raised at five points of the clock period, enable pulses too short to
+start a frame, enable falling at eight points of the frame, and rst_n at nine.
+The sequencer then drives the channel model (model/channel.sv with
+tests/cases/channel_model_tt.par and +noiseless) and the ADC model
+(model/adc.sv, 0.5 V below a top of 1.04 V) through the photon train 0, 1, 0,
+3, 10, 0, 100, 1000, 0, 1. Each code must lie within 2 % of the transistor
+full scale (352.98 mV, plus one code) of the code of the transistor signal
+from the model bench at tt, and each empty frame within one code of the
+pedestal. The reset test (reset_tb.sv) applies random enable and 60
+asynchronous resets over about 25000 cycles and counts the output bits that are
+unknown at any edge after the first reset, or straight after rst_n falls.
+
+| Figure | Meaning | Value |
+|---|---|---|
+| bench_failures | failed checks of the self-checking bench | 4 |
+| reset_unknowns | unknown or floating output bits after reset | 0 |
+
+These come from `signoff sim signoff/maincompress.toml logic --corner tt`.
+Every timing check passes. The four failures are the photon frames of 3, 10,
+100 and 1000 photons, which the channel model reads too high (see the design
+notes).
 
 ## Sequencer flow
 
@@ -197,6 +228,7 @@ time, about half of it in global and detailed routing.
 | layout/ | Magic Tcl scripts of the drawn blocks, one a block, written to build/layout by `make layout`, and picture.py for their PNGs |
 | benches/ | testbench decks, the command-bench driver run.py and the measurements in measure.py |
 | benches/blocks/ | testbenches and screening scripts of single blocks. input_stage, reset_switch and subtract_mirror are the benches of the drawn blocks' own configurations; the others run by hand with a corner's model header placed ahead of them, or by `make crossings` |
+| benches/logic/ | the sequencer's self-checking bench, its reset test and their runner run.py |
 | benches/logic_cosim.sp | the sequencer and drivers through d_cosim, run by `make crossings` |
 | benches/crossings.toml | the crossing corners and the block budgets that `make crossings` judges |
 | signoff/ | the locked limits, the channel's configuration, one configuration of kind analog for each drawn block, and the pending list |
