@@ -344,6 +344,32 @@ def triangle_sweep(level, currents, down, up, grid, slope):
     return static, capacitance
 
 
+def window_steps(time, current, starts, first, second):
+    """Charge of each frame's second window less its first, over the window's length.
+
+    starts are the frames' start times, and first and second the windows as
+    (from, to) after each start, of equal length. Returns the mean current
+    step of each frame.
+    """
+    time, current, starts = (np.asarray(values, dtype=float) for values in (time, current, starts))
+    length = first[1] - first[0]
+    if not length > 0 or abs((second[1] - second[0]) - length) > 1e-15:
+        raise MeasureError("the two windows must have the same positive length")
+    if time.shape != current.shape or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise and match the current")
+    if not np.all(np.isfinite(current)):
+        raise MeasureError("the current holds a value that is not finite")
+    if starts.min() + first[0] < time[0] or starts.max() + second[1] > time[-1]:
+        raise MeasureError("a window lies outside the waveform")
+
+    def charge(start, stop):
+        grid = np.linspace(start, stop, 2001)
+        return np.trapezoid(np.interp(grid, time, current), grid)
+
+    return np.array([(charge(start + second[0], start + second[1]) - charge(start + first[0], start + first[1]))
+                     / length for start in starts])
+
+
 def charge_from_capacitance(levels, capacitance, rest):
     """Charge taken from a node against its voltage, from its capacitance at each level.
 

@@ -18,6 +18,10 @@ GATE_BELOW = 1.0
 GATE_STEP = 0.005
 GATE_MARGIN = 0.01
 
+# photon counts of the stage frames, past full scale so that the table covers the model's range
+STAGE_PHOTONS = [1, 2, 3, 5, 7, 10, 14, 20, 28, 35, 42, 50, 60, 70, 85, 100, 120, 150, 200, 250, 300, 350, 400, 500,
+                 600, 700, 800, 900, 1000, 1100]
+
 # current steps into sum, as parts of the stage's rise at full scale
 STEP_FRACTIONS = [0.05, 0.35, 0.75, 1.15]
 FULL_SCALE_ELECTRONS = 1000 * measure.PHOTON_ELECTRONS
@@ -73,6 +77,35 @@ def triangle_control(source, bottom, top, name, vectors):
 
 def triangle_halves(time):
     return (time > RAMP_HOLD) & (time < RAMP_HOLD + RAMP_TIME), time > 2 * RAMP_HOLD + RAMP_TIME
+
+
+def stage_frames(context, vrst, gate):
+    """The stage's step as the second window takes it, against the gate voltage after each photon.
+
+    Each frame's current into sum over the second window less the first,
+    after a photon in cycle 9, less that of the empty first frame. The gate
+    voltage of each count is read from the gate's charge table.
+    """
+    body = (run.BENCHES / "model_stage.sp").read_text()
+    sources = "".join(f"Iphoton{index} in vss PULSE(0 {{{count}*photon_current}} {{tfirst+{index}*tframe+9*tclk}} "
+                      f"2n 2n 10n 1)\n" for index, count in enumerate(STAGE_PHOTONS, start=1))
+    body = body.replace(".options reltol", sources + "\n.options reltol", 1)
+    template = context.folder / "model_stage_template.sp"
+    template.write_text(body)
+    tfirst = run.first_cycle_time("model_stage.sp")
+    frames = len(STAGE_PHOTONS) + 1
+    stop = tfirst + frames * run.FRAME_CYCLES * run.CLOCK
+    control = "\n".join([".control", "set num_threads=1", "save i(vsum) v(in)",
+                         f"tran 0.05n {stop * 1e9:.1f}n 0 0.5n", "wrdata model_stage.txt i(vsum) v(in)", ".endc"])
+    run.run_ngspice(context, "model_stage", run.build_deck(context, template, {"vrst": vrst}, control=control, top=None))
+    wave = measure.read_table(context.folder / "model_stage.txt", 4)
+    starts = tfirst + np.arange(frames) * run.FRAME_CYCLES * run.CLOCK
+    steps = measure.window_steps(wave[:, 0], wave[:, 1], starts, first=(0, 8 * run.CLOCK),
+                                 second=(16 * run.CLOCK, 24 * run.CLOCK))
+    steps = steps - steps[0]
+    charge = np.array([0, *STAGE_PHOTONS]) * measure.PHOTON_ELECTRONS * measure.ELECTRON
+    volts = np.interp(charge, *gate)
+    return volts, steps
 
 
 def integrator_frames(context, values, full_scale_current):
@@ -168,11 +201,12 @@ def bench_model(context):
     code, _, _ = run.find_trim(context, vrst)
     values = {"vrst": vrst, **run.trim_values(code)}
 
-    stage, gate, capacitance = gate_tables(context, values)
+    static, gate, capacitance = gate_tables(context, values)
     full_scale_gate = float(np.interp(FULL_SCALE_ELECTRONS * measure.ELECTRON, *gate))
-    full_scale_current = float(np.interp(full_scale_gate, *stage) - np.interp(values["vrst"], *stage))
+    full_scale_current = float(np.interp(full_scale_gate, *static) - np.interp(values["vrst"], *static))
     if not full_scale_current > 0:
         raise BenchError(f"the stage's current rises by {full_scale_current:.4g} A at full scale")
+    stage = stage_frames(context, vrst, gate)
     integrator, follower, photon = integrator_frames(context, values, full_scale_current)
     noise = run.bench_noise(context, code=code, photon_frame=photon)
 
@@ -200,6 +234,7 @@ def bench_model(context):
         "follower_gain": follower_gain,
         "ac_follower_gain": noise["follower_gain"],
         "full_scale_current_ua": full_scale_current * 1e6,
+        "full_scale_step_ua": float(np.interp(full_scale_gate, stage[0][::-1], stage[1][::-1])) * 1e6,
         "ota_rest_v": ota_rest,
         "enc_e": noise["enc_e"],
         "trim_code": code,

@@ -162,3 +162,36 @@ def test_triangle_sweep_grid_outside_fails():
     level, into_node, other, down, up = triangle()
     with pytest.raises(measure.MeasureError):
         measure.triangle_sweep(level, (into_node,), down, up, np.linspace(0.1, 1.2, 5), 5e4)
+
+
+# window steps
+
+def test_window_steps_of_a_known_step():
+    # 40 uA at rest, and 3 uA more from 30 ns into each frame after the first:
+    # the first window (0 to 20 ns) sees rest, the second (40 to 60 ns) 43 uA
+    time = np.linspace(0, 400e-9, 40001)
+    starts = np.array([0.0, 100e-9, 200e-9])
+    current = np.full_like(time, 40e-6)
+    for start in starts[1:]:
+        current[(time >= start + 30e-9) & (time < start + 80e-9)] += 3e-6
+    steps = measure.window_steps(time, current, starts, (0, 20e-9), (40e-9, 60e-9))
+    assert steps == pytest.approx([0.0, 3e-6, 3e-6], abs=1e-9)
+
+
+def test_window_steps_swapped_windows_change_sign():
+    time = np.linspace(0, 200e-9, 20001)
+    current = np.where(time > 30e-9, 5e-6, 1e-6)
+    forward = measure.window_steps(time, current, [0.0], (0, 20e-9), (40e-9, 60e-9))
+    backward = measure.window_steps(time, current, [0.0], (40e-9, 60e-9), (0, 20e-9))
+    assert forward[0] == pytest.approx(4e-6, rel=1e-3)
+    assert backward[0] == pytest.approx(-4e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("first, second, starts", [
+    ((0, 20e-9), (40e-9, 70e-9), [0.0]),
+    ((0, 20e-9), (40e-9, 60e-9), [150e-9]),
+])
+def test_window_steps_bad_windows_fail(first, second, starts):
+    time = np.linspace(0, 200e-9, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.window_steps(time, np.ones_like(time), starts, first, second)

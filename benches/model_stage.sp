@@ -1,0 +1,40 @@
+maincompress stage frames for the channel model
+
+* The input stage with its reset switch, the detector and the bias block,
+* sum held at vref. The reset switch closes in cycles 25 to 34 of every
+* frame, as the sequencer drives it, and each frame after the first takes a
+* photon-like charge in cycle 9. The current into sum over the second window
+* less the first gives the stage's step as the integrator takes it, which
+* near the branches' knees is not yet the DC step, because their drains
+* settle over tens of nanoseconds.
+
+.param vref_level=0.55 vrst=0.69 ibias_level=10u
+.param tclk=6n tframe={37*tclk} tfirst=60n
+.param photon_current={3000*1.602176634e-19/12n}
+
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Vsum sum vss {vref_level}
+Ibias vdd ibias {ibias_level}
+Iota ota_bias vss 0
+Ifollower fol_bias vss 0
+Vrst vrst_source vss {vrst}
+Rrst_line vrst_source vrst 500
+
+* reset drive with the drivers' edges, closed at the operating point
+Vrst_d rst_source vss PULSE({vdd} 0 {tfirst-2*tclk} 0.2n 0.2n {27*tclk-0.2n} {tframe})
+Rrst_d rst_source rst_d 100
+Vrst_b rst_b_source vss PULSE(0 {vdd} {tfirst-2*tclk} 0.2n 0.2n {27*tclk-0.2n} {tframe})
+Rrst_b rst_b_source rst_b 100
+
+Cdetector in vss 0.5p
+Cwire_in in vss 20f
+
+xstage in sum vbn vdd vss input_stage
+xreset in vrst rst_d rst_b vdd vss reset_switch
+xbias ibias ota_bias fol_bias vbn vdd vss bias
+
+.options reltol=1e-5
+.control
+.endc
+.end
