@@ -1,5 +1,6 @@
 # Input stage: MN1, MN2, MN3 and the replica XRN1 share one NMOS row at L = 1, interdigitated about the replica between dummies.
 # M1's fingers lie between dummies in its own well, and M2 and M3 each take two fingers between dummies in theirs.
+# The d1 and d3 clamps have wells of their own on d1 and d3, right of branch 3.
 
 drc off
 snap internal
@@ -117,7 +118,8 @@ tap psubdiff psubdiffcont 0.2 [expr {$last_x + 2.8}] 0.45
 set gate_y 15.025
 
 proc pmos_row {branch fingers first_x pitch w l finger_depth half_width top_height active_corner \
-        dummy_depth dummy_corner well_left well_right well_bottom rail_y bus_y} {
+        dummy_depth dummy_corner well_left well_right well_bottom rail_y bus_y \
+        {model sky130_fd_pr__pfet_01v8} {strap_to_in 1}} {
     set row_y [expr {$::gate_y - $top_height}]
     set count [llength $fingers]
     set strip_in [expr {$half_width - 0.44}]
@@ -127,13 +129,13 @@ proc pmos_row {branch fingers first_x pitch w l finger_depth half_width top_heig
     foreach kind $fingers {
         set x [expr {$first_x + $pitch * $index}]
         if {$kind eq "D"} {
-            device sky130_fd_pr__pfet_01v8 XDP${branch}_$index [list [expr {-$half_width}] $dummy_corner] $x $row_y \
+            device $model XDP${branch}_$index [list [expr {-$half_width}] $dummy_corner] $x $row_y \
                 [list w $w l $l nf 1 guard 0 topc 0 botc 1]
             rect metal1 [expr {$x - $strip_out}] [expr {$rail_y - 0.2}] [expr {$x + $strip_out}] \
                 [expr {$row_y - $dummy_depth + 0.3}]
         } else {
             incr active
-            device sky130_fd_pr__pfet_01v8 XM${branch}_$active [list [expr {-$half_width}] $active_corner] $x $row_y \
+            device $model XM${branch}_$active [list [expr {-$half_width}] $active_corner] $x $row_y \
                 [list w $w l $l nf 1 guard 0 topc 1 botc 0]
             # source strip down to the well's own tap rail
             rect metal1 [expr {$x - $strip_out}] [expr {$rail_y - 0.2}] [expr {$x - $strip_in}] \
@@ -149,15 +151,52 @@ proc pmos_row {branch fingers first_x pitch w l finger_depth half_width top_heig
         [expr {$last_active + $strip_out + 0.05}] [expr {$bus_y + 0.19}]
     rect nwell $well_left $well_bottom $well_right 15.7
     tap nsubdiff nsubdiffcont [expr {$well_left + 0.4}] [expr {$well_right - 0.4}] $rail_y
-    # gate strap up to the in line
-    set middle [expr {($first_active + $last_active) / 2.0}]
-    rect metal1 [expr {$middle - 0.115}] $::gate_y [expr {$middle + 0.115}] 16.23
+    if {$strap_to_in} {
+        # gate strap up to the in line
+        set middle [expr {($first_active + $last_active) / 2.0}]
+        rect metal1 [expr {$middle - 0.115}] $::gate_y [expr {$middle + 0.115}] 16.23
+    }
 }
 
 # M1 has eight 6 um fingers at L = 0.35, M2 and M3 two 2 um fingers at L = 1
 pmos_row 1 {D A A A A A A A A D} 2.0 1.5 6 0.35 3.18 0.645 3.025 -3.49 2.82 -3.32 0.6 16.9 7.5 8.05 12.0
 pmos_row 2 {D A A D} 20.0 2.0 2 1 1.18 0.97 1.025 -1.49 0.82 -1.32 18.5 27.5 11.2 11.75 13.8
 pmos_row 3 {D A A D} 30.6 2.0 2 1 1.18 0.97 1.025 -1.49 0.82 -1.32 29.1 38.1 11.2 11.75 13.8
+
+# d1 clamp: two 4 um low-Vt fingers in a well on d1, gate on sum, drain to vss
+pmos_row C1 {D A A D} 41.0 1.5 4 0.35 2.18 0.645 2.025 -2.49 1.82 -2.32 39.5 47.0 9.2 9.75 13.0 \
+    sky130_fd_pr__pfet_01v8_lvt 0
+# gate strap out to a via stack clear of the first finger's source contact
+rect metal1 41.81 $gate_y 42.5 [expr {$gate_y + 0.23}]
+stack 42.0 15.2
+rect metal3 41.8 $bus_sum 42.2 15.2
+via2 42.0 $bus_sum
+stack 40.9 9.75
+rect metal3 40.7 $bus_y(A) 41.1 9.75
+via2 40.9 $bus_y(A)
+via2 44.0 13.0
+rect metal3 43.8 0.45 44.2 13.0
+stack 44.0 0.45
+
+# d3 clamp: one 2 um low-Vt finger between dummies in a well on d3
+pmos_row C3 {D A D} 49.9 1.5 2 0.35 1.18 0.645 1.025 -1.49 0.82 -1.32 48.4 54.4 11.2 11.75 13.8 \
+    sky130_fd_pr__pfet_01v8_lvt
+# sum and d3 buses and the vss rail carried on to the right
+rect metal2 42.4 [expr {$bus_sum - 0.19}] 51.64 [expr {$bus_sum + 0.19}]
+rect metal2 42.4 [expr {$bus_y(C) - 0.19}] 49.44 [expr {$bus_y(C) + 0.19}]
+rect metal1 44.3 0.2 53.0 0.7
+# gate up its strap, then down to sum
+stack 51.4 16.0
+rect metal3 51.2 $bus_sum 51.6 16.0
+via2 51.4 $bus_sum
+via2 49.2 $bus_y(C)
+rect metal3 49.0 $bus_y(C) 49.4 11.75
+stack 49.2 11.75
+# drain bus out past the gate's line, then down to vss
+rect metal2 51.8 13.61 52.84 13.99
+via2 52.6 13.8
+rect metal3 52.4 0.45 52.8 13.8
+stack 52.6 0.45
 
 # in line across the three straps, kept narrow for its capacitance on the sensor
 set in_left [expr {(3.5 + 14.0) / 2.0 - 0.115}]
