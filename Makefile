@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/maincompress.toml
 CROSSING_BENCHES := stage frame loop reset_switch mirror ota_settle follower logic
 
-.PHONY: all setup build bias check-bias layout pictures test channel logic signoff crossings flow datasheet clean
+.PHONY: all setup build bias check-bias layout pictures test channel logic signoff crossings flow datasheet linearity clean
 
 all: build
 
@@ -56,6 +56,10 @@ test: setup
 # the channel at tt: one photon and full scale from the transfer bench
 channel: build
 	signoff sim $(CONFIG) transfer --corner tt --samples 0
+
+# long records of the channel model with noise, from the model bench's parameters of a sign-off run
+linearity: setup
+	python3 benches/linearity.py $(RUNS)
 
 # sequencer bench with the channel model, and the reset test, in Icarus (build/logic)
 logic:
