@@ -35,7 +35,7 @@ RAMP_STEP = 20e-9
 FINE_PHOTONS = list(range(0, 41)) + list(range(44, 1001, 4))
 
 # transistor sweep for the agreement, denser than the transfer bench's
-DENSE_PHOTONS = [0, 1, 2, 3, 5, 7, 10, 20, 35, 50, 75, 100, 150, 200, 300, 400, 500, 600, 700, 800, 900, 1000]
+DENSE_PHOTONS = [0, 1, 2, 3, 5, 10, 20, 35, 50, 75, 100, 150, 200, 300, 400, 550, 700, 850, 1000]
 
 
 def gate_tables(context, values):

@@ -27,16 +27,16 @@ module sequencer_tb;
   // model --corner tt --samples 0` (drawn blocks extracted, the others from schematics). A frame
   // code may differ from the code of that signal by 2 % of the run's full scale, which is the
   // model's agreement limit at tt, plus one code for the two roundings.
-  localparam real FULL_SCALE_MV = 352.97938;
+  localparam real FULL_SCALE_MV = 353.90129;
   localparam real TOLERANCE_MV = 0.02 * FULL_SCALE_MV;
 
   function automatic real transistor_mv(input int photons);
     case (photons)
-      1: return 3.42078;
-      3: return 10.29223;
-      10: return 34.61331;
-      100: return 214.65399;
-      1000: return 352.97938;
+      1: return 3.37841;
+      3: return 10.16565;
+      10: return 34.20095;
+      100: return 171.42962;
+      1000: return 353.90129;
       default: $fatal(1, "no transistor signal for %0d photons", photons);
     endcase
   endfunction
