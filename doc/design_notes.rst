@@ -194,6 +194,37 @@ at ss_hot, inside the trim range) and the knee margin falls to about 30 mV.
 This needs a new rule for the bias table and the 24-seed runs, and has not
 been tried in the transfer yet.
 
+**The second window saw a flat step from 85 to 100 photons.** The model
+bench's stage frames (the stage with its reset switch, detector and bias,
+sum held at vref, a photon-like charge in cycle 9, current of the second
+window less the first) gave at ss_hot a step of 14.66 uA at 85 photons and
+14.53 uA at 100, where the DC curve gives 14.07 and 14.42 uA. The channel
+itself, run by hand at ss_hot on the extracted core with frames of 80, 85,
+90, 95, 100 and 110 photons after an empty frame, held 160.53, 161.83,
+162.03, 162.02, 162.22 and 163.22 mV. Between 85 and 100 photons that is a
+code step of about 19 photons where sqrt(90)/4 = 2.4 is allowed. The
+transfer bench's points at 50 and 100 photons could not see it. Past branch
+1's knee MN1 saturates, and d1 climbs toward the rail for some 50 ns (0.62 to
+1.63 V at tt after a 60 mV gate step, the stage alone). M1 then sits in
+triode, and its gate-drain capacitance pulls the floating gate back up during
+the second window. Larger charges settle sooner, so the window's step
+flattens. A low-Vt PMOS from d1 to vss with its gate on sum and its body on d1
+(XMC1, 8 by 0.35 um) is off at rest and, past the knee, holds d1 0.4 to 0.6 V
+above sum (0.93 and 1.18 V at tt for gate steps of 60 and 200 mV). d1 now
+settles within 40 ns. The same clamp on d3 (XMC3, 2 by 0.35 um) removed a
+smaller dip where branch 3 hands over to branch 2 near 280 photons. The
+model's code step over sqrt(n), which had no finite value at ss_hot before
+the clamps and was 0.35 (ss_hot) and 0.285 (ss_cold) with the d1 clamp
+alone, is 0.217 and 0.221 with both, with the one-photon signal 1 % lower and the full scale
+at ff_cold 2 mV lower (``signoff sim signoff/maincompress.toml model``
+and ``transfer``, each ``--corner ss_hot`` and ``ss_cold``, extracted core).
+Before the clamps, three changes of branch sizes had been tried against the
+DC curve: moving branch 3's clamp later with R3, MN3 and R2 (best 0.252 with
+the ff_cold full scale held under 475 mV), a clamp on branch 2 to cap the
+full scale at ff_cold (it clamped first at ss_cold, 1.7 to 2.9 at 1000
+photons), and the d1 clamp alone (0.35 at ss_hot, at the branch 3
+handover).
+
 Mismatch
 --------
 
@@ -996,6 +1027,49 @@ kit's models need ngspice's HSPICE compatibility mode, which signoff sets in
 the .spiceinit of its run folders. A plain ngspice run of the same deck
 without it reads the models differently. Decks run by hand must use that
 .spiceinit (set ngbehavior=hsa).
+
+Channel model
+-------------
+
+**DC sweeps of the channel needed gmin stepping at every point.** The model
+bench's first gate sweep held the channel in reset with sum forced, as the
+trim search does, and ran a DC sweep of vrst. Under the kit's HSPICE
+compatibility every point went through gmin stepping, and 205 points took
+146 s at ss_hot. With the integrator open the OTA drives ota_out to a rail,
+and the open unity switch then leaks some 27 nA into sum. ota_out is now held
+at its empty-frame level, and the gate and the follower are swept by slow
+triangles (20 us each way), so that half the sum of the two directions is the
+static current and half the difference over the slope is the capacitance.
+The sweep's current agreed with operating points within 14 nA (0.1 %) at
+seven gate levels at tt, and the run takes about 10 s.
+
+**The model's gain was 12 % high with Cf from the AC run.** With the
+integrator taken as 1/Cf (3.51 pF from the noise bench's AC run at ss_hot)
+and the follower's DC gain of 0.938, the model read one photon as 3.10 mV
+against 2.75 mV from the transistors. The follower lags ota_out by about
+5 ns (its phase at 1 to 10 MHz), so its gain for the 48 ns ramp of the
+second window is 0.876, and the integrator behaves as 3.73 pF once the
+flip's transient and sum's load are in. Both now come from frames of the channel with a
+current step into sum from cycle 9 (model_integrator.sp), read at the sample
+opening, so the model's one-photon gain is within 0.4 % of the transistors'
+at ss_cold, ss_hot and tt (rest_gain_ratio of the model bench).
+
+**Window A was read from the wrong bit, and every span went to the phases
+that followed it.** The first model integrated phi_a on the unity bit and
+credited each span between events to the phases after the event. With the
+photon in the flat top 87 ns counted as the second window, and the logic
+bench read 3 to 1000 photons 22 to 429 codes high (see below). The phase bits
+now have names, and each span goes to the phases that held during it. A test
+worked by hand (tests/test_channel_model.py) checks one photon to 0.1 uV.
+
+**The DC stage curve missed the knee's dynamics.** On the DC current curve
+the model read 5 to 10 mV low from 50 to 100 photons at tt (2.8 % of full
+scale at 70 photons). After a photon near the knee, the stage's current into
+sum overshoots and settles over tens of nanoseconds, so the second window
+takes more than the DC step. The stage table now holds the step that the
+second window takes after a photon in cycle 9, from frames of the stage
+(model_stage.sp). These frames showed the flat step of the input stage
+described under Input stage.
 
 Sequencer logic bench
 ---------------------
