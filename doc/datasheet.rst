@@ -56,10 +56,10 @@ nominal devices, 12 mV above the maximum of gm averaged over plus and minus
 ========= ========== ====== ======== ========================
 Corner    Process    vdd    Temp     vrst
 ========= ========== ====== ======== ========================
-tt        tt         1.80 V 27 C     0.782 V
+tt        tt         1.80 V 27 C     0.784 V
 ss_cold   ss         1.62 V -20 C    0.498 V
-ss_hot    ss         1.62 V 70 C     0.652 V
-ff_cold   ff         1.98 V -20 C    0.906 V
+ss_hot    ss         1.62 V 70 C     0.654 V
+ff_cold   ff         1.98 V -20 C    0.908 V
 ========= ========== ====== ======== ========================
 
 The subtraction mirror removes the input stage's rest current from the
@@ -67,7 +67,7 @@ summing node. Its trim code (trim5 to trim0) adds about 0.34 uA a step to
 about 27.1 uA at code 0 (tt), and is set once per channel so that the net rest
 current is near zero. The sign-off benches choose the code for every
 corner and mismatch seed from operating points of the channel held in reset
-(code 37 at ss_hot, for example). There is no gain trim.
+(code 35 at ss_hot, for example). There is no gain trim.
 
 Timing
 ------
@@ -163,7 +163,7 @@ follower, drivers and bias are schematics only.
 =================== ==================== =========
 Block               Size                 Area
 =================== ==================== =========
-input_stage         53.2 x 23.9 um       1272 um2
+input_stage         54.3 x 23.9 um       1298 um2
 reset_switch        4.26 x 5.45 um       23 um2
 subtract_mirror     123.3 x 126.3 um     15575 um2
 =================== ==================== =========

@@ -848,11 +848,13 @@ Layout
 Input stage
 ~~~~~~~~~~~
 
-The stage is drawn by layout/input_stage.tcl in 53.2 by 23.9 um. MN1, MN2,
+The stage is drawn by layout/input_stage.tcl in 54.3 by 23.9 um. MN1, MN2,
 MN3 and the replica share one NMOS row of 4 to 5 um fingers at L = 1, with
 the replica and MN3 in the middle and MN1 and MN2 interleaved symmetrically
 about them, between one dummy at each end. Each PMOS branch has its own
-n-well tied to its own source, with its fingers between dummies. The three
+n-well tied to its own source, with its fingers between dummies, and so has
+each of the two low-Vt clamps on d1 and d3 (see Input stage), right of
+branch 3. Before the clamps the stage was 53.2 by 23.9 um. The three
 poly resistors lie along x above the wells. It passed Magic and KLayout DRC,
 LVS and extraction at its first `signoff run signoff/input_stage.toml`.
 
@@ -1074,12 +1076,12 @@ described under Input stage.
 Sequencer logic bench
 ---------------------
 
-**The channel model reads the photon train too high.** In the logic bench
-(``signoff sim signoff/maincompress.toml logic --corner tt``, channel model
-with the parameters of the model bench at tt) the sequencer's timing checks
-all pass, but four of the ten frames miss the transistor curve by more than
-the 15.5 codes allowed (2 % of the 352.98 mV transistor full scale, plus one
-code). Every empty frame reads the pedestal code of 37.
+**The channel model read the photon train too high.** In the first logic
+bench run (``signoff sim signoff/maincompress.toml logic --corner tt``, the
+model with the parameters of the model bench at tt) the sequencer's timing
+checks all passed, but four of the ten frames missed the transistor curve by
+more than the 15.5 codes allowed (2 % of the 352.98 mV transistor full scale,
+plus one code). Every empty frame read the pedestal code of 37.
 
 =======  ==========  ================  ==========
 Photons  Model code  Transistor code   Difference
@@ -1091,21 +1093,15 @@ Photons  Model code  Transistor code   Difference
 1000     1023        759               264 (clipped)
 =======  ==========  ================  ==========
 
-The cause is in the model, not the sequencer. Its integration step runs when
-the phases change and credits the time just past to the phases that follow
-the change, not to those that held during it. Window A is also read from the
-unity bit (phases[2]) rather than phi_a (phases[3]). With a photon in the flat
-top at cycle 9.5, the 39 ns of flat top after it are added to window B, so
-87 ns count in place of 48 ns. The model's own recorder waits for unity to fall rather than phi_a,
-so its photon lands 1.5 cycles into the first integration, which gives 57 ns
-of net integration in place of 48 ns. This matches the model bench's 1.35
-ratio of model to transistor gain at rest only in part, and that bench
-reports 35 % of full scale disagreement at tt. A copy of the model that
-integrates each span under the phases held during it, with window A on
-phi_a, was run in the same bench by hand. It read 1, 3 and 10 photons within
-9 codes, but 100 and 1000 photons still 42 and 103 codes high, so the
-large-signal tables need work as well. The bench keeps the transistor codes
-as its reference, and the row stays open until the model is mended.
+The cause was in the model, not the sequencer: its integration credited each
+span to the phases after an event, and it read window A from the unity bit
+(see Channel model). With the model mended and its integrator, follower and
+stage tables taken from frames, and with the input stage's clamps in, the
+bench reads every frame of the train within the tolerance, now 2 % of the
+353.90 mV transistor full scale plus one code
+(``python3 benches/logic/run.py``, parameters and transistor codes from
+``signoff sim signoff/maincompress.toml model --corner tt --samples 0``):
+bench_failures = 0, reset_unknowns = 0.
 
 **A string comparison broke the bench without stopping it.** The first bench
 kept each phase edge's name in a queue of strings and switched on it. Icarus
