@@ -312,6 +312,18 @@ def draw_transfer(plt, data, out, run):
     return save(plt, figure, out, "transfer", run, "Transfer curve at the four corners")
 
 
+def photon_axes(axis, label, title):
+    """Log-log axes over 0.5 to 1000 photons."""
+    axis.set_xscale("log")
+    axis.set_yscale("log")
+    axis.set_xlim(0.5, 1000)
+    axis.set_xlabel("photons n")
+    axis.set_ylabel(label)
+    axis.set_title(title)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+
+
 def draw_gain(plt, data, out, run):
     figure, (axis,) = new_figure(plt)
     for corner in SLOW_CORNERS:
@@ -326,14 +338,7 @@ def draw_gain(plt, data, out, run):
 
     photons = np.logspace(np.log10(0.5), 3, 200)
     axis.plot(photons, 4 * LSB_MV / np.sqrt(photons), "k--", label="4 LSB / sqrt(n)")
-    axis.set_xscale("log")
-    axis.set_yscale("log")
-    axis.set_xlim(0.5, 1000)
-    axis.set_xlabel("photons n")
-    axis.set_ylabel("incremental gain (mV per photon)")
-    axis.set_title("Incremental gain at the slow corner")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=8)
+    photon_axes(axis, "incremental gain (mV per photon)", "Incremental gain at the slow corner")
     return save(plt, figure, out, "gain", run, "Incremental gain against the code-step bound")
 
 
@@ -345,14 +350,7 @@ def draw_code_step(plt, data, out, run):
 
     photons = np.logspace(np.log10(0.5), 3, 400)
     axis.plot(photons, code_step_limit(photons), "k--", label="limit (0.5, then sqrt(n)/4)")
-    axis.set_xscale("log")
-    axis.set_yscale("log")
-    axis.set_xlim(0.5, 1000)
-    axis.set_xlabel("photons n")
-    axis.set_ylabel("code step (photons)")
-    axis.set_title("ADC code step referred to photons, model")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=8)
+    photon_axes(axis, "code step (photons)", "ADC code step referred to photons, model")
     return save(plt, figure, out, "code_step", run, "Code step at the slow corner")
 
 

@@ -285,17 +285,20 @@ module sequencer_tb;
                      high_edges, found));
   endtask
 
-  // enable falling in cycle stop_cycle finishes the frame through cycle 24, then idles
-  task automatic check_stop(input int stop_cycle);
-    int found;
+  // from idle, raise enable and wait for the frame's first phi_a edge
+  task automatic start_frame(input string test, output int found);
     go_idle();
     @(posedge clk);
     #2 enable = 1'b1;
     phi_a_edge(START_EDGES + 4, found);
-    if (found == 0) begin
-      fail("no frame started before the stop test");
-      return;
-    end
+    if (found == 0) fail($sformatf("no frame started before the %s test", test));
+  endtask
+
+  // enable falling in cycle stop_cycle finishes the frame through cycle 24, then idles
+  task automatic check_stop(input int stop_cycle);
+    int found;
+    start_frame("stop", found);
+    if (found == 0) return;
 
     repeat (stop_cycle) @(posedge clk);
     #2 enable = 1'b0;
@@ -318,14 +321,8 @@ module sequencer_tb;
   // rst_n in cycle reset_cycle; after release with enable high, two synchroniser edges and the start count
   task automatic check_reset(input int reset_cycle, input real offset_ns);
     int found;
-    go_idle();
-    @(posedge clk);
-    #2 enable = 1'b1;
-    phi_a_edge(START_EDGES + 4, found);
-    if (found == 0) begin
-      fail("no frame started before the reset test");
-      return;
-    end
+    start_frame("reset", found);
+    if (found == 0) return;
 
     repeat (reset_cycle) @(posedge clk);
     #(offset_ns) rst_n = 1'b0;
