@@ -121,10 +121,7 @@ def integrator_frames(context, values, full_scale_current):
     wave = measure.read_table(context.folder / "model_integrator.txt", 8)
     tfirst = run.first_cycle_time("model_integrator.sp")
     frames = len(steps) + 3
-    edges, held = measure.held_values(wave[:, 0], wave[:, 1], wave[:, 3], context.vdd / 2, delay=30e-9, window=20e-9)
-    expected = run.sample_edges_expected(tfirst, frames)
-    if len(edges) != frames or np.max(np.abs(edges - expected)) > 1.5e-9:
-        raise BenchError(f"sample opened at {np.round(edges * 1e9, 2)} ns, expected {np.round(expected * 1e9, 2)} ns")
+    edges, held = run.edges_and_held(context, wave, tfirst, frames)
     ota_out = np.interp(edges, wave[:, 0], wave[:, 5])
     photon = run.photon_gain(held[:3], run.gate_step(wave[:, 0], wave[:, 7], tfirst, frame=2))
     charge = np.array([0.0, *steps]) * run.WINDOW

@@ -221,13 +221,18 @@ def sample_edges_expected(tfirst, frames):
     return tfirst + np.arange(frames) * FRAME_CYCLES * CLOCK + 24 * CLOCK
 
 
-def held_from_wave(context, wave, tfirst, frames):
+def edges_and_held(context, wave, tfirst, frames):
+    """Sample openings and held outputs, each opening within 1.5 ns of the end of its frame's cycle 23."""
     time, output, sample = wave[:, 0], wave[:, 1], wave[:, 3]
     edges, held = measure.held_values(time, output, sample, context.vdd / 2, delay=30e-9, window=20e-9)
     expected = sample_edges_expected(tfirst, frames)
     if len(edges) != frames or np.max(np.abs(edges - expected)) > 1.5e-9:
         raise BenchError(f"sample opened at {np.round(edges * 1e9, 2)} ns, expected {np.round(expected * 1e9, 2)} ns")
-    return held
+    return edges, held
+
+
+def held_from_wave(context, wave, tfirst, frames):
+    return edges_and_held(context, wave, tfirst, frames)[1]
 
 
 def trimmed_run(context, name):
