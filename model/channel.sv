@@ -1,8 +1,9 @@
 `timescale 1ns / 1ps
 
 // Real-number model of one channel. The detector's charge steps the gate along
-// the gate node's charge-voltage curve, and the input stage's current into sum
-// at that gate voltage, less its rest current, is integrated in each window.
+// the gate node's charge-voltage curve, and the input stage's step of current
+// into sum at that gate voltage, as the second window takes it after a photon
+// in the flat top, is integrated in each window.
 // Plate A of Cf takes the first window and plate B the second after the flip,
 // so ota_out at the sample opening follows the charge of the second window
 // less the first through the integrator's table, and the follower's table
@@ -23,9 +24,10 @@ module channel_model #(
   localparam int RST = 0, PRE = 1, PHI_A = 3, PHI_B = 4, SAMPLE = 5;
   localparam int MAX_POINTS = 512;
 
-  // tables: gate voltage against charge taken from the gate, net current into
-  // sum against gate voltage, ota_out at the sample opening against the
-  // second window's charge less the first's, held out against that ota_out
+  // tables: gate voltage against charge taken from the gate, the stage's step
+  // of current into sum against gate voltage, ota_out at the sample opening
+  // against the second window's charge less the first's, held out against
+  // that ota_out
   real ota_rest;                 // ota_out at the end of an empty frame, V
   real enc_e;                    // equivalent noise charge, electrons
   real noise_volts;              // held-output noise for that ENC, V rms
