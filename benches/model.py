@@ -34,8 +34,9 @@ RAMP_STEP = 20e-9
 # every count up to 40, then every fourth up to 1000
 FINE_PHOTONS = list(range(0, 41)) + list(range(44, 1001, 4))
 
-# transistor sweep for the agreement, denser than the transfer bench's
-DENSE_PHOTONS = [0, 1, 2, 3, 5, 10, 20, 35, 50, 75, 100, 150, 200, 300, 400, 550, 700, 850, 1000]
+# transistor sweep for the agreement, denser than the transfer bench's, in two parts from an empty frame each
+DENSE_PARTS = [[0, 1, 2, 3, 5, 10, 20, 35, 50, 75], [0, 100, 150, 200, 300, 400, 550, 700, 850, 1000]]
+DENSE_PHOTONS = sorted(set(DENSE_PARTS[0] + DENSE_PARTS[1]))
 
 
 def gate_tables(context, values):
@@ -171,36 +172,64 @@ def run_model(context, image, parameters, photons, name, noise=False):
     return table["out_v"]
 
 
-def dense_sweep(context, values):
-    """Transistor transfer at the dense counts, from the transfer bench's deck with more frames."""
-    body = (run.BENCHES / "transfer.sp").read_text()
-    body = re.sub(r"^I\d+ in vss PULSE.*\n", "", body, flags=re.MULTILINE)
-    sources = "".join(f"I{index} in vss PULSE(0 {{{count}*photon_current}} {{tfirst+{index + 1}*tframe+9*tclk}} "
-                      f"2n 2n 10n 1)\n" for index, count in enumerate(DENSE_PHOTONS) if count > 0)
-    body = body.replace(".options reltol", sources + "\n.options reltol", 1)
+def start_dense(context, values):
+    """Start the transistor transfer at the dense counts, in two decks that run beside the block runs.
+
+    Each deck is the transfer bench's with a settling frame, an empty frame
+    and its own counts, so each part has its own baseline.
+    """
+    template = (run.BENCHES / "transfer.sp").read_text()
+    template = re.sub(r"^I\d+ in vss PULSE.*\n", "", template, flags=re.MULTILINE)
     tfirst = run.first_cycle_time("transfer.sp")
-    frames = len(DENSE_PHOTONS) + 1
-    stop = tfirst + (frames - 1) * run.FRAME_CYCLES * run.CLOCK + 24 * run.CLOCK + 55e-9
-    body, count = re.subn(r"^tran .*$", f"tran 0.05n {stop * 1e9:.0f}n 0 1n", body, flags=re.MULTILINE)
-    body = body.replace("transfer_wave.txt", "model_dense_wave.txt")
-    if count != 1:
-        raise BenchError("the transfer deck has no single tran line")
-    template = context.folder / "model_dense_template.sp"
-    template.write_text(body)
-    run.run_ngspice(context, "model_dense", run.build_deck(context, template, values))
-    wave = measure.read_table(context.folder / "model_dense_wave.txt", 4)
-    held = run.held_from_wave(context, wave, tfirst, frames)
-    return measure.signals_mv(held[1:], held[1])
+    started = []
+    for part, photons in enumerate(DENSE_PARTS):
+        sources = "".join(f"I{index} in vss PULSE(0 {{{count}*photon_current}} {{tfirst+{index + 1}*tframe+9*tclk}} "
+                          f"2n 2n 10n 1)\n" for index, count in enumerate(photons) if count > 0)
+        body = template.replace(".options reltol", sources + "\n.options reltol", 1)
+        frames = len(photons) + 1
+        stop = tfirst + (frames - 1) * run.FRAME_CYCLES * run.CLOCK + 24 * run.CLOCK + 55e-9
+        body, count = re.subn(r"^tran .*$", f"tran 0.05n {stop * 1e9:.0f}n 0 1n", body, flags=re.MULTILINE)
+        if count != 1:
+            raise BenchError("the transfer deck has no single tran line")
+        body = body.replace("transfer_wave.txt", f"model_dense_{part}_wave.txt")
+        path = context.folder / f"model_dense_{part}_template.sp"
+        path.write_text(body)
+        started.append(run.start_ngspice(context, f"model_dense_{part}", run.build_deck(context, path, values)))
+    return started
+
+
+def finish_dense(context, started):
+    """Transistor signals at DENSE_PHOTONS, each part against its own empty frame."""
+    tfirst = run.first_cycle_time("transfer.sp")
+    signals = {}
+    for part, (photons, handle) in enumerate(zip(DENSE_PARTS, started)):
+        run.finish_ngspice(context, handle)
+        wave = measure.read_table(context.folder / f"model_dense_{part}_wave.txt", 4)
+        held = run.held_from_wave(context, wave, tfirst, len(photons) + 1)
+        signals.update(zip(photons, measure.signals_mv(held[1:], held[1])))
+    return np.array([signals[count] for count in DENSE_PHOTONS])
 
 
 def bench_model(context):
     vrst = run.read_bias(context.corner)
     code, _, _ = run.find_trim(context, vrst)
     values = {"vrst": vrst, **run.trim_values(code)}
+    dense = start_dense(context, values) if context.corner == "tt" else []
+    try:
+        return model_figures(context, values, code, dense)
+    finally:
+        for process, _ in dense:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
+
+def model_figures(context, values, code, dense):
+    """Block runs, the model's parameter file and its figures; at tt also the agreement with the dense runs."""
+    vrst = values["vrst"]
     static, gate, capacitance = gate_tables(context, values)
     full_scale_gate = float(np.interp(FULL_SCALE_ELECTRONS * measure.ELECTRON, *gate))
-    full_scale_current = float(np.interp(full_scale_gate, *static) - np.interp(values["vrst"], *static))
+    full_scale_current = float(np.interp(full_scale_gate, *static) - np.interp(vrst, *static))
     if not full_scale_current > 0:
         raise BenchError(f"the stage's current rises by {full_scale_current:.4g} A at full scale")
     stage = stage_frames(context, vrst, gate)
@@ -242,8 +271,8 @@ def bench_model(context):
         for photons, value in zip(FINE_PHOTONS, signal):
             handle.write(f"{photons},{value:.5f}\n")
 
-    if context.corner == "tt":
-        transistor = dense_sweep(context, values)
+    if dense:
+        transistor = finish_dense(context, dense)
         model_held = run_model(context, image, parameters, DENSE_PHOTONS, "model_dense")
         model_signal = (model_held[0] - model_held) * 1e3
         agreement, worst = measure.agreement(DENSE_PHOTONS, model_signal, transistor)

@@ -29,6 +29,8 @@ Ifeedback vss xchan.sum dc 0 ac 0
 .control
 set num_threads=1
 set sqrnoise
+* ngspice's noise analysis does not run with KLU, which the channel's runs use
+option sparse
 op
 
 ac dec 10 10k 10meg

@@ -123,16 +123,25 @@ def build_deck(context, template, values, control=None, top=TOP_LEVEL):
     return set_params(deck, values)
 
 
-def run_ngspice(context, name, deck):
-    """Run a deck in batch mode in the bench folder; any ngspice error fails."""
+def start_ngspice(context, name, deck):
+    """Start a deck in batch mode in the bench folder, its output going to NAME.log, for finish_ngspice."""
     path = context.folder / f"{name}.sp"
     path.write_text(deck)
     log = context.folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=context.folder, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    log.write_text(text)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited {result.returncode} on {path.name}, see {log}")
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=context.folder, stdout=output,
+                                   stderr=subprocess.STDOUT)
+    return process, path
+
+
+def finish_ngspice(context, started):
+    """Wait for a started deck; any ngspice error fails."""
+    process, path = started
+    process.wait()
+    log = context.folder / f"{path.stem}.log"
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exited {process.returncode} on {path.name}, see {log}")
     recovered = re.search(r"(true gmin|source) stepping completed", text, re.IGNORECASE)
     for line in text.splitlines():
         if recovered and re.search(r"gmin stepping failed", line, re.IGNORECASE):
@@ -140,6 +149,11 @@ def run_ngspice(context, name, deck):
         if any(pattern.search(line) for pattern in ERROR_PATTERNS):
             raise BenchError(f"ngspice reported '{line.strip()}' on {path.name}")
     return text
+
+
+def run_ngspice(context, name, deck):
+    """Run a deck in batch mode in the bench folder; any ngspice error fails."""
+    return finish_ngspice(context, start_ngspice(context, name, deck))
 
 
 def printed(text, name):
