@@ -80,33 +80,37 @@ def triangle_halves(time):
     return (time > RAMP_HOLD) & (time < RAMP_HOLD + RAMP_TIME), time > 2 * RAMP_HOLD + RAMP_TIME
 
 
-def stage_frames(context, vrst, gate):
-    """The stage's step as the second window takes it, against the gate voltage after each photon.
-
-    Each frame's current into sum over the second window less the first,
-    after a photon in cycle 9, less that of the empty first frame. The gate
-    voltage of each count is read from the gate's charge table.
-    """
+def start_stage(context, vrst):
+    """Start the frames of the stage alone, one photon-like charge in cycle 9 of each frame after the first."""
     body = (run.BENCHES / "model_stage.sp").read_text()
     sources = "".join(f"Iphoton{index} in vss PULSE(0 {{{count}*photon_current}} {{tfirst+{index}*tframe+9*tclk}} "
                       f"2n 2n 10n 1)\n" for index, count in enumerate(STAGE_PHOTONS, start=1))
     body = body.replace(".options reltol", sources + "\n.options reltol", 1)
     template = context.folder / "model_stage_template.sp"
     template.write_text(body)
-    tfirst = run.first_cycle_time("model_stage.sp")
-    frames = len(STAGE_PHOTONS) + 1
-    stop = tfirst + frames * run.FRAME_CYCLES * run.CLOCK
+    stop = run.first_cycle_time("model_stage.sp") + (len(STAGE_PHOTONS) + 1) * run.FRAME_CYCLES * run.CLOCK
     control = "\n".join([".control", "set num_threads=1", "save i(vsum) v(in)",
                          f"tran 0.05n {stop * 1e9:.1f}n 0 0.5n", "wrdata model_stage.txt i(vsum) v(in)", ".endc"])
-    run.run_ngspice(context, "model_stage", run.build_deck(context, template, {"vrst": vrst}, control=control, top=None))
+    return run.start_ngspice(context, "model_stage", run.build_deck(context, template, {"vrst": vrst}, control=control,
+                                                                    top=None))
+
+
+def finish_stage(context, started, gate):
+    """The stage's step as the second window takes it, against the gate voltage after each photon.
+
+    Each frame's current into sum over the second window less the first,
+    after a photon in cycle 9, less that of the empty first frame. The gate
+    voltage of each count is read from the gate's charge table.
+    """
+    run.finish_ngspice(context, started)
     wave = measure.read_table(context.folder / "model_stage.txt", 4)
-    starts = tfirst + np.arange(frames) * run.FRAME_CYCLES * run.CLOCK
+    frames = len(STAGE_PHOTONS) + 1
+    starts = run.first_cycle_time("model_stage.sp") + np.arange(frames) * run.FRAME_CYCLES * run.CLOCK
     steps = measure.window_steps(wave[:, 0], wave[:, 1], starts, first=(0, 8 * run.CLOCK),
                                  second=(16 * run.CLOCK, 24 * run.CLOCK))
     steps = steps - steps[0]
     charge = np.array([0, *STAGE_PHOTONS]) * measure.PHOTON_ELECTRONS * measure.ELECTRON
-    volts = np.interp(charge, *gate)
-    return volts, steps
+    return np.interp(charge, *gate), steps
 
 
 def integrator_frames(context, values, full_scale_current):
@@ -211,20 +215,32 @@ def finish_dense(context, started):
 
 
 def bench_model(context):
+    """The model's figures at the context's corner.
+
+    The decks that need only the trim run beside the gate sweep and the
+    integrator's frames, so that the bench, which signoff starts among the
+    last, ends soon after the others.
+    """
     vrst = run.read_bias(context.corner)
     code, _, _ = run.find_trim(context, vrst)
     values = {"vrst": vrst, **run.trim_values(code)}
-    dense = start_dense(context, values) if context.corner == "tt" else []
+    started = []
     try:
-        return model_figures(context, values, code, dense)
+        dense = start_dense(context, values) if context.corner == "tt" else []
+        started += dense
+        stage = start_stage(context, vrst)
+        started.append(stage)
+        noise = run.start_noise(context, values)
+        started += noise.values()
+        return model_figures(context, values, code, dense, stage, noise)
     finally:
-        for process, _ in dense:
+        for process, _ in started:
             if process.poll() is None:
                 process.kill()
                 process.wait()
 
 
-def model_figures(context, values, code, dense):
+def model_figures(context, values, code, dense, stage, noise):
     """Block runs, the model's parameter file and its figures; at tt also the agreement with the dense runs."""
     vrst = values["vrst"]
     static, gate, capacitance = gate_tables(context, values)
@@ -232,9 +248,9 @@ def model_figures(context, values, code, dense):
     full_scale_current = float(np.interp(full_scale_gate, *static) - np.interp(vrst, *static))
     if not full_scale_current > 0:
         raise BenchError(f"the stage's current rises by {full_scale_current:.4g} A at full scale")
-    stage = stage_frames(context, vrst, gate)
     integrator, follower, photon = integrator_frames(context, values, full_scale_current)
-    noise = run.bench_noise(context, code=code, photon_frame=photon)
+    stage = finish_stage(context, stage, gate)
+    noise = run.bench_noise(context, code=code, photon_frame=photon, started=noise)
 
     ota_rest = float(integrator[1][0])
     parameters = context.folder / "channel_model.par"

@@ -464,13 +464,25 @@ def band_median(frequency, values, name, spread=0.1):
     return middle
 
 
-def short_frames(context, values, name):
-    """Held outputs of settle, empty and one-photon frames, and the gate's step for the photon."""
+def short_frames_deck(context, values, name):
+    """Deck of settle, empty and one-photon frames, writing NAME.txt."""
     tfirst = first_cycle_time("frame.sp")
     end = sample_edges_expected(tfirst, 3)[-1] + 60e-9
     control = "\n".join([".control", "set num_threads=1", "save v(out) v(sample) v(in)",
                          f"tran 0.05n {end * 1e9:.1f}n 0 1n", f"wrdata {name}.txt v(out) v(sample) v(in)", ".endc"])
-    run_ngspice(context, name, build_deck(context, "frame.sp", values, control=control))
+    return build_deck(context, "frame.sp", values, control=control)
+
+
+def short_frames(context, values, name, started=None):
+    """Held outputs of settle, empty and one-photon frames, and the gate's step for the photon.
+
+    started is the deck already started by start_ngspice, if any.
+    """
+    if started is None:
+        run_ngspice(context, name, short_frames_deck(context, values, name))
+    else:
+        finish_ngspice(context, started)
+    tfirst = first_cycle_time("frame.sp")
     wave = measure.read_table(context.folder / f"{name}.txt", 6)
     held = held_from_wave(context, wave, tfirst, frames=3)
     return held, gate_step(wave[:, 0], wave[:, 5], tfirst, frame=2)
@@ -505,36 +517,50 @@ def held_charge_gain(context, values):
 GATE_OFFSET = 1e-3
 
 
-def frozen_reset_sensitivity(context, values, empty):
+def frozen_reset_sensitivity(context, values, empty, started=None):
     """Held output per volt of a gate level that stays for the whole frame.
 
     The reset's kTC stays on the gate for the whole frame as a constant
     current, which the filter cancels only as far as the OTA holds sum, so a
     second run with vrst raised by GATE_OFFSET gives its weight.
     """
-    raised = {**values, "vrst": values["vrst"] + GATE_OFFSET}
-    held, _ = short_frames(context, raised, "noise_offset")
+    held, _ = short_frames(context, raised_reset(values), "noise_offset", started)
     return (held[1] - empty) / GATE_OFFSET
 
 
-def bench_noise(context, code=None, photon_frame=None):
+def raised_reset(values):
+    return {**values, "vrst": values["vrst"] + GATE_OFFSET}
+
+
+def start_noise(context, values):
+    """Start the noise bench's two decks, for bench_noise to collect."""
+    return {"noise": start_ngspice(context, "noise", build_deck(context, "noise.sp", values)),
+            "noise_offset": start_ngspice(context, "noise_offset",
+                                          short_frames_deck(context, raised_reset(values), "noise_offset"))}
+
+
+def bench_noise(context, code=None, photon_frame=None, started=None):
     """ENC at the second integration, a .noise estimate weighted by the filter.
 
     Every source is referred to the held value at out and divided by the held
     charge gain of a short transient at the same corner. The reset kTC on the
     gate is stored before the first integration and cancels. A caller that has
     run the same settling, empty and one-photon frames passes their
-    photon_gain() as photon_frame.
+    photon_gain() as photon_frame, and one that has started the noise decks
+    passes start_noise() as started.
     """
     vrst = read_bias(context.corner)
     if code is None:
         code, _, _ = find_trim(context, vrst)
     values = {"vrst": vrst, **trim_values(code)}
-    run_ngspice(context, "noise", build_deck(context, "noise.sp", values))
+    if started is None:
+        run_ngspice(context, "noise", build_deck(context, "noise.sp", values))
+    else:
+        finish_ngspice(context, started["noise"])
     if photon_frame is None:
         photon_frame = held_charge_gain(context, values)
     charge_gain, gate_capacitance, empty = photon_frame
-    frozen = frozen_reset_sensitivity(context, values, empty)
+    frozen = frozen_reset_sensitivity(context, values, empty, started and started["noise_offset"])
 
     # small-signal coefficients of the same operating point
     gain = measure.read_table(context.folder / "noise_gain.txt", 4)

@@ -1024,6 +1024,28 @@ operating point is the reset one. The empty frames now agree within 0.02 mV.
 two ends of the range, then the best guess and its neighbours, all in one
 ngspice run, so the kit's models are read once.
 
+**The sign-off outgrew the CI budget.** With the model, logic and flow
+benches added, the 52 transfer runs took 244 to 285 s each at eight side by
+side in CI, and the run was heading for about 35 minutes. The cost is device
+evaluation at the timepoints that the bench clock's edges force (18,849
+timepoints and 58,765 iterations in a transfer run at ss_cold, 71 % of its
+time in loading the devices). We tried, on the same transfer run at ss_cold:
+KLU as the linear solver, which cut the run from 255 to 266 s to 231 to 239 s
+at eight side by side and left every held output within 0.1 uV, so it is set
+for every channel run in signoff/maincompress.toml; device bypass, which read
+one photon as 2.47 mV against 3.19 mV and was dropped; vntol and abstol ten
+times looser, which saved 2 % of the iterations and moved the full scale by
+0.05 mV, and was dropped; a sine clock squared by two kit inverters, which
+was slower; and 0.2 ns instead of 10 ps in the clock's bridge, which changed
+nothing. ngspice's noise analysis does not run with KLU, so the noise bench
+sets the sparse solver for itself. signoff starts the model and flow benches
+among its last runs, so the model bench starts every deck that needs only
+the trim at once (two decks of its dense transistor sweep at tt, the stage's
+frames and the noise decks) and runs them beside its gate sweep and
+integrator frames, which took its tt run from 4.7 to 2.6 minutes, and the
+flow runs on four threads (140 s against 225 s), with the same routed result
+and slacks. The next CI run took 1909 s before these two changes.
+
 **Decks run by hand gave about 6 percent more gain than under signoff.** The
 kit's models need ngspice's HSPICE compatibility mode, which signoff sets in
 the .spiceinit of its run folders. A plain ngspice run of the same deck

@@ -29,49 +29,56 @@ hands the result to the ADC's 1 pF sampling capacitor. The channel uses SKY130
 The input stage, the reset switch and the subtraction mirror are drawn in
 Magic, and every channel bench simulates their extracted netlists
 (capacitance only) with the other blocks as schematics with junction areas
-and estimated wire loads. The channel figures below come from ngspice 45 by
-`signoff sim signoff/maincompress.toml BENCH --corner CORNER`, one bench at
-one corner (the frame, transfer, noise and loop benches), and by `signoff sim
-signoff/maincompress.toml transfer --corner ss_cold --samples 24` (and
-ss_hot) for the mismatch rows, 24 fixed seeds at each corner. `signoff run`
-in CI judges the same benches against the specification's rows. Open rows
-and items are listed in signoff/pending with their reasons. The noise figure
-is a .noise estimate weighted by the filter's weighting function, plus the
-reset's kTC frozen on the gate from two short transients. In the Source
-column, "extracted" means the channel on the three extracted blocks,
-"schematic" the channel with every block as a schematic, and "flow" the
-routed sequencer from the stock OpenROAD flow (see Sequencer flow).
+and estimated wire loads. The figures below come from one run of `.ci/run`
+in a fresh clone, whose `signoff run signoff/maincompress.toml` ran every
+bench at its corners (ngspice 45, Icarus and the stock flow), with 24 fixed
+seeds at ss_cold and ss_hot for the mismatch rows; it ended SIGNOFF PASS,
+every row met and every planted fault caught. `signoff sim
+signoff/maincompress.toml BENCH --corner CORNER` runs one bench at one
+corner. Open items are listed in signoff/pending with their reasons. The
+noise figure is a .noise estimate weighted by the filter's weighting
+function, plus the reset's kTC frozen on the gate from two short transients.
+In the Source column, "extracted" means the channel on the three extracted
+blocks, "model" the channel model with its parameters from block runs of the
+extracted channel at the same corner (see Channel model), "logic" the
+sequencer's testbenches in Icarus, and "flow" the routed sequencer from the
+stock OpenROAD flow (see Sequencer flow).
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, one photon at tt | at least 2 mV | 3.42 mV | tt | extracted | met |
-| one_photon | at least 2 mV | 2.75 to 4.46 mV | worst ss_hot | extracted | met |
-| rises, least rise between sweep points | at least 0.05 mV | 2.75 mV | ss_hot | extracted | met |
-| full_scale, output at 3e6 e | at most 500 mV | 267 to 467 mV | worst ff_cold | extracted | met |
-| end_gain, incremental gain at 3e6 e over small-signal gain | at most 0.25 | 0.032 to 0.038 | worst tt | extracted | met |
-| recovery, empty frame after full scale | at most 1 mV | 0.050 to 0.071 mV | worst ff_cold | extracted | met |
-| power | at most 0.9 mW | 0.668 mW | tt | extracted | met |
-| stability, worst phase margin | at least 60 deg | 68.6 deg | ff_cold | extracted | met |
-| enc | at most 300 e | 280 e | ss_hot | extracted | met |
-| one_photon_mismatch | at least 2 mV | 2.69 mV in the worst of 48 samples | ss_hot | extracted | met |
-| rises_mismatch | at least 0.05 mV | 2.69 mV | ss_hot | extracted | met |
-| full_scale_mismatch | at most 500 mV | 331 mV | ss_cold | extracted | met |
-| end_gain_mismatch | at most 0.25 | 0.035 | ss_hot | extracted | met |
-| gain_spread, sigma over mean | at most 0.03 | 0.0125 | ss_cold (0.0116 at ss_hot) | extracted | met |
-| enc_stretch, gain_spread_stretch | 150 e, 0.01 | 280 e, 0.0125 | | extracted | stretch, missed |
-| code_step_low, code_step_sqrt, model_agreement | | not built | | | open |
-| logic_bench, logic_reset | | not built | | | open |
+| function_tt, one photon at tt | at least 2 mV | 3.38 mV | tt | extracted | met |
+| one_photon | at least 2 mV | 2.72 to 4.39 mV | worst ss_hot | extracted | met |
+| rises, least rise between sweep points | at least 0.05 mV | 2.72 mV | ss_hot | extracted | met |
+| full_scale, output at 3e6 e | at most 500 mV | 269 to 465 mV | worst ff_cold | extracted | met |
+| end_gain, incremental gain at 3e6 e over small-signal gain | at most 0.25 | 0.033 to 0.041 | worst tt | extracted | met |
+| recovery, empty frame after full scale | at most 1 mV | 0.046 to 0.070 mV | worst ff_cold | extracted | met |
+| power | at most 0.9 mW | 0.716 mW | tt | extracted | met |
+| stability, worst phase margin | at least 60 deg | 69.0 deg | ff_cold | extracted | met |
+| enc | at most 300 e | 282 e | ss_hot | extracted | met |
+| one_photon_mismatch | at least 2 mV | 2.66 mV in the worst of 48 samples | ss_hot | extracted | met |
+| rises_mismatch | at least 0.05 mV | 2.66 mV | ss_hot | extracted | met |
+| full_scale_mismatch | at most 500 mV | 329 mV | ss_cold | extracted | met |
+| end_gain_mismatch | at most 0.25 | 0.037 | ss_hot | extracted | met |
+| gain_spread, sigma over mean | at most 0.03 | 0.0129 | ss_cold (0.0112 at ss_hot) | extracted | met |
+| enc_stretch, gain_spread_stretch | 150 e, 0.01 | 282 e, 0.0129 | | extracted | stretch, missed |
+| code_step_low, code step up to 4 photons | at most 0.5 photon | 0.154 to 0.180 photon | worst ss_hot | model | met |
+| code_step_sqrt, code step over sqrt(n) up to 1000 photons | at most 0.25 | 0.217 to 0.221 | worst ss_cold (at 60 photons) | model | met |
+| model_agreement, model against transistors | at most 2 % of full scale | 1.75 % | tt (at 300 photons) | model against extracted | met |
+| logic_bench, failures of the self-checking bench | 0 | 0 | one run | logic | met |
+| logic_reset, unknown outputs after reset | 0 | 0 | one run | logic | met |
 | flow_violations, detailed route violations | at most 0 | 0 | slow and fast Liberty | flow | met |
 | flow_setup_slow, flow_setup_fast, with the flow_derate of 5 % early and late | at least 0 ns (derate at least 5 %) | 0.964 ns slow, 2.968 ns fast (derate 5.00 %) | slow and fast Liberty | flow | met |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.416 ns slow, 0.139 ns fast | slow and fast Liberty | flow | met |
 
 Design figures from the same runs: the least ratio of the transfer's secant
-slopes to the code-step bound of 1.95 mV/sqrt(n) from 30 photons up is 1.00
-at ss_hot and 1.14 at ss_cold (0.94 to 1.18 over the seeds), the least gap
+slopes to the code-step bound of 1.95 mV/sqrt(n) from 30 photons up is 1.19
+at ss_hot and 1.23 at ss_cold (1.12 to 1.31 over the seeds), the least gap
 between switches that must not overlap is 0.37 ns, the two integration
-windows agree within 0.06 ns, and vbn less sum moves 5.0 to 5.9 mV from rest
-to full scale. doc/crossings.rst holds the crossing runs, which were made on
-the schematic before the layout.
+windows agree within 0.06 ns, and vbn less sum moves 4.9 to 5.9 mV from rest
+to full scale. The trim codes are 23 to 35 over the corners, 19 to 28 over
+the seeds at ss_cold and 31 to 39 at ss_hot. doc/crossings.rst holds the
+crossing runs, which were made on the schematic before the layout and before
+the input stage's clamps.
 
 ## Drawn blocks
 
@@ -83,7 +90,7 @@ alone to one row of its budget in a short testbench at the four corners.
 
 | Block | Size | Area | Matching | Row of its own, extracted layout, worst corner (`signoff run signoff/BLOCK.toml`) |
 |---|---|---|---|---|
-| input_stage | 53.2 x 23.9 um | 1272 um2 | MN1, MN2, MN3 and the replica interdigitated in one row at L = 1 between dummies; each PMOS branch in its own well between dummies | photon current at least 156 nA: 247 nA at ss_hot |
+| input_stage | 54.3 x 23.9 um | 1298 um2 | MN1, MN2, MN3 and the replica interdigitated in one row at L = 1 between dummies; each PMOS branch in its own well between dummies, and the low-Vt clamps on d1 and d3 in wells of their own | photon current at least 156 nA: 245 nA at ss_hot |
 | reset_switch | 4.26 x 5.45 um | 23 um2 | none; the in side is one junction of each device | settling to vrst at most 0.5 mV: 0.0002 mV at tt |
 | subtract_mirror | 123.3 x 126.3 um | 15575 um2 | reference between the four output units in one row, 63 trim units in four rows with every cell centred on the array, dummies at every row's ends | largest trim step at most 2 %: 0.73 % at ff_cold |
 
@@ -126,6 +133,8 @@ channel), and `.ci/run` is what CI runs.
 and writes its row table (doc/datasheet_rows.rst) from the channel sign-off's
 run folder, build/signoff/maincompress by default or another given as
 `RUNS=DIR`.
+`make linearity` writes doc/linearity.rst from long records of the channel
+model (see Channel model), and `make logic` runs the sequencer's testbenches.
 `make crossings` runs each block's shortest bench at the crossings of the
 supply, temperature and process ranges (benches/crossings.toml, outside CI),
 and doc/crossings.rst records its results. Each make target creates a Python
@@ -158,6 +167,50 @@ With rst_n low or enable low the sequencer holds the reset phase. A frame
 that has started always runs through cycle 24. Cycle 0 starts on the 12th
 rising clock edge counted from the first edge that samples enable high.
 
+## Channel model
+
+model/channel.sv is a real-number SystemVerilog model of one channel for
+records too long for the transistors. A photon's charge steps the gate along
+the gate node's charge-voltage table, the input stage's step at that gate
+voltage is integrated over each window, the integrator's table turns the
+charge of the second window less the first into ota_out at the sample
+opening, and the follower's table gives the held output. A noise term of the
+corner's ENC is added to each held output. model/record.sv runs the model
+under rtl/sequencer.sv, one frame for each photon count of a list.
+
+The model bench (`signoff sim signoff/maincompress.toml model --corner
+ss_hot --samples 0`, or ss_cold or tt) makes every table from block runs at
+its corner: a slow triangle of the gate with sum held (gate charge),
+frames of the input stage with photon charges (the stage's step as the
+second window takes it), frames of the channel with current steps into sum
+(integrator and follower), and the noise bench's estimate (ENC). It writes
+channel_model.par in its run folder, runs the model in Icarus at every count
+up to 40 and every fourth up to 1000, and prints the code steps referred to
+photons for the 10-bit, 0.5 V ADC. At tt it also runs 19 photon counts on the
+transistors and prints the largest gap between model and transistors in
+percent of the transistor full scale. `make linearity` runs 1e5 frames with
+noise at ss_cold, ss_hot and tt from the parameter files of a sign-off run
+(build/signoff/maincompress, or `RUNS=DIR`) and writes doc/linearity.rst.
+
+| Figure | Corner | Value (model) |
+|---|---|---|
+| code_step_low_ph, largest code step up to 4 photons | ss_cold, ss_hot | 0.154, 0.180 photon |
+| code_step_sqrt_ratio, largest code step over sqrt(n) from 4 to 1000 photons | ss_cold, ss_hot | 0.221 (at 60 photons), 0.217 (at 404) |
+| agreement_pct, model against 19 transistor points, share of full scale | tt | 1.75 % (at 300 photons) |
+| rest_gain_ratio, model's one-photon gain over the transistors' | ss_cold, ss_hot, tt | 0.997, 0.997, 0.998 |
+
+These come from the model bench in the CI run above (parameters from block
+runs of the extracted channel at each corner). From 50 photons up the model
+reads 3.5 to 6.2 mV below the transistors at tt. The gap forms between 20 and
+75 photons, around branch 1's knee, and then stays. The stage table comes
+from the stage alone with sum held, and what the whole channel adds there has
+not been run down. The
+planted fault tests/faults/cf_length_slip.patch (one Cf square entered ten
+times long) fails function_tt at tt, and through the model's tables at
+ss_hot it moves code_step_low from 0.18 to 0.75 photon (run by hand from the
+model bench's block runs of the faulted channel, whose noise step stops
+because the OTA's coefficients are no longer flat in band).
+
 ## Sequencer logic bench
 
 The sequencer is checked in Icarus by two testbenches in benches/logic, which
@@ -173,7 +226,7 @@ The sequencer then drives the channel model (model/channel.sv with
 tests/cases/channel_model_tt.par and +noiseless) and the ADC model
 (model/adc.sv, 0.5 V below a top of 1.04 V) through the photon train 0, 1, 0,
 3, 10, 0, 100, 1000, 0, 1. Each code must lie within 2 % of the transistor
-full scale (352.98 mV, plus one code) of the code of the transistor signal
+full scale (353.90 mV, plus one code) of the code of the transistor signal
 from the model bench at tt, and each empty frame within one code of the
 pedestal. The reset test (reset_tb.sv) applies random enable and 60
 asynchronous resets over about 25000 cycles and counts the output bits that are
@@ -181,13 +234,12 @@ unknown at any edge after the first reset, or straight after rst_n falls.
 
 | Figure | Meaning | Value |
 |---|---|---|
-| bench_failures | failed checks of the self-checking bench | 4 |
+| bench_failures | failed checks of the self-checking bench | 0 |
 | reset_unknowns | unknown or floating output bits after reset | 0 |
 
 These come from `signoff sim signoff/maincompress.toml logic --corner tt`.
-Every timing check passes. The four failures are the photon frames of 3, 10,
-100 and 1000 photons, which the channel model reads too high (see the design
-notes).
+The planted fault tests/faults/short_phi_b_window.patch (the flat top decoded
+one cycle too long) gives 138 failures.
 
 ## Sequencer flow
 
@@ -218,9 +270,10 @@ timer held. It prints one figure a line:
 setup slack of 0.964 ns (slow) and 2.968 ns (fast), hold slack of 0.416 ns
 (slow) and 0.139 ns (fast), and a derate of 5.00 %. The die is 53 by 53 um
 and the core 45 by 44 um, at 37 % utilisation after synthesis (13
-registers). The flow runs on one thread (NUM_CORES=1). Timed by `time
-flow/run`, a whole run took 3 min 37 s of wall time and 3 min 38 s of CPU
-time, about half of it in global and detailed routing.
+registers). The flow runs on four threads (NUM_CORES=4), which gave the
+same violations and slacks as one thread. Two runs of `flow/run` side by
+side took 140 and 143 s of wall time; on one thread a run took 3 min 37 s,
+about half of it in pin access and detailed routing.
 
 ## Layout of the project
 
