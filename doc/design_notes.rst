@@ -1044,7 +1044,7 @@ the trim at once (two decks of its dense transistor sweep at tt, the stage's
 frames and the noise decks) and runs them beside its gate sweep and
 integrator frames, which took its tt run from 4.7 to 2.6 minutes, and the
 flow runs on four threads (140 s against 225 s), with the same routed result
-and slacks. The next CI run took 1909 s before these two changes.
+and slacks. Before these two changes a whole CI run took 1909 s.
 
 **Decks run by hand gave about 6 percent more gain than under signoff.** The
 kit's models need ngspice's HSPICE compatibility mode, which signoff sets in

@@ -127,7 +127,7 @@ make channel
 make test
 ```
 
-`make signoff` runs the whole sign-off (the three drawn blocks, then the
+`make signoff` runs the whole sign-off (the three drawn blocks beside the
 channel), and `.ci/run` is what CI runs.
 `make datasheet` draws the curves of doc/datasheet.rst (doc/datasheet_NAME.png)
 and writes its row table (doc/datasheet_rows.rst) from the channel sign-off's
@@ -281,13 +281,14 @@ about half of it in pin access and detailed routing.
 |---|---|
 | design/ | one subcircuit a block, design/channel.spice the top level alone, design/bias.csv the generated gate bias table |
 | rtl/sequencer.sv | the frame sequencer |
+| model/ | the real-number channel model (channel.sv), its frame recorder (record.sv) and the ADC model (adc.sv) |
 | flow/ | the sequencer's flow: ORFS configuration, SDC, the script flow/run, its timing script and the report parsing in flow_reports.py |
 | layout/ | Magic Tcl scripts of the drawn blocks, one a block, written to build/layout by `make layout`, and picture.py for their PNGs |
-| benches/ | testbench decks, the command-bench driver run.py and the measurements in measure.py |
+| benches/ | testbench decks, the command-bench driver run.py, the measurements in measure.py, the model bench model.py and the long records of linearity.py |
 | benches/blocks/ | testbenches and screening scripts of single blocks. input_stage, reset_switch and subtract_mirror are the benches of the drawn blocks' own configurations; the others run by hand with a corner's model header placed ahead of them, or by `make crossings` |
 | benches/logic/ | the sequencer's self-checking bench, its reset test and their runner run.py |
 | benches/logic_cosim.sp | the sequencer and drivers through d_cosim, run by `make crossings` |
 | benches/crossings.toml | the crossing corners and the block budgets that `make crossings` judges |
 | signoff/ | the locked limits, the channel's configuration, one configuration of kind analog for each drawn block, and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | the design review table, the design notes, the crossing runs, the layout pictures, and the datasheet with datasheet.py, which draws its curves |
+| doc/ | the design review table, the design notes, the crossing runs, the layout pictures, the datasheet with datasheet.py, which draws its curves, and linearity.rst, written by `make linearity` |
