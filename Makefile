@@ -59,7 +59,7 @@ channel: build
 
 # long records of the channel model with noise, from the model bench's parameters of a sign-off run
 linearity: setup
-	python3 benches/linearity.py $(RUNS)
+	python3 benches/linearity.py $(RUNS) $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 # sequencer bench with the channel model, and the reset test, in Icarus (build/logic)
 logic:
@@ -84,11 +84,12 @@ signoff: build
 clean:
 	rm -rf build spec
 
-# datasheet curves and row table in doc/, from a channel sign-off run folder
+# datasheet curves and row table in doc/, from a channel sign-off run folder;
+# RUN_NAME, if given, is how the outputs name that run (default: the folder)
 RUNS := build/signoff/maincompress
 
 datasheet: setup
-	python3 doc/datasheet.py $(RUNS)
+	python3 doc/datasheet.py $(RUNS) $(if $(RUN_NAME),--name "$(RUN_NAME)")
 
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (build/flow)
 flow:

@@ -102,7 +102,7 @@ def report(results, runs):
         "",
         f"Each corner's record holds {FRAMES} frames of the channel model with its noise on, photon counts",
         f"drawn uniform in sqrt(n) from 0 to 1000 (seed {SEED}). The model's parameters are",
-        f"{runs}/spec/model/CORNER/channel_model.par, written by the model bench of that sign-off run",
+        f"spec/model/CORNER/channel_model.par of the channel sign-off {runs}, written by its model bench",
         "(block runs of the extracted input stage, reset switch and mirror with the other blocks as",
         "schematics). Each held output goes through a 10-bit ADC over 0.5 V whose top sits",
         f"{PEDESTAL_CODES} codes above the empty frame, and the code is read back as a photon count from",
@@ -137,6 +137,7 @@ def main(argv=None):
     parser.add_argument("runs", nargs="?", default=str(ROOT / "build" / "signoff" / "maincompress"),
                         help="run folder of a channel sign-off, holding spec/model/CORNER/channel_model.par")
     parser.add_argument("--out", default=str(ROOT / "doc" / "linearity.rst"))
+    parser.add_argument("--name", help="how the report names the sign-off run (default: its folder)")
     args = parser.parse_args(argv)
     runs = Path(args.runs)
     try:
@@ -156,7 +157,7 @@ def main(argv=None):
     except LinearityError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(report(results, runs))
+    Path(args.out).write_text(report(results, args.name or runs))
     print(f"linearity: wrote {args.out}")
     return 0
 

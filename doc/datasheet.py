@@ -337,7 +337,7 @@ def draw_gain(plt, data, out, run):
                     label=f"{corner} transistor secants")
 
     photons = np.logspace(np.log10(0.5), 3, 200)
-    axis.plot(photons, 4 * LSB_MV / np.sqrt(photons), "k--", label="4 LSB / sqrt(n)")
+    axis.plot(photons, 4 * LSB_MV / np.sqrt(photons), "k--", label=f"{4 * LSB_MV:.2f} mV / sqrt(n) (4 LSB)")
     photon_axes(axis, "incremental gain (mV per photon)", "Incremental gain at the slow corner")
     return save(plt, figure, out, "gain", run, "Incremental gain against the code-step bound")
 
@@ -417,7 +417,9 @@ def main(argv=None):
     parser.add_argument("run", nargs="?", default=DEFAULT_RUN, help=f"channel sign-off run folder ({DEFAULT_RUN})")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNGs and the row table")
     parser.add_argument("--limits", default=str(DEFAULT_LIMITS), help="the locked limits file")
+    parser.add_argument("--name", help="how the footers and the row table name the run (default: its folder)")
     args = parser.parse_args(argv)
+    name = args.name or args.run
 
     if not Path(args.run).is_dir():
         sys.exit(f"datasheet: no run folder {args.run} (run make signoff first, or give RUNS=DIR)")
@@ -435,12 +437,12 @@ def main(argv=None):
     Path(args.out).mkdir(parents=True, exist_ok=True)
     try:
         for draw in DRAWINGS:
-            print(draw(plt, data, args.out, args.run))
+            print(draw(plt, data, args.out, name))
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")
 
     table = Path(args.out) / "datasheet_rows.rst"
-    table.write_text(rows_rst(rows, args.run))
+    table.write_text(rows_rst(rows, name))
     print(table)
 
 

@@ -15,7 +15,10 @@ The figures and curves below come from the channel sign-off, which CI runs as
 ``signoff run signoff/maincompress.toml``. ``make datasheet`` then draws the
 curves and writes the row table from that run's folder
 (build/signoff/maincompress, or another given as ``RUNS=DIR``), and every
-picture names the folder it was made from in its footer.
+picture names the run it was made from in its footer. The figures and curves
+here come from the CI run of commit a31e18f on a clean clone. The model's
+long records with noise are in the report "Linearity of the channel model"
+(``make linearity``).
 
 Pins
 ----

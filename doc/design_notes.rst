@@ -1044,7 +1044,12 @@ the trim at once (two decks of its dense transistor sweep at tt, the stage's
 frames and the noise decks) and runs them beside its gate sweep and
 integrator frames, which took its tt run from 4.7 to 2.6 minutes, and the
 flow runs on four threads (140 s against 225 s), with the same routed result
-and slacks. Before these two changes a whole CI run took 1909 s.
+and slacks. Before these two changes a whole CI run took 1909 s on 8 cores,
+over the 30 minutes that CI is allowed; with them the CI run of commit
+a31e18f on a clean clone took 1545 s, of which 1302 s in the channel's
+transistor and model benches. Runs of the same transfer deck took from
+140 to 260 s on different days on this kind of machine, so the margin is
+about 15 percent.
 
 **Decks run by hand gave about 6 percent more gain than under signoff.** The
 kit's models need ngspice's HSPICE compatibility mode, which signoff sets in

@@ -33,3 +33,14 @@ def test_photon_counts_cover_the_range_and_repeat():
     # uniform in sqrt(n): a quarter of the frames fall below 62.5 photons
     assert np.mean(first < 62.5) == pytest.approx(0.25, abs=0.02)
     assert np.array_equal(first, linearity.photon_counts(20000, 7))
+
+
+def test_report_names_its_run_and_lists_a_missed_band():
+    # one corner, two bands: 0 to 4 photons met (0.2 against 0.5), 201 to 500 missed (4.0 against 3.545)
+    rows = [{"band": "0 to 4", "frames": 10, "bias": 0.01, "rms": 0.2, "target": 0.5, "met": True},
+            {"band": "201 to 500", "frames": 10, "bias": -1.0, "rms": 4.0, "target": np.sqrt(201) / 4,
+             "met": False}]
+    text = linearity.report({"ss_hot": {"codes": 700, "missing": 0, "rows": rows}}, "CI run of commit x")
+    assert "channel sign-off CI run of commit x" in text
+    failures = text.split("Failures\n--------\n")[1]
+    assert failures.strip() == "- ss_hot, 201 to 500 photons: rms error 4.000 against 3.544 allowed"

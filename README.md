@@ -30,7 +30,8 @@ The input stage, the reset switch and the subtraction mirror are drawn in
 Magic, and every channel bench simulates their extracted netlists
 (capacitance only) with the other blocks as schematics with junction areas
 and estimated wire loads. The figures below come from one run of `.ci/run`
-in a fresh clone, whose `signoff run signoff/maincompress.toml` ran every
+in a fresh clone of commit a31e18f with an empty HOME, which took 1545 s on
+8 cores in all; its `signoff run signoff/maincompress.toml` ran every
 bench at its corners (ngspice 45, Icarus and the stock flow), with 24 fixed
 seeds at ss_cold and ss_hot for the mismatch rows; it ended SIGNOFF PASS,
 every row met and every planted fault caught. `signoff sim
@@ -191,6 +192,10 @@ transistors and prints the largest gap between model and transistors in
 percent of the transistor full scale. `make linearity` runs 1e5 frames with
 noise at ss_cold, ss_hot and tt from the parameter files of a sign-off run
 (build/signoff/maincompress, or `RUNS=DIR`) and writes doc/linearity.rst.
+From the parameters of the CI run above, every band of the three records met
+its allowed code step: the rms error of the read-back count is 0.073 to
+0.092 photon up to 4 photons (0.5 allowed) and 2.08 to 2.80 photons from 501
+to 1000 (5.6 allowed), from the model.
 
 | Figure | Corner | Value (model) |
 |---|---|---|
