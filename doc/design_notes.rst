@@ -1047,7 +1047,7 @@ flow runs on four threads (140 s against 225 s), with the same routed result
 and slacks. Before these two changes a whole CI run took 1909 s on 8 cores,
 over the 30 minutes that CI is allowed; with them the CI run of commit
 a31e18f on a clean clone took 1545 s, of which 1302 s in the channel's
-transistor and model benches. Runs of the same transfer deck took from
+rows (its transistor, model, logic and flow benches). Runs of the same transfer deck took from
 140 to 260 s on different days on this kind of machine, so the margin is
 about 15 percent.
 
