@@ -67,10 +67,13 @@ ff_cold   ff         1.98 V -20 C    0.908 V
 
 The subtraction mirror removes the input stage's rest current from the
 summing node. Its trim code (trim5 to trim0) adds about 0.34 uA a step to
-about 27.1 uA at code 0 (tt), and is set once per channel so that the net rest
-current is near zero. The sign-off benches choose the code for every
+about 27.1 uA at code 0 (tt; the mirror's design in the design notes, section
+Subtraction mirror, with its least step of 0.32 to 0.34 uA at the crossings in
+the report "Crossing runs", schematic), and is set once per channel so that the
+net rest current is near zero. The sign-off benches choose the code for every
 corner and mismatch seed from operating points of the channel held in reset
-(code 35 at ss_hot, for example). There is no gain trim.
+(code 35 at ss_hot in the CI run of commit a31e18f, for example). There is no
+gain trim.
 
 Timing
 ------

@@ -115,7 +115,7 @@ def test_charge_of_a_fixed_capacitance():
 
 
 def test_charge_of_a_growing_capacitance():
-    # C = a + b V: Q(V) = a (0.7 - V) + b (0.49 - V^2) / 2, 0.39e-12 C at V = 0
+    # C = a + b V: Q(V) = a (0.7 - V) + b (0.49 - V^2) / 2, 0.35e-12 + 0.049e-12 = 0.399e-12 C at V = 0
     levels = np.linspace(0.0, 0.72, 721)
     capacitance = 0.5e-12 + 0.2e-12 * levels
     charge, volts = measure.charge_from_capacitance(levels, capacitance, 0.7)
