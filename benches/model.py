@@ -5,12 +5,13 @@ import subprocess
 
 import numpy as np
 
+import decks
 import measure
-import run
-from run import BenchError
+import noise_estimate
+from decks import BenchError
 
-MODEL = run.ROOT / "model"
-SOURCES = [MODEL / "record.sv", MODEL / "channel.sv", run.ROOT / "rtl" / "sequencer.sv"]
+MODEL = decks.ROOT / "model"
+SOURCES = [MODEL / "record.sv", MODEL / "channel.sv", decks.ROOT / "rtl" / "sequencer.sv"]
 
 # gate sweep below vrst, past the full-scale swing at the largest gate capacitance
 GATE_ABOVE = 0.02
@@ -52,7 +53,7 @@ def gate_tables(context, values):
     vrst = values["vrst"]
     top, bottom = vrst + GATE_ABOVE, vrst - GATE_BELOW
     control = triangle_control("vrst", bottom, top, "model_ramp.txt", "v(in) i(vrst) i(vforce)")
-    run.run_ngspice(context, "model_gate", run.build_deck(context, "model_gate.sp", values, control=control))
+    decks.run_ngspice(context, "model_gate", decks.build_deck(context, "model_gate.sp", values, control=control))
     ramp = measure.read_table(context.folder / "model_ramp.txt", 6)
     time, level, into_gate, into_sum = ramp[:, 0], ramp[:, 1], -ramp[:, 3], ramp[:, 5]
     grid = np.arange(bottom + GATE_MARGIN, top - GATE_MARGIN, GATE_STEP)
@@ -82,16 +83,16 @@ def triangle_halves(time):
 
 def start_stage(context, vrst):
     """Start the frames of the stage alone, one photon-like charge in cycle 9 of each frame after the first."""
-    body = (run.BENCHES / "model_stage.sp").read_text()
+    body = (decks.BENCHES / "model_stage.sp").read_text()
     sources = "".join(f"Iphoton{index} in vss PULSE(0 {{{count}*photon_current}} {{tfirst+{index}*tframe+9*tclk}} "
                       f"2n 2n 10n 1)\n" for index, count in enumerate(STAGE_PHOTONS, start=1))
     body = body.replace(".options reltol", sources + "\n.options reltol", 1)
     template = context.folder / "model_stage_template.sp"
     template.write_text(body)
-    stop = run.first_cycle_time("model_stage.sp") + (len(STAGE_PHOTONS) + 1) * run.FRAME_CYCLES * run.CLOCK
+    stop = decks.first_cycle_time("model_stage.sp") + (len(STAGE_PHOTONS) + 1) * decks.FRAME_CYCLES * decks.CLOCK
     control = "\n".join([".control", "set num_threads=1", "save i(vsum) v(in)",
                          f"tran 0.05n {stop * 1e9:.1f}n 0 0.5n", "wrdata model_stage.txt i(vsum) v(in)", ".endc"])
-    return run.start_ngspice(context, "model_stage", run.build_deck(context, template, {"vrst": vrst}, control=control,
+    return decks.start_ngspice(context, "model_stage", decks.build_deck(context, template, {"vrst": vrst}, control=control,
                                                                     top=None))
 
 
@@ -102,12 +103,12 @@ def finish_stage(context, started, gate):
     after a photon in cycle 9, less that of the empty first frame. The gate
     voltage of each count is read from the gate's charge table.
     """
-    run.finish_ngspice(context, started)
+    decks.finish_ngspice(context, started)
     wave = measure.read_table(context.folder / "model_stage.txt", 4)
     frames = len(STAGE_PHOTONS) + 1
-    starts = run.first_cycle_time("model_stage.sp") + np.arange(frames) * run.FRAME_CYCLES * run.CLOCK
-    steps = measure.window_steps(wave[:, 0], wave[:, 1], starts, first=(0, 8 * run.CLOCK),
-                                 second=(16 * run.CLOCK, 24 * run.CLOCK))
+    starts = decks.first_cycle_time("model_stage.sp") + np.arange(frames) * decks.FRAME_CYCLES * decks.CLOCK
+    steps = measure.window_steps(wave[:, 0], wave[:, 1], starts, first=(0, 8 * decks.CLOCK),
+                                 second=(16 * decks.CLOCK, 24 * decks.CLOCK))
     steps = steps - steps[0]
     charge = np.array([0, *STAGE_PHOTONS]) * measure.PHOTON_ELECTRONS * measure.ELECTRON
     return np.interp(charge, *gate), steps
@@ -122,14 +123,14 @@ def integrator_frames(context, values, full_scale_current):
     """
     steps = [fraction * full_scale_current for fraction in STEP_FRACTIONS]
     values = {**values, **{f"step{index + 1}": f"{step:.6e}" for index, step in enumerate(steps)}}
-    run.run_ngspice(context, "model_integrator", run.build_deck(context, "model_integrator.sp", values))
+    decks.run_ngspice(context, "model_integrator", decks.build_deck(context, "model_integrator.sp", values))
     wave = measure.read_table(context.folder / "model_integrator.txt", 8)
-    tfirst = run.first_cycle_time("model_integrator.sp")
+    tfirst = decks.first_cycle_time("model_integrator.sp")
     frames = len(steps) + 3
-    edges, held = run.edges_and_held(context, wave, tfirst, frames)
+    edges, held = decks.edges_and_held(context, wave, tfirst, frames)
     ota_out = np.interp(edges, wave[:, 0], wave[:, 5])
-    photon = run.photon_gain(held[:3], run.gate_step(wave[:, 0], wave[:, 7], tfirst, frame=2))
-    charge = np.array([0.0, *steps]) * run.WINDOW
+    photon = noise_estimate.photon_gain(held[:3], noise_estimate.gate_step(wave[:, 0], wave[:, 7], tfirst, frame=2))
+    charge = np.array([0.0, *steps]) * noise_estimate.WINDOW
     empty_and_steps = [1, *range(3, frames)]
     return (charge, ota_out[empty_and_steps]), (ota_out[empty_and_steps], held[empty_and_steps]), photon
 
@@ -182,34 +183,34 @@ def start_dense(context, values):
     Each deck is the transfer bench's with a settling frame, an empty frame
     and its own counts, so each part has its own baseline.
     """
-    template = (run.BENCHES / "transfer.sp").read_text()
+    template = (decks.BENCHES / "transfer.sp").read_text()
     template = re.sub(r"^I\d+ in vss PULSE.*\n", "", template, flags=re.MULTILINE)
-    tfirst = run.first_cycle_time("transfer.sp")
+    tfirst = decks.first_cycle_time("transfer.sp")
     started = []
     for part, photons in enumerate(DENSE_PARTS):
         sources = "".join(f"I{index} in vss PULSE(0 {{{count}*photon_current}} {{tfirst+{index + 1}*tframe+9*tclk}} "
                           f"2n 2n 10n 1)\n" for index, count in enumerate(photons) if count > 0)
         body = template.replace(".options reltol", sources + "\n.options reltol", 1)
         frames = len(photons) + 1
-        stop = tfirst + (frames - 1) * run.FRAME_CYCLES * run.CLOCK + 24 * run.CLOCK + 55e-9
+        stop = tfirst + (frames - 1) * decks.FRAME_CYCLES * decks.CLOCK + 24 * decks.CLOCK + 55e-9
         body, count = re.subn(r"^tran .*$", f"tran 0.05n {stop * 1e9:.0f}n 0 1n", body, flags=re.MULTILINE)
         if count != 1:
             raise BenchError("the transfer deck has no single tran line")
         body = body.replace("transfer_wave.txt", f"model_dense_{part}_wave.txt")
         path = context.folder / f"model_dense_{part}_template.sp"
         path.write_text(body)
-        started.append(run.start_ngspice(context, f"model_dense_{part}", run.build_deck(context, path, values)))
+        started.append(decks.start_ngspice(context, f"model_dense_{part}", decks.build_deck(context, path, values)))
     return started
 
 
 def finish_dense(context, started):
     """Transistor signals at DENSE_PHOTONS, each part against its own empty frame."""
-    tfirst = run.first_cycle_time("transfer.sp")
+    tfirst = decks.first_cycle_time("transfer.sp")
     signals = {}
     for part, (photons, handle) in enumerate(zip(DENSE_PARTS, started)):
-        run.finish_ngspice(context, handle)
+        decks.finish_ngspice(context, handle)
         wave = measure.read_table(context.folder / f"model_dense_{part}_wave.txt", 4)
-        held = run.held_from_wave(context, wave, tfirst, len(photons) + 1)
+        held = decks.held_from_wave(context, wave, tfirst, len(photons) + 1)
         signals.update(zip(photons, measure.signals_mv(held[1:], held[1])))
     return np.array([signals[count] for count in DENSE_PHOTONS])
 
@@ -221,16 +222,16 @@ def bench_model(context):
     integrator's frames, so that the bench, which signoff starts among the
     last, ends soon after the others.
     """
-    vrst = run.read_bias(context.corner)
-    code, _, _ = run.find_trim(context, vrst)
-    values = {"vrst": vrst, **run.trim_values(code)}
+    vrst = decks.read_bias(context.corner)
+    code, _, _ = decks.find_trim(context, vrst)
+    values = {"vrst": vrst, **decks.trim_values(code)}
     started = []
     try:
         dense = start_dense(context, values) if context.corner == "tt" else []
         started += dense
         stage = start_stage(context, vrst)
         started.append(stage)
-        noise = run.start_noise(context, values)
+        noise = noise_estimate.start_noise(context, values)
         started += noise.values()
         return model_figures(context, values, code, dense, stage, noise)
     finally:
@@ -250,7 +251,7 @@ def model_figures(context, values, code, dense, stage, noise):
         raise BenchError(f"the stage's current rises by {full_scale_current:.4g} A at full scale")
     integrator, follower, photon = integrator_frames(context, values, full_scale_current)
     stage = finish_stage(context, stage, gate)
-    noise = run.bench_noise(context, code=code, photon_frame=photon, started=noise)
+    noise = noise_estimate.bench_noise(context, code=code, photon_frame=photon, started=noise)
 
     ota_rest = float(integrator[1][0])
     parameters = context.folder / "channel_model.par"

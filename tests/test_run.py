@@ -4,69 +4,71 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import decks  # noqa: E402
+import noise_estimate  # noqa: E402
 import run  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_read_bias_known_table():
-    assert run.read_bias("ss_hot", CASES / "bias_table.csv") == pytest.approx(0.585)
-    assert run.read_bias("tt", CASES / "bias_table.csv") == pytest.approx(0.706)
+    assert decks.read_bias("ss_hot", CASES / "bias_table.csv") == pytest.approx(0.585)
+    assert decks.read_bias("tt", CASES / "bias_table.csv") == pytest.approx(0.706)
 
 
 def test_read_bias_unknown_corner_fails():
-    with pytest.raises(run.BenchError):
-        run.read_bias("nokit_corner", CASES / "bias_table.csv")
+    with pytest.raises(decks.BenchError):
+        decks.read_bias("nokit_corner", CASES / "bias_table.csv")
 
 
 def test_read_bias_garbled_value_fails():
-    with pytest.raises(run.BenchError):
-        run.read_bias("tt", CASES / "bias_table_garbled.csv")
+    with pytest.raises(decks.BenchError):
+        decks.read_bias("tt", CASES / "bias_table_garbled.csv")
 
 
 def test_read_bias_missing_table_fails(tmp_path):
-    with pytest.raises(run.BenchError):
-        run.read_bias("tt", tmp_path / "absent.csv")
+    with pytest.raises(decks.BenchError):
+        decks.read_bias("tt", tmp_path / "absent.csv")
 
 
 def test_set_params_replaces_defaults_only():
     deck = ".param vrst=0.69 trim0=0\n.param other={2*vrst}\nV1 a 0 {vrst}\n"
-    out = run.set_params(deck, {"vrst": 0.5, "trim0": 1})
+    out = decks.set_params(deck, {"vrst": 0.5, "trim0": 1})
     assert ".param vrst=0.5 trim0=1" in out
     assert ".param other={2*vrst}" in out
 
 
 def test_set_params_unknown_name_fails():
-    with pytest.raises(run.BenchError):
-        run.set_params(".param vrst=0.69\n", {"vref": 0.5})
+    with pytest.raises(decks.BenchError):
+        decks.set_params(".param vrst=0.69\n", {"vref": 0.5})
 
 
 @pytest.mark.parametrize("code, bits", [(0, [0] * 6), (1, [1, 0, 0, 0, 0, 0]), (38, [0, 1, 1, 0, 0, 1]), (63, [1] * 6)])
 def test_trim_values_bit_order(code, bits):
-    assert [run.trim_values(code)[f"trim{bit}"] for bit in range(6)] == bits
+    assert [decks.trim_values(code)[f"trim{bit}"] for bit in range(6)] == bits
 
 
 @pytest.mark.parametrize("code", [-1, 64])
 def test_trim_values_out_of_range_fails(code):
-    with pytest.raises(run.BenchError):
-        run.trim_values(code)
+    with pytest.raises(decks.BenchError):
+        decks.trim_values(code)
 
 
 def test_printed_values_in_order():
     text = "i(vforce) = 1.5e-06\nnoise\n i(vforce) = -2.0e-07 \n"
-    assert run.printed(text, "i(vforce)") == [1.5e-06, -2.0e-07]
+    assert decks.printed(text, "i(vforce)") == [1.5e-06, -2.0e-07]
 
 
 def test_printed_missing_fails():
-    with pytest.raises(run.BenchError):
-        run.printed("nothing here\n", "i(vforce)")
+    with pytest.raises(decks.BenchError):
+        decks.printed("nothing here\n", "i(vforce)")
 
 
 def test_context_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    with pytest.raises(run.BenchError):
-        run.Context()
+    with pytest.raises(decks.BenchError):
+        decks.Context()
 
 
 def test_switch_drives_missing_table_fails(tmp_path):
@@ -111,16 +113,16 @@ def test_loop_channel_opens_the_ota_output_only():
 
 
 def test_loop_channel_without_ota_fails():
-    with pytest.raises(run.BenchError):
+    with pytest.raises(decks.BenchError):
         run.loop_channel(CHANNEL.replace("xota", "xamp"))
 
 
 def test_stage_m1_fingers_by_nets():
-    assert run.stage_m1_fingers(CASES / "extracted_stage.spice") == ["x0", "x8"]
+    assert noise_estimate.stage_m1_fingers(CASES / "extracted_stage.spice") == ["x0", "x8"]
 
 
 def test_stage_m1_fingers_missing_fails(tmp_path):
     netlist = tmp_path / "stage.spice"
     netlist.write_text(".subckt input_stage in sum vbn vdd vss\nX1 d1 vbn sum vss sky130_fd_pr__nfet_01v8 w=4.5 l=1\n.ends\n")
-    with pytest.raises(run.BenchError):
-        run.stage_m1_fingers(netlist)
+    with pytest.raises(decks.BenchError):
+        noise_estimate.stage_m1_fingers(netlist)

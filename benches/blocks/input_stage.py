@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
-import run  # noqa: E402
+import decks  # noqa: E402
 
 # the photon's pulse runs from 100 to 114 ns
 BEFORE = 95e-9
@@ -39,12 +39,12 @@ def read_figures(folder):
 
 def main():
     try:
-        context = run.Context()
-        vrst = run.read_bias(context.corner)
-        deck = run.build_deck(context, "blocks/input_stage.sp", {"vrst": vrst}, top=None)
-        run.run_ngspice(context, "input_stage", deck)
+        context = decks.Context()
+        vrst = decks.read_bias(context.corner)
+        deck = decks.build_deck(context, "blocks/input_stage.sp", {"vrst": vrst}, top=None)
+        decks.run_ngspice(context, "input_stage", deck)
         figures = read_figures(context.folder)
-    except (run.BenchError, measure.MeasureError) as error:
+    except (decks.BenchError, measure.MeasureError) as error:
         print(f"input_stage: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -1,0 +1,283 @@
+"""ENC of the channel: a .noise estimate weighted by the filter, divided by the held charge gain."""
+
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from decks import (CLOCK, FRAME_CYCLES, BenchError, build_deck, find_trim, finish_ngspice, first_cycle_time,  # noqa: E402
+                   held_from_wave, read_bias, run_ngspice, sample_edges_expected, start_ngspice, trim_values)
+
+
+WINDOW = 8 * CLOCK
+BOLTZMANN = 1.380649e-23
+# noise groups that act as a voltage on sum (the OTA, its bias sink and the vref line)
+INPUT_GROUPS = ("xota", "xbias_xmo", "rref_line")
+# noise groups that are currents into sum (the replica is in xstage, its feed in xbias)
+CURRENT_GROUPS = ("xstage", "xstage_xm1", "xmirror", "xbias", "xreset")
+# switches in series with Cf in the second integration, sampled once at ota_out
+SAMPLED_GROUPS = ("xfilter",)
+NOISE_SPLIT = ("rref_line", "xbias.xmr", "xbias.xmo", "xbias.xmf")
+COEFFICIENT_BAND = (1e5, 1e6)
+# a and g are read a little higher, above the replica's and the loads' slow
+# poles, which bend a below about 300 kHz, and still well below the loop's
+# bandwidth.
+INPUT_BAND = (3e5, 3e6)
+
+
+def stage_m1_fingers(netlist):
+    """Instance names of M1 in the input stage: the PMOS devices from d1 with their gate on in.
+
+    An extracted stage renumbers its devices and draws M1 as separate fingers,
+    so M1 is found by its nets rather than by its name.
+    """
+    names, inside = [], False
+    for line in Path(netlist).read_text().splitlines():
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "input_stage"
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x") and len(fields) > 5:
+            drain, gate, model = fields[1], fields[2], fields[5]
+            if "pfet" in model and drain == "d1" and gate == "in":
+                names.append(fields[0])
+    if not names:
+        raise BenchError(f"no M1 device (d1, gate in) in the input stage of {netlist}")
+    return names
+
+
+def noise_split(context):
+    """Noise groups of their own: M1, the reference line and the bias sinks."""
+    split = {name: name.replace(".", "_") for name in NOISE_SPLIT}
+    split.update({f"xstage.{name}": "xstage_xm1" for name in stage_m1_fingers(context.netlist)})
+    return split
+
+
+def corner_temperature(context):
+    match = re.search(r"^\.temp\s+([-+0-9.eE]+)", context.header.read_text(), re.MULTILINE)
+    if not match:
+        raise BenchError(f"{context.header} sets no temperature")
+    return float(match.group(1))
+
+
+def complex_columns(table, count):
+    """Complex vectors of a wrdata table of real and imaginary parts."""
+    return [table[:, 4 * index + 1] + 1j * table[:, 4 * index + 3] for index in range(count)]
+
+
+def band_median(frequency, values, name, spread=0.1):
+    low, high = COEFFICIENT_BAND
+    band = (frequency >= low) & (frequency <= high)
+    if band.sum() < 3:
+        raise BenchError(f"{name}: too few points between {low:.0e} and {high:.0e} Hz")
+    values = values[band]
+    middle = float(np.median(values))
+    if np.ptp(values) > spread * abs(middle):
+        raise BenchError(f"{name} is not flat between {low:.0e} and {high:.0e} Hz")
+    return middle
+
+
+def short_frames_deck(context, values, name):
+    """Deck of settle, empty and one-photon frames, writing NAME.txt."""
+    tfirst = first_cycle_time("frame.sp")
+    end = sample_edges_expected(tfirst, 3)[-1] + 60e-9
+    control = "\n".join([".control", "set num_threads=1", "save v(out) v(sample) v(in)",
+                         f"tran 0.05n {end * 1e9:.1f}n 0 1n", f"wrdata {name}.txt v(out) v(sample) v(in)", ".endc"])
+    return build_deck(context, "frame.sp", values, control=control)
+
+
+def short_frames(context, values, name, started=None):
+    """Held outputs of settle, empty and one-photon frames, and the gate's step for the photon.
+
+    started is the deck already started by start_ngspice, if any.
+    """
+    if started is None:
+        run_ngspice(context, name, short_frames_deck(context, values, name))
+    else:
+        finish_ngspice(context, started)
+    tfirst = first_cycle_time("frame.sp")
+    wave = measure.read_table(context.folder / f"{name}.txt", 6)
+    held = held_from_wave(context, wave, tfirst, frames=3)
+    return held, gate_step(wave[:, 0], wave[:, 5], tfirst, frame=2)
+
+
+def gate_step(time, gate, tfirst, frame):
+    """The gate's fall for a photon in cycle 9, read before and after its pulse, both inside the flat top."""
+    start = tfirst + frame * FRAME_CYCLES * CLOCK
+    return np.interp(start + 8 * CLOCK, time, gate) - np.interp(start + 15 * CLOCK, time, gate)
+
+
+def photon_gain(held, step):
+    """Held signal per electron, the gate node's capacitance and the empty frame's output.
+
+    held holds the settling, empty and one-photon frames first; step is the
+    gate's fall for the photon.
+    """
+    gain = (held[1] - held[2]) / measure.PHOTON_ELECTRONS
+    if not gain > 0:
+        raise BenchError(f"one photon moved the held output by {gain * measure.PHOTON_ELECTRONS * 1e3:.4g} mV")
+    if not step > 0:
+        raise BenchError(f"one photon moved the gate by {step * 1e3:.4g} mV")
+    return gain, measure.PHOTON_ELECTRONS * measure.ELECTRON / step, held[1]
+
+
+def held_charge_gain(context, values):
+    """Held signal per electron at out, and the gate node's capacitance, from short frames."""
+    return photon_gain(*short_frames(context, values, "noise_frames"))
+
+
+# gate offset of the frozen-reset run
+GATE_OFFSET = 1e-3
+
+
+def frozen_reset_sensitivity(context, values, empty, started=None):
+    """Held output per volt of a gate level that stays for the whole frame.
+
+    The reset's kTC stays on the gate for the whole frame as a constant
+    current, which the filter cancels only as far as the OTA holds sum, so a
+    second run with vrst raised by GATE_OFFSET gives its weight.
+    """
+    held, _ = short_frames(context, raised_reset(values), "noise_offset", started)
+    return (held[1] - empty) / GATE_OFFSET
+
+
+def raised_reset(values):
+    return {**values, "vrst": values["vrst"] + GATE_OFFSET}
+
+
+def start_noise(context, values):
+    """Start the noise bench's two decks, for bench_noise to collect."""
+    return {"noise": start_ngspice(context, "noise", build_deck(context, "noise.sp", values)),
+            "noise_offset": start_ngspice(context, "noise_offset",
+                                          short_frames_deck(context, raised_reset(values), "noise_offset"))}
+
+
+def bench_noise(context, code=None, photon_frame=None, started=None):
+    """ENC at the second integration, a .noise estimate weighted by the filter.
+
+    Every source is referred to the held value at out and divided by the held
+    charge gain of a short transient at the same corner. The reset kTC on the
+    gate is stored before the first integration and cancels. A caller that has
+    run the same settling, empty and one-photon frames passes their
+    photon_gain() as photon_frame, and one that has started the noise decks
+    passes start_noise() as started.
+    """
+    vrst = read_bias(context.corner)
+    if code is None:
+        code, _, _ = find_trim(context, vrst)
+    values = {"vrst": vrst, **trim_values(code)}
+    if started is None:
+        run_ngspice(context, "noise", build_deck(context, "noise.sp", values))
+    else:
+        finish_ngspice(context, started["noise"])
+    if photon_frame is None:
+        photon_frame = held_charge_gain(context, values)
+    charge_gain, gate_capacitance, empty = photon_frame
+    frozen = frozen_reset_sensitivity(context, values, empty, started and started["noise_offset"])
+
+    # small-signal coefficients of the same operating point
+    gain = measure.read_table(context.folder / "noise_gain.txt", 4)
+    plateau = band_median(gain[:, 0], gain[:, 1] * (2 * np.pi * gain[:, 0]) ** 2, "the charge gain")
+    drive = measure.read_table(context.folder / "noise_input.txt", 16)
+    frequency = drive[:, 0]
+    on_sum, on_ota, on_out, across_cf = complex_columns(drive, 4)
+    charge = across_cf / (on_sum - on_ota)
+    ratio, conductance_over_cf = measure.input_coefficients(frequency, on_ota / on_sum, *INPUT_BAND)
+    follower = on_out / on_ota
+    follower_gain = band_median(frequency, np.abs(follower), "the follower gain")
+    feedback = measure.read_table(context.folder / "noise_feedback.txt", 8)
+    if not np.allclose(feedback[:, 0], frequency, rtol=1e-9):
+        raise BenchError("the two AC sweeps are not on the same frequencies")
+    current_to_sum, current_to_ota = complex_columns(feedback, 2)
+    cf = band_median(frequency, 1 / (2 * np.pi * frequency * np.abs(current_to_ota)), "Cf")
+
+    integrator = measure.read_raw_ascii(context.folder / "noise_ota.raw")
+    sampled = measure.read_raw_ascii(context.folder / "noise_out.raw")
+    for vectors in (integrator, sampled):
+        if len(vectors["frequency"]) != len(frequency) or not np.allclose(vectors["frequency"], frequency, rtol=1e-2):
+            raise BenchError("the noise and AC sweeps are not on the same frequencies")
+
+    # The AC sweep rounds its points apart from the noise sweep, so it is
+    # interpolated onto the noise frequencies.
+    grid = integrator["frequency"]
+
+    def regrid(values):
+        return (np.interp(np.log(grid), np.log(frequency), values.real)
+                + 1j * np.interp(np.log(grid), np.log(frequency), values.imag))
+
+    follower, charge = regrid(follower), regrid(charge)
+    current_to_sum, current_to_ota = regrid(current_to_sum), regrid(current_to_ota)
+    frequency = grid
+    split = noise_split(context)
+    at_ota = measure.noise_sources(integrator, split=split)
+    at_out = measure.noise_sources(sampled, split=split)
+    if set(at_ota) != set(at_out):
+        raise BenchError("the two noise runs found different source groups")
+
+    # A voltage on sum reaches ota_out as 1 + a + g / (j w Cf). The measured
+    # ratio is used only in its band, because above the loop's bandwidth the
+    # drive and the OTA's own sources reach sum by different paths.
+    noise_gain = 1 + ratio + conductance_over_cf / (2j * np.pi * frequency)
+
+    # Each group at out is its integrator part under its weight, then what it
+    # adds after ota_out. Groups that enter neither at sum nor in series with Cf
+    # (drivers, follower, bench) are weighted as integrator output noise.
+    live = follower / follower_gain
+    if np.max(np.abs(charge[frequency <= COEFFICIENT_BAND[1]] - 1)) > 0.02:
+        raise BenchError("the voltage across Cf does not follow sum less ota_out in band")
+    weights = {
+        "current": measure.sum_current_weight(frequency, WINDOW, ratio, conductance_over_cf, cf,
+                                              current_to_sum, current_to_ota, live, charge),
+        "input": (measure.input_weight(frequency, WINDOW, ratio, conductance_over_cf, live, charge)
+                  / np.abs(noise_gain) ** 2),
+        "sampled": np.abs(live) ** 2,
+        "other": measure.current_weight(frequency, WINDOW),
+    }
+    variance, flicker, after_total = {}, 0.0, 0.0
+    for group, (density, flicker_density) in at_ota.items():
+        kind = ("input" if group in INPUT_GROUPS else "sampled" if group in SAMPLED_GROUPS
+                else "current" if group in CURRENT_GROUPS else "other")
+        held = measure.weighted_variance(frequency, density, weights[kind]) * follower_gain**2
+        flicker += measure.weighted_variance(frequency, flicker_density, weights[kind]) * follower_gain**2
+        # A group that reaches out both through ota_out and after it (the
+        # reference chain) can cancel in part, so a small negative remainder is
+        # taken as zero, which overstates its noise.
+        through = measure.integrate_log(frequency, np.abs(follower) ** 2 * density)
+        after = measure.integrate_log(frequency, at_out[group][0]) - through
+        if after < -0.02 * through:
+            raise BenchError(f"{group} gives less noise at out than through the follower")
+        after = max(after, 0.0)
+        after_total += after
+        variance[group] = held + after
+    kelvin = corner_temperature(context) + 273.15
+    variance["precharge_ktc"] = BOLTZMANN * kelvin / cf * follower_gain**2
+    variance["frozen_reset_ktc"] = frozen**2 * BOLTZMANN * kelvin / gate_capacitance
+
+    total = sum(variance.values())
+    figures = {
+        "enc_e": measure.enc_electrons(total, charge_gain),
+        "charge_gain_uv_per_e": charge_gain * 1e6,
+        "ac_charge_gain_uv_per_e": plateau * WINDOW * measure.ELECTRON * follower_gain * 1e6,
+        "sum_over_cf": ratio,
+        "sum_conductance_us": conductance_over_cf * cf * 1e6,
+        "cf_pf": cf * 1e12,
+        "gate_capacitance_pf": gate_capacitance * 1e12,
+        "frozen_reset_weight": abs(frozen),
+        "follower_gain": follower_gain,
+        "flicker_share_pct": 100 * flicker / total,
+        "after_ota_out_e": measure.enc_electrons(after_total, charge_gain),
+        "empty_out_v": empty,
+    }
+    for group, value in sorted(variance.items()):
+        figures[f"{group}_e"] = measure.enc_electrons(value, charge_gain)
+    figures["trim_code"] = code
+    return figures
+
+
+# Loop configurations: phases closed, ota_out less sum at the operating point

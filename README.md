@@ -289,7 +289,7 @@ about half of it in pin access and detailed routing.
 | model/ | the real-number channel model (channel.sv), its frame recorder (record.sv) and the ADC model (adc.sv) |
 | flow/ | the sequencer's flow: ORFS configuration, SDC, the script flow/run, its timing script and the report parsing in flow_reports.py |
 | layout/ | Magic Tcl scripts of the drawn blocks, one a block, written to build/layout by `make layout`, and picture.py for their PNGs |
-| benches/ | testbench decks, the command-bench driver run.py, the measurements in measure.py, the model bench model.py and the long records of linearity.py |
+| benches/ | testbench decks, the command-bench driver run.py, its channel decks and trim search in decks.py, the noise estimate in noise_estimate.py, the measurements in measure.py, the model bench model.py and the long records of linearity.py |
 | benches/blocks/ | testbenches and screening scripts of single blocks. input_stage, reset_switch and subtract_mirror are the benches of the drawn blocks' own configurations; the others run by hand with a corner's model header placed ahead of them, or by `make crossings` |
 | benches/logic/ | the sequencer's self-checking bench, its reset test and their runner run.py |
 | benches/logic_cosim.sp | the sequencer and drivers through d_cosim, run by `make crossings` |
