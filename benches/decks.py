@@ -51,8 +51,20 @@ class Context:
         self.seed = os.environ.get("SIGNOFF_SEED", "")
 
 
+class Bias:
+    """The shared bias of one corner: the reset level's reference current and the level its rule finds."""
+
+    def __init__(self, irst, vrst):
+        self.irst = irst
+        self.vrst = vrst
+
+    def values(self):
+        """Deck parameters of the channel fixture."""
+        return {"irst_level": f"{self.irst:.6e}"}
+
+
 def read_bias(corner, table=None):
-    """vrst of a corner from the generated bias table.
+    """Bias of a corner from the generated bias table.
 
     MAINCOMPRESS_BIAS_TABLE names another table, for corners outside the
     specification's (the crossing runs).
@@ -67,9 +79,12 @@ def read_bias(corner, table=None):
     for row in rows:
         if row.get("corner") == corner:
             try:
-                return float(row["vrst_v"])
-            except (KeyError, ValueError) as error:
-                raise BenchError(f"{table}: bad vrst for {corner}") from error
+                bias = Bias(float(row["irst_ua"]) * 1e-6, float(row["vrst_v"]))
+            except (KeyError, TypeError, ValueError) as error:
+                raise BenchError(f"{table}: bad irst or vrst for {corner}") from error
+            if not (bias.irst > 0 and bias.vrst > 0):
+                raise BenchError(f"{table}: irst and vrst of {corner} must be positive")
+            return bias
     raise BenchError(f"{table} has no row for corner {corner}")
 
 
@@ -104,10 +119,11 @@ def trim_values(code):
 TOP_LEVEL = ROOT / "design" / "channel.spice"
 
 
-def build_deck(context, template, values, control=None, top=TOP_LEVEL):
+def build_deck(context, template, values, control=None, top=TOP_LEVEL, header=None):
     """A deck from a bench template: header, cells, top level, fixture and body.
 
-    top names another top-level netlist, or None for a bench of blocks alone.
+    top names another top-level netlist, or None for a bench of blocks alone,
+    and header another model header than the run's.
     """
     body = (BENCHES / template).read_text()
     title, _, rest = body.partition("\n")
@@ -116,7 +132,7 @@ def build_deck(context, template, values, control=None, top=TOP_LEVEL):
     rest = rest.replace("$ROOT", str(ROOT))
     if control is not None:
         rest = re.sub(r"^\.control.*?^\.endc", control.strip(), rest, flags=re.MULTILINE | re.DOTALL)
-    includes = [context.header, context.netlist] + ([top] if top is not None else [])
+    includes = [header or context.header, context.netlist] + ([top] if top is not None else [])
     deck = "\n".join([title, *(f".include {path}" for path in includes), rest])
     return set_params(deck, values)
 
@@ -196,12 +212,15 @@ def trim_control(vdd):
     return "\n".join(lines)
 
 
-def find_trim(context, vrst):
+def find_trim(context, bias, header=None, vdd=None):
     """Trim code whose mirror current best matches the stage in reset.
 
-    The mirror must sink more at every higher code near the match.
+    The mirror must sink more at every higher code near the match. header
+    and vdd name another model header and its supply, for a trim set at
+    another supply or temperature than the run's.
     """
-    deck = build_deck(context, "trim.sp", {"vrst": vrst}, control=trim_control(context.vdd))
+    control = trim_control(context.vdd if vdd is None else vdd)
+    deck = build_deck(context, "trim.sp", bias.values(), control=control, header=header)
     text = run_ngspice(context, "trim", deck)
     step = printed(text, "step")[0]
     guess = printed(text, "guess")[0]
@@ -237,6 +256,9 @@ def edges_and_held(context, wave, tfirst, frames):
     """Sample openings and held outputs, each opening within 1.5 ns of the end of its frame's cycle 23."""
     time, output, sample = wave[:, 0], wave[:, 1], wave[:, 3]
     edges, held = measure.held_values(time, output, sample, context.vdd / 2, delay=30e-9, window=20e-9)
+    # the hold pulse of the operating point opens sample once before the first frame
+    first = edges > tfirst
+    edges, held = edges[first], held[first]
     expected = sample_edges_expected(tfirst, frames)
     if len(edges) != frames or np.max(np.abs(edges - expected)) > 1.5e-9:
         raise BenchError(f"sample opened at {np.round(edges * 1e9, 2)} ns, expected {np.round(expected * 1e9, 2)} ns")
@@ -248,9 +270,9 @@ def held_from_wave(context, wave, tfirst, frames):
 
 
 def trimmed_run(context, name):
-    """Trim the channel at its corner's vrst and run the bench deck NAME.sp."""
-    vrst = read_bias(context.corner)
-    code, residual, step = find_trim(context, vrst)
-    run_ngspice(context, name, build_deck(context, f"{name}.sp", {"vrst": vrst, **trim_values(code)}))
-    return {"trim_code": code, "residual_ua": residual * 1e6, "trim_step_ua": step * 1e6, "vrst_v": vrst}
+    """Trim the channel with its corner's bias and run the bench deck NAME.sp."""
+    bias = read_bias(context.corner)
+    code, residual, step = find_trim(context, bias)
+    run_ngspice(context, name, build_deck(context, f"{name}.sp", {**bias.values(), **trim_values(code)}))
+    return {"trim_code": code, "residual_ua": residual * 1e6, "trim_step_ua": step * 1e6, "irst_ua": bias.irst * 1e6}
 

@@ -1,7 +1,7 @@
 * channel fixture: supply, reference lines, detector and ADC load
 
-.param vref_level=0.55 vpre_level=0.43 vrst=0.69
-.param ibias_level=10u iref_level=7u
+.param vref_level=0.55 vpre_level=0.43
+.param ibias_level=10u iref_level=7u irst_level=2.6u
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=1
 
 Vsupply supply 0 {vdd}
@@ -13,14 +13,14 @@ Vref vref_source 0 {vref_level}
 Rref_line vref_source vref 500
 Vpre vpre_source 0 {vpre_level}
 Rpre_line vpre_source vpre 500
-Vrst vrst_source 0 {vrst}
-Rrst_line vrst_source vrst 500
 
 * reference currents drawn from vdd, so the supply current includes them
 Ibias vdd ibias {ibias_level}
 Rbias_source vdd ibias 10meg
 Iref vdd iref {iref_level}
 Riref_source vdd iref 10meg
+Irst vdd irst {irst_level}
+Rirst_source vdd irst 10meg
 
 * static trim bits
 Vtrim0 trim0 vss {trim0*vdd}
@@ -33,7 +33,7 @@ Vtrim5 trim5 vss {trim5*vdd}
 * sensor pixel
 Cdetector in vss 0.5p
 
-xchan in out vrst vref vpre iref ibias trim0 trim1 trim2 trim3 trim4 trim5
+xchan in out irst vref vpre iref ibias trim0 trim1 trim2 trim3 trim4 trim5
 + rst pre unity phi_a phi_b sample vdd vss channel
 
 * SAR ADC sampling capacitor, 1 pF

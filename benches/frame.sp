@@ -28,7 +28,7 @@ XPROBE_PL probe_drain_p probe_source probe_source vdd sky130_fd_pr__pfet_01v8_lv
 .control
 set num_threads=1
 save v(out) v(sample) i(vsupply) v(xchan.vbn) v(xchan.sum) v(xchan.xfollower.source)
-save v(xchan.ota_out) v(xchan.xfilter.plate_a) v(xchan.xfilter.plate_b) v(vref) v(vpre) v(in) v(vrst)
+save v(xchan.ota_out) v(xchan.xfilter.plate_a) v(xchan.xfilter.plate_b) v(vref) v(vpre) v(in) v(xchan.vrst)
 save v(xchan.unity_d) v(xchan.unity_b) v(xchan.phi_a_d) v(xchan.phi_a_b) v(xchan.phi_b_d) v(xchan.phi_b_b)
 save v(xchan.pre_d) v(xchan.pre_b) v(xchan.rst_d) v(xchan.rst_b) v(xchan.sample_d) v(xchan.sample_b)
 save @m.xprobe_n.msky130_fd_pr__nfet_01v8[vth] @m.xprobe_p.msky130_fd_pr__pfet_01v8[vth] @m.xprobe_pl.msky130_fd_pr__pfet_01v8_lvt[vth]
@@ -57,8 +57,8 @@ let pre_xnpa = v(xchan.pre_d) - lower(v(xchan.xfilter.plate_a), v(vref)) - vth_n
 let pre_xppa = upper(v(xchan.xfilter.plate_a), v(vref)) - v(xchan.pre_b) - vth_p
 let pre_xnpb = v(xchan.pre_d) - lower(v(xchan.xfilter.plate_b), v(vpre)) - vth_n
 let pre_xppb = upper(v(xchan.xfilter.plate_b), v(vpre)) - v(xchan.pre_b) - vth_p
-let rst_xmn = v(xchan.rst_d) - lower(v(in), v(vrst)) - vth_n
-let rst_xmp = upper(v(in), v(vrst)) - v(xchan.rst_b) - vth_p
+let rst_xmn = v(xchan.rst_d) - lower(v(in), v(xchan.vrst)) - vth_n
+let rst_xmp = upper(v(in), v(xchan.vrst)) - v(xchan.rst_b) - vth_p
 let sample_xsn = v(xchan.sample_d) - lower(v(xchan.xfollower.source), v(out)) - vth_n
 let sample_xsp = upper(v(xchan.xfollower.source), v(out)) - v(xchan.sample_b) - vth_p_lvt
 set wr_singlescale

@@ -11,7 +11,7 @@ maincompress loop gain of the integrator OTA inside the channel
 * full-scale current.
 
 .param vref_level=0.55 vpre_level=0.43 vrst=0.69
-.param ibias_level=10u iref_level=7u
+.param ibias_level=10u iref_level=7u irst_level=2.6u
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=1
 
 Vsupply supply 0 {vdd}
@@ -23,13 +23,13 @@ Vref vref_source 0 {vref_level}
 Rref_line vref_source vref 500
 Vpre vpre_source 0 {vpre_level}
 Rpre_line vpre_source vpre 500
-Vrst vrst_source 0 {vrst}
-Rrst_line vrst_source vrst 500
 
 Ibias vdd ibias {ibias_level}
 Rbias_source vdd ibias 10meg
 Iref vdd iref {iref_level}
 Riref_source vdd iref 10meg
+Irst vdd irst {irst_level}
+Rirst_source vdd irst 10meg
 
 Vtrim0 trim0 vss {trim0*vdd}
 Vtrim1 trim1 vss {trim1*vdd}
@@ -50,7 +50,7 @@ Vphi_a_phase phi_a vss 0
 Vphi_b_phase phi_b vss 0
 Vsample_phase sample vss 0
 
-xchan ota_amp ota_out in out vrst vref vpre iref ibias trim0 trim1 trim2 trim3 trim4 trim5
+xchan ota_amp ota_out in out irst vref vpre iref ibias trim0 trim1 trim2 trim3 trim4 trim5
 + rst pre unity phi_a phi_b sample vdd vss channel_loop
 
 XCadc out vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1

@@ -176,6 +176,34 @@ def rest_point(gate, current, offset, half_window=0.010):
     return float(vrst), float(np.interp(vrst, gate, gm)), float(vrst - knee)
 
 
+def reference_for_level(current, level, target, step):
+    """Reference current that sets the generated level to target, rounded to a whole number of steps.
+
+    current is a rising sweep and level falls along it. The level must cross
+    target inside the sweep and fall at every point near the crossing.
+    """
+    current = np.asarray(current, dtype=float)
+    level = np.asarray(level, dtype=float)
+    if current.ndim != 1 or current.shape != level.shape or len(current) < 4:
+        raise MeasureError("current and level must be equal vectors of four or more points")
+    if not (np.all(np.isfinite(current)) and np.all(np.isfinite(level))):
+        raise MeasureError("the reference sweep holds a value that is not finite")
+    if np.any(np.diff(current) <= 0):
+        raise MeasureError("the reference current must rise along the sweep")
+    if not step > 0:
+        raise MeasureError(f"reference step {step} must be positive")
+    below = np.nonzero(level <= target)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise MeasureError(f"the level does not cross {target:.4f} V inside the sweep")
+    index = below[0]
+    near = slice(max(index - 3, 0), min(index + 4, len(level)))
+    if np.any(np.diff(level[near]) >= 0):
+        raise MeasureError("the level does not fall with the reference current near the crossing")
+    fraction = (level[index - 1] - target) / (level[index - 1] - level[index])
+    exact = current[index - 1] + fraction * (current[index] - current[index - 1])
+    return float(round(exact / step) * step)
+
+
 def signals_mv(held, baseline):
     """Signal of each frame: the held output of the empty frame minus the frame's own."""
     return (baseline - np.asarray(held, dtype=float)) * 1e3

@@ -40,7 +40,7 @@ DENSE_PARTS = [[0, 1, 2, 3, 5, 10, 20, 35, 50, 75], [0, 100, 150, 200, 300, 400,
 DENSE_PHOTONS = sorted(set(DENSE_PARTS[0] + DENSE_PARTS[1]))
 
 
-def gate_tables(context, values):
+def gate_tables(context, values, vrst):
     """Net current into sum against gate voltage, and charge taken from the gate against gate voltage.
 
     The gate is swept by a slow triangle, because a DC sweep needs gmin
@@ -50,10 +50,10 @@ def gate_tables(context, values):
     is the static current, and half the difference over the slope is the
     capacitance.
     """
-    vrst = values["vrst"]
     top, bottom = vrst + GATE_ABOVE, vrst - GATE_BELOW
-    control = triangle_control("vrst", bottom, top, "model_ramp.txt", "v(in) i(vrst) i(vforce)")
-    decks.run_ngspice(context, "model_gate", decks.build_deck(context, "model_gate.sp", values, control=control))
+    control = triangle_control("vsweep", bottom, top, "model_ramp.txt", "v(in) i(vsweep) i(vforce)")
+    decks.run_ngspice(context, "model_gate", decks.build_deck(context, "model_gate.sp", {**values, "vrst": vrst},
+                                                             control=control))
     ramp = measure.read_table(context.folder / "model_ramp.txt", 6)
     time, level, into_gate, into_sum = ramp[:, 0], ramp[:, 1], -ramp[:, 3], ramp[:, 5]
     grid = np.arange(bottom + GATE_MARGIN, top - GATE_MARGIN, GATE_STEP)
@@ -81,7 +81,7 @@ def triangle_halves(time):
     return (time > RAMP_HOLD) & (time < RAMP_HOLD + RAMP_TIME), time > 2 * RAMP_HOLD + RAMP_TIME
 
 
-def start_stage(context, vrst):
+def start_stage(context, values):
     """Start the frames of the stage alone, one photon-like charge in cycle 9 of each frame after the first."""
     body = (decks.BENCHES / "model_stage.sp").read_text()
     sources = "".join(f"Iphoton{index} in vss PULSE(0 {{{count}*photon_current}} {{tfirst+{index}*tframe+9*tclk}} "
@@ -92,8 +92,8 @@ def start_stage(context, vrst):
     stop = decks.first_cycle_time("model_stage.sp") + (len(STAGE_PHOTONS) + 1) * decks.FRAME_CYCLES * decks.CLOCK
     control = "\n".join([".control", "set num_threads=1", "save i(vsum) v(in)",
                          f"tran 0.05n {stop * 1e9:.1f}n 0 0.5n", "wrdata model_stage.txt i(vsum) v(in)", ".endc"])
-    return decks.start_ngspice(context, "model_stage", decks.build_deck(context, template, {"vrst": vrst}, control=control,
-                                                                    top=None))
+    deck = decks.build_deck(context, template, {"irst_level": values["irst_level"]}, control=control, top=None)
+    return decks.start_ngspice(context, "model_stage", deck)
 
 
 def finish_stage(context, started, gate):
@@ -129,7 +129,8 @@ def integrator_frames(context, values, full_scale_current):
     frames = len(steps) + 3
     edges, held = decks.edges_and_held(context, wave, tfirst, frames)
     ota_out = np.interp(edges, wave[:, 0], wave[:, 5])
-    photon = noise_estimate.photon_gain(held[:3], noise_estimate.gate_step(wave[:, 0], wave[:, 7], tfirst, frame=2))
+    photon = noise_estimate.photon_gain(held[:3], noise_estimate.gate_step(wave[:, 0], wave[:, 7], tfirst, frame=2),
+                                        noise_estimate.gate_rest(wave[:, 0], wave[:, 7], tfirst))
     charge = np.array([0.0, *steps]) * noise_estimate.WINDOW
     empty_and_steps = [1, *range(3, frames)]
     return (charge, ota_out[empty_and_steps]), (ota_out[empty_and_steps], held[empty_and_steps]), photon
@@ -222,18 +223,18 @@ def bench_model(context):
     integrator's frames, so that the bench, which signoff starts among the
     last, ends soon after the others.
     """
-    vrst = decks.read_bias(context.corner)
-    code, _, _ = decks.find_trim(context, vrst)
-    values = {"vrst": vrst, **decks.trim_values(code)}
+    bias = decks.read_bias(context.corner)
+    code, _, _ = decks.find_trim(context, bias)
+    values = {**bias.values(), **decks.trim_values(code)}
     started = []
     try:
         dense = start_dense(context, values) if context.corner == "tt" else []
         started += dense
-        stage = start_stage(context, vrst)
+        stage = start_stage(context, values)
         started.append(stage)
         noise = noise_estimate.start_noise(context, values)
         started += noise.values()
-        return model_figures(context, values, code, dense, stage, noise)
+        return model_figures(context, values, bias.vrst, code, dense, stage, noise)
     finally:
         for process, _ in started:
             if process.poll() is None:
@@ -241,10 +242,9 @@ def bench_model(context):
                 process.wait()
 
 
-def model_figures(context, values, code, dense, stage, noise):
+def model_figures(context, values, vrst, code, dense, stage, noise):
     """Block runs, the model's parameter file and its figures; at tt also the agreement with the dense runs."""
-    vrst = values["vrst"]
-    static, gate, capacitance = gate_tables(context, values)
+    static, gate, capacitance = gate_tables(context, values, vrst)
     full_scale_gate = float(np.interp(FULL_SCALE_ELECTRONS * measure.ELECTRON, *gate))
     full_scale_current = float(np.interp(full_scale_gate, *static) - np.interp(vrst, *static))
     if not full_scale_current > 0:

@@ -18,7 +18,7 @@ Vsample_phase sample vss {vdd}
 
 Ldc xchan.ota_out level 1meg
 Vlevel level xchan.sum {out_level-vref_level}
-Lgate vrst_source in 1meg
+Lgate xchan.vrst in 1meg
 
 * AC drives: charge at the gate, a voltage on the OTA input through the vref
 * line, and a current into sum

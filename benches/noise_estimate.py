@@ -1,5 +1,6 @@
 """ENC of the channel: a .noise estimate weighted by the filter, divided by the held charge gain."""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -93,7 +94,7 @@ def short_frames_deck(context, values, name):
 
 
 def short_frames(context, values, name, started=None):
-    """Held outputs of settle, empty and one-photon frames, and the gate's step for the photon.
+    """Held outputs of settle, empty and one-photon frames, the gate's step for the photon and its rest level.
 
     started is the deck already started by start_ngspice, if any.
     """
@@ -104,7 +105,7 @@ def short_frames(context, values, name, started=None):
     tfirst = first_cycle_time("frame.sp")
     wave = measure.read_table(context.folder / f"{name}.txt", 6)
     held = held_from_wave(context, wave, tfirst, frames=3)
-    return held, gate_step(wave[:, 0], wave[:, 5], tfirst, frame=2)
+    return held, gate_step(wave[:, 0], wave[:, 5], tfirst, frame=2), gate_rest(wave[:, 0], wave[:, 5], tfirst)
 
 
 def gate_step(time, gate, tfirst, frame):
@@ -113,18 +114,23 @@ def gate_step(time, gate, tfirst, frame):
     return np.interp(start + 8 * CLOCK, time, gate) - np.interp(start + 15 * CLOCK, time, gate)
 
 
-def photon_gain(held, step):
-    """Held signal per electron, the gate node's capacitance and the empty frame's output.
+def gate_rest(time, gate, tfirst):
+    """The gate's level in the first integration of the empty frame, where the reset left it."""
+    return float(np.interp(tfirst + FRAME_CYCLES * CLOCK + 4 * CLOCK, time, gate))
+
+
+def photon_gain(held, step, rest):
+    """Held signal per electron, the gate node's capacitance, the empty frame's output and the gate's rest level.
 
     held holds the settling, empty and one-photon frames first; step is the
-    gate's fall for the photon.
+    gate's fall for the photon, and rest its level in the empty frame.
     """
     gain = (held[1] - held[2]) / measure.PHOTON_ELECTRONS
     if not gain > 0:
         raise BenchError(f"one photon moved the held output by {gain * measure.PHOTON_ELECTRONS * 1e3:.4g} mV")
     if not step > 0:
         raise BenchError(f"one photon moved the gate by {step * 1e3:.4g} mV")
-    return gain, measure.PHOTON_ELECTRONS * measure.ELECTRON / step, held[1]
+    return gain, measure.PHOTON_ELECTRONS * measure.ELECTRON / step, held[1], rest
 
 
 def held_charge_gain(context, values):
@@ -132,30 +138,52 @@ def held_charge_gain(context, values):
     return photon_gain(*short_frames(context, values, "noise_frames"))
 
 
-# gate offset of the frozen-reset run
-GATE_OFFSET = 1e-3
+# The frozen-reset run lowers the reset level's reference current by this
+# share, which raises the gate's rest level by about a millivolt.
+REFERENCE_SHIFT = 0.02
 
 
-def frozen_reset_sensitivity(context, values, empty, started=None):
+def frozen_reset_sensitivity(context, values, empty, rest, started=None):
     """Held output per volt of a gate level that stays for the whole frame.
 
-    The reset's kTC stays on the gate for the whole frame as a constant
-    current, which the filter cancels only as far as the OTA holds sum, so a
-    second run with vrst raised by GATE_OFFSET gives its weight.
+    The reset's noise stays on the gate for the whole frame as a constant
+    current, which the filter cancels only as far as the OTA holds sum. A
+    second run with the reset level moved gives its weight, against the
+    gate's own move between the two runs.
     """
-    held, _ = short_frames(context, raised_reset(values), "noise_offset", started)
-    return (held[1] - empty) / GATE_OFFSET
+    held, _, moved = short_frames(context, raised_reset(values), "noise_offset", started)
+    if not abs(moved - rest) > 0.2e-3:
+        raise BenchError(f"the moved reference current moved the gate by only {(moved - rest) * 1e3:.3g} mV")
+    return (held[1] - empty) / (moved - rest)
 
 
 def raised_reset(values):
-    return {**values, "vrst": values["vrst"] + GATE_OFFSET}
+    return {**values, "irst_level": f"{float(values['irst_level']) * (1 - REFERENCE_SHIFT):.6e}"}
 
 
 def start_noise(context, values):
-    """Start the noise bench's two decks, for bench_noise to collect."""
+    """Start the noise bench's decks, for bench_noise to collect."""
     return {"noise": start_ngspice(context, "noise", build_deck(context, "noise.sp", values)),
+            "noise_reset": start_ngspice(context, "noise_reset", build_deck(context, "noise_reset.sp", values)),
             "noise_offset": start_ngspice(context, "noise_offset",
                                           short_frames_deck(context, raised_reset(values), "noise_offset"))}
+
+
+def reset_variance(context):
+    """Variance of the gate's level in reset, which the opening reset switch freezes on it (V^2).
+
+    The .noise of the gate in the reset phase, from the noise bench's lowest
+    frequency up, holds the switch's kTC and the reset level generator's
+    noise at the bandwidth the gate sees.
+    """
+    text = (context.folder / "noise_reset.log").read_text(errors="replace")
+    match = re.search(r"^\s*onoise_total\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)
+    if not match:
+        raise BenchError("the reset noise run printed no onoise_total")
+    variance = float(match.group(1))
+    if not variance > 0:
+        raise BenchError(f"the reset noise run gave a variance of {variance:g} V^2")
+    return variance
 
 
 def bench_noise(context, code=None, photon_frame=None, started=None):
@@ -168,18 +196,20 @@ def bench_noise(context, code=None, photon_frame=None, started=None):
     photon_gain() as photon_frame, and one that has started the noise decks
     passes start_noise() as started.
     """
-    vrst = read_bias(context.corner)
+    bias = read_bias(context.corner)
     if code is None:
-        code, _, _ = find_trim(context, vrst)
-    values = {"vrst": vrst, **trim_values(code)}
+        code, _, _ = find_trim(context, bias)
+    values = {**bias.values(), **trim_values(code)}
     if started is None:
         run_ngspice(context, "noise", build_deck(context, "noise.sp", values))
+        run_ngspice(context, "noise_reset", build_deck(context, "noise_reset.sp", values))
     else:
         finish_ngspice(context, started["noise"])
+        finish_ngspice(context, started["noise_reset"])
     if photon_frame is None:
         photon_frame = held_charge_gain(context, values)
-    charge_gain, gate_capacitance, empty = photon_frame
-    frozen = frozen_reset_sensitivity(context, values, empty, started and started["noise_offset"])
+    charge_gain, gate_capacitance, empty, rest = photon_frame
+    frozen = frozen_reset_sensitivity(context, values, empty, rest, started and started["noise_offset"])
 
     # small-signal coefficients of the same operating point
     gain = measure.read_table(context.folder / "noise_gain.txt", 4)
@@ -257,7 +287,8 @@ def bench_noise(context, code=None, photon_frame=None, started=None):
         variance[group] = held + after
     kelvin = corner_temperature(context) + 273.15
     variance["precharge_ktc"] = BOLTZMANN * kelvin / cf * follower_gain**2
-    variance["frozen_reset_ktc"] = frozen**2 * BOLTZMANN * kelvin / gate_capacitance
+    gate_variance = reset_variance(context)
+    variance["frozen_reset"] = frozen**2 * gate_variance
 
     total = sum(variance.values())
     figures = {
@@ -269,6 +300,8 @@ def bench_noise(context, code=None, photon_frame=None, started=None):
         "cf_pf": cf * 1e12,
         "gate_capacitance_pf": gate_capacitance * 1e12,
         "frozen_reset_weight": abs(frozen),
+        "reset_gate_noise_uv": math.sqrt(gate_variance) * 1e6,
+        "reset_ktc_uv": math.sqrt(BOLTZMANN * kelvin / gate_capacitance) * 1e6,
         "follower_gain": follower_gain,
         "flicker_share_pct": 100 * flicker / total,
         "after_ota_out_e": measure.enc_electrons(after_total, charge_gain),

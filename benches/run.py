@@ -11,16 +11,21 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import drift  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 from decks import (CLOCK, FRAME_CYCLES, TOP_LEVEL, BenchError, Context, build_deck, find_trim,  # noqa: E402
                    first_cycle_time, held_from_wave, printed, read_bias, run_ngspice, sample_edges_expected,
                    trim_values, trimmed_run)
+import noise_estimate  # noqa: E402
 from noise_estimate import bench_noise  # noqa: E402
 
 
 # switches of the channel in the column order of frame_switches.txt, with their device counts
 SWITCH_DEVICES = [("unity", 2), ("phi_a", 4), ("phi_b", 4), ("pre", 4), ("rst", 2), ("sample", 2)]
+
+# end of the sequencer bench's hold pulse, with its edge
+HOLD_END = 10e-9
 
 # pairs that must never conduct at once
 NON_OVERLAPPING = [("unity", "phi_a"), ("unity", "phi_b"), ("phi_a", "phi_b"), ("pre", "phi_a"), ("pre", "phi_b"),
@@ -93,7 +98,11 @@ def bench_frame(context):
     headroom = float(np.min(context.vdd - wave[window, 11])) * 1e3
 
     # switch gaps and windows at the switch thresholds, frames 1 to 4
+    # The hold pulse of the operating point closes sample with the reset
+    # switches for its first 5 ns, which no frame does.
     switch_time, drives = switch_drives(context.folder / "frame_switches.txt")
+    after_hold = switch_time > HOLD_END
+    switch_time, drives = switch_time[after_hold], {name: drive[after_hold] for name, drive in drives.items()}
     timing, sample_opens = switch_timing(switch_time, drives, tfirst, frames=5)
 
     # sum when the sample switch opens, full-scale frame against the empty frame before it
@@ -134,36 +143,72 @@ def bench_transfer(context):
 # vrst sits this far above the gm peak, away from the knee, so that the knee's
 # mismatch (about 4 mV sigma) never reaches the rest point
 REST_OFFSET = 0.012
+# The reference current is set in steps, and the level it gives must lie
+# this close to the rule's at the corner's own supply and temperature.
+REFERENCE_STEP = 10e-9
+LEVEL_TOLERANCE = 3e-3
+# temperature moves at which the level is printed beside the rule's
+DRIFT_KELVIN = 20
+
+
+def bias_control(temperatures):
+    """The gate and reference sweeps of the bias deck at each temperature."""
+    lines = [".control", "set num_threads=1"]
+    for name, temperature in temperatures.items():
+        lines += [f"option temp={temperature:g}",
+                  "dc vgate -0.4 1.6 0.5m", f"wrdata bias_sweep_{name}.txt i(vsum)",
+                  "dc irst 0.5u 6u 5n", f"wrdata bias_level_{name}.txt v(vrst)"]
+    return "\n".join(lines + [".endc"])
 
 
 def bench_bias(context):
-    """Rest point of the input stage on nominal devices, for the bias table."""
-    deck = build_deck(context, "bias.sp", {}, top=None)
+    """Rest point of the input stage on nominal devices, and the reference current that sets it, for the bias table."""
+    temperature = noise_estimate.corner_temperature(context)
+    temperatures = {"corner": temperature, "cold": temperature - DRIFT_KELVIN, "hot": temperature + DRIFT_KELVIN}
+    deck = build_deck(context, "bias.sp", {}, control=bias_control(temperatures), top=None)
     run_ngspice(context, "bias", deck)
-    sweep = measure.read_table(context.folder / "bias_sweep.txt", 2)
+    rules, levels = {}, {}
+    for name in temperatures:
+        sweep = measure.read_table(context.folder / f"bias_sweep_{name}.txt", 2)
+        rules[name] = measure.rest_point(sweep[:, 0], sweep[:, 1], REST_OFFSET)[0]
+        levels[name] = measure.read_table(context.folder / f"bias_level_{name}.txt", 2)
+    sweep = measure.read_table(context.folder / "bias_sweep_corner.txt", 2)
     gate, current = sweep[:, 0], sweep[:, 1]
     peak, peak_gm, _, _ = measure.gm_peak(gate, current)
     vrst, gm, margin = measure.rest_point(gate, current, REST_OFFSET)
     rest = float(np.interp(vrst, gate, current))
-    row = (f"{context.corner},{vrst:.3f},{gm * 1e3:.3f},{peak:.3f},{peak_gm * 1e3:.3f},"
-           f"{margin * 1e3:.1f},{rest * 1e6:.1f}\n")
+
+    irst = measure.reference_for_level(levels["corner"][:, 0], levels["corner"][:, 1], vrst, REFERENCE_STEP)
+    level = {name: float(np.interp(irst, table[:, 0], table[:, 1])) for name, table in levels.items()}
+    error = level["corner"] - vrst
+    if abs(error) > LEVEL_TOLERANCE:
+        raise BenchError(f"the reset level lies {error * 1e3:.2f} mV from the rule's at {irst * 1e6:.2f} uA")
+    row = (f"{context.corner},{irst * 1e6:.2f},{vrst:.4f},{level['corner']:.4f},{error * 1e3:.2f},"
+           f"{rules['cold']:.4f},{level['cold']:.4f},{rules['hot']:.4f},{level['hot']:.4f},"
+           f"{gm * 1e3:.3f},{peak:.4f},{peak_gm * 1e3:.3f},{margin * 1e3:.1f},{rest * 1e6:.1f}\n")
     rows = os.environ.get("MAINCOMPRESS_BIAS_ROWS")
     if rows:
         with open(rows, "a") as handle:
             handle.write(row)
-    return {"vrst_v": vrst, "gm_rest_ms": gm * 1e3, "gm_peak_v": peak, "gm_peak_ms": peak_gm * 1e3,
+    return {"irst_ua": irst * 1e6, "vrst_v": vrst, "level_v": level["corner"], "level_error_mv": error * 1e3,
+            "level_cold_error_mv": (level["cold"] - rules["cold"]) * 1e3,
+            "level_hot_error_mv": (level["hot"] - rules["hot"]) * 1e3,
+            "rule_cold_shift_mv": (rules["cold"] - vrst) * 1e3, "rule_hot_shift_mv": (rules["hot"] - vrst) * 1e3,
+            "gm_rest_ms": gm * 1e3, "gm_peak_v": peak, "gm_peak_ms": peak_gm * 1e3,
             "knee_margin_mv": margin * 1e3, "rest_current_ua": rest * 1e6}
 
 
-
-# (V), and whether the gate sits at full scale.
+# Loop configurations: phases closed, ota_out less sum at the operating point
+# (V), and whether the gate sits at full scale. sample is closed where phi_a
+# is not, because it also closes the reset level generator's loop, which has
+# no operating point while that loop is held; its own switch only loads out.
 LOOP_CONFIGURATIONS = [
-    ("reset_rest", ("rst", "pre", "unity"), 0.0, False),
-    ("reset_full", ("rst", "pre", "unity"), 0.0, True),
+    ("reset_rest", ("rst", "pre", "unity", "sample"), 0.0, False),
+    ("reset_full", ("rst", "pre", "unity", "sample"), 0.0, True),
     ("phi_a_rest", ("phi_a",), -0.12, False),
     ("phi_a_full", ("phi_a",), -0.2, True),
-    ("flat_rest", ("unity",), 0.0, False),
-    ("flat_full", ("unity",), 0.0, True),
+    ("flat_rest", ("unity", "sample"), 0.0, False),
+    ("flat_full", ("unity", "sample"), 0.0, True),
     ("phi_b_rest", ("phi_b", "sample"), 0.12, False),
     ("phi_b_full_start", ("phi_b", "sample"), 0.12, True),
     ("phi_b_full_end", ("phi_b", "sample"), -0.3, True),
@@ -212,12 +257,12 @@ def loop_control(vdd, vrst, swing):
 
 def bench_loop(context):
     """Phase margin of the OTA's loop in every phase's configuration, at rest and full scale."""
-    vrst = read_bias(context.corner)
-    code, _, _ = find_trim(context, vrst)
+    bias = read_bias(context.corner)
+    code, _, _ = find_trim(context, bias)
     channel = context.folder / "channel_loop.spice"
     channel.write_text(loop_channel(TOP_LEVEL.read_text()))
-    deck = build_deck(context, "loop.sp", {"vrst": vrst, **trim_values(code)},
-                      control=loop_control(context.vdd, vrst, FULL_SCALE_SWING), top=channel)
+    deck = build_deck(context, "loop.sp", {"vrst": bias.vrst, **bias.values(), **trim_values(code)},
+                      control=loop_control(context.vdd, bias.vrst, FULL_SCALE_SWING), top=channel)
     text = run_ngspice(context, "loop", deck)
 
     figures, margins = {}, {}
@@ -240,7 +285,7 @@ def bench_loop(context):
 
 
 BENCHES_BY_NAME = {"frame": bench_frame, "transfer": bench_transfer, "bias": bench_bias, "noise": bench_noise,
-                   "loop": bench_loop, "model": model.bench_model}
+                   "loop": bench_loop, "model": model.bench_model, "drift": drift.bench_drift}
 
 
 

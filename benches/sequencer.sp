@@ -19,13 +19,15 @@ aseq [enable_d rst_n_d clock_d] [sample_d phi_b_d phi_a_d unity_d pre_d rst_d] n
 * The sequencer's outputs are only defined after its first reset, so a hold
 * pulse forces the reset phase until then, and the operating point is the reset
 * one. Started with the switches open, the summing node would sit near ground,
-* and the mirror's gate filter would take tens of microseconds to recover.
+* and the mirror's gate filter would take tens of microseconds to recover. The
+* pulse holds sample on too, which closes the reset level generator's loop.
 Vhold hold vss PWL(0 {vdd} 5n {vdd} 5.2n 0)
 ahold [hold] [hold_d] seq_in
 ahold_unity [unity_d hold_d] unity_held seq_or
 ahold_pre [pre_d hold_d] pre_held seq_or
 ahold_rst [rst_d hold_d] rst_held seq_or
+ahold_sample [sample_d hold_d] sample_held seq_or
 .model seq_or d_or(rise_delay=1p fall_delay=1p)
 
-aseq_out [sample_d phi_b_d phi_a_d unity_held pre_held rst_held] [sample phi_b phi_a unity pre rst] seq_out
+aseq_out [sample_held phi_b_d phi_a_d unity_held pre_held rst_held] [sample phi_b phi_a unity pre rst] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=0.2n t_fall=0.2n)

@@ -646,3 +646,43 @@ def test_noise_sources_mapping_joins_fingers_by_whole_name():
     assert groups["xstage_xm1"][0] == pytest.approx([4e-14, 3e-14])
     assert groups["xstage"][0] == pytest.approx([4e-15, 4e-15])
     assert set(groups) == {"xstage_xm1", "xstage"}
+
+
+# Reference current for a level: a generator whose level falls 25 mV per uA
+# from 1.0 V at zero current gives 0.8 V at 8 uA, which is 800 steps of 10 nA.
+def test_reference_for_level_known_line():
+    current = np.linspace(0.5e-6, 12e-6, 231)
+    level = 1.0 - 25e3 * current
+    assert measure.reference_for_level(current, level, 0.8, 10e-9) == pytest.approx(8e-6, abs=1e-12)
+
+
+def test_reference_for_level_rounds_to_step():
+    current = np.linspace(0.5e-6, 12e-6, 231)
+    level = 1.0 - 25e3 * current
+    # 0.79987 V lies at 8.0052 uA, so steps of 0.1 uA give 8.0 uA and steps of 1 uA give 8 uA
+    assert measure.reference_for_level(current, level, 0.79987, 0.1e-6) == pytest.approx(8.0e-6, abs=1e-12)
+    assert measure.reference_for_level(current, level, 0.776, 1e-6) == pytest.approx(9e-6, abs=1e-12)
+
+
+def test_reference_for_level_outside_sweep_fails():
+    current = np.linspace(0.5e-6, 12e-6, 231)
+    level = 1.0 - 25e3 * current
+    with pytest.raises(measure.MeasureError):
+        measure.reference_for_level(current, level, 0.5, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.reference_for_level(current, level, 0.999, 10e-9)
+
+
+def test_reference_for_level_rising_level_fails():
+    current = np.linspace(0.5e-6, 12e-6, 231)
+    level = 1.0 - 25e3 * current
+    level[100:110] = level[100:110][::-1]
+    with pytest.raises(measure.MeasureError):
+        measure.reference_for_level(current, level, level[104], 10e-9)
+
+
+def test_reference_for_level_garbled_input_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.reference_for_level([1e-6, 2e-6, 3e-6], [0.9, 0.8, 0.7], 0.8, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.reference_for_level([1e-6, 2e-6, 3e-6, 4e-6], [0.9, float("nan"), 0.7, 0.6], 0.8, 10e-9)

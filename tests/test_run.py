@@ -12,8 +12,18 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_read_bias_known_table():
-    assert decks.read_bias("ss_hot", CASES / "bias_table.csv") == pytest.approx(0.585)
-    assert decks.read_bias("tt", CASES / "bias_table.csv") == pytest.approx(0.706)
+    ss_hot = decks.read_bias("ss_hot", CASES / "bias_table.csv")
+    assert (ss_hot.irst, ss_hot.vrst) == (pytest.approx(2.80e-6), pytest.approx(0.585))
+    tt = decks.read_bias("tt", CASES / "bias_table.csv")
+    assert (tt.irst, tt.vrst) == (pytest.approx(2.44e-6), pytest.approx(0.706))
+    assert tt.values() == {"irst_level": "2.440000e-06"}
+
+
+def test_read_bias_negative_current_fails(tmp_path):
+    table = tmp_path / "bias.csv"
+    table.write_text("corner,irst_ua,vrst_v\ntt,-2.44,0.706\n")
+    with pytest.raises(decks.BenchError):
+        decks.read_bias("tt", table)
 
 
 def test_read_bias_unknown_corner_fails():

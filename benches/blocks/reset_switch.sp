@@ -1,35 +1,45 @@
-* reset switch testbench: settling, on-resistance, injection, leakage
+* reset switch testbench: settling from its reset level generator, on-resistance, injection, leakage
 
-.param vrst_level = {vdd < 1.7 ? 0.6 : (vdd < 1.9 ? 0.9 : 1.1)}
-.param start = {vrst_level - 0.69}
+* irst and vrst are the corner's parameters, from its row of the bias table
+.param start = {vrst - 0.69}
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* vrst line
-Vrst vrst_src 0 {vrst_level}
-Rrst vrst_src vrst 500
+* reset level generator, fed from vdd
+Irst vdd irst {irst}
+Rirst_source vdd irst 10meg
+Xlevel irst vrst phi_a phi_a_b sample sample_b vdd vss rest_level
 
-* reset drives through 100 Ohm, closed from 5 ns to 65 ns
+* Phases through 100 Ohm: sample opens at 2 ns, reset closes from 5 ns to
+* 65 ns, phi_a closes at 77 ns, as in a frame
+Vsd sd 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
+Vsb sb 0 pwl(0 0 2n 0 2.2n {vdd})
+Vad ad 0 pwl(0 0 77n 0 77.2n {vdd})
+Vab ab 0 pwl(0 {vdd} 77n {vdd} 77.2n 0)
 Vrd rd 0 pwl(0 0 5n 0 5.2n {vdd} 65n {vdd} 65.2n 0)
 Vrb rb 0 pwl(0 {vdd} 5n {vdd} 5.2n 0 65n 0 65.2n {vdd})
+Rsd sd sample 100
+Rsb sb sample_b 100
+Rad ad phi_a 100
+Rab ab phi_a_b 100
 Rrd rd rst 100
 Rrb rb rst_b 100
 
-* gate node, starting 0.69 V below vrst
+* gate node, starting 0.69 V below the level
 Xsw gate vrst rst rst_b vdd vss reset_switch
 Cgate gate 0 0.7p
 .ic v(gate)={start}
 
 * on-resistance copy, 1 mV across
-Vron ron_src 0 {vrst_level + 1m}
+Vron ron_src 0 {vrst + 1m}
 Xron ron_src vrst_r vdd vss vdd vss reset_switch
-Vron_r vrst_r 0 {vrst_level}
+Vron_r vrst_r 0 {vrst}
 
 * leakage copy, open with the gate node at -0.1 V
 Vleak leak_node 0 -0.1 ac 1
 Xleak leak_node vrst_l vss vdd vdd vss reset_switch
-Vleak_r vrst_l 0 {vrst_level}
+Vleak_r vrst_l 0 {vrst}
 
 .control
 set num_threads=1
@@ -37,15 +47,18 @@ save gate vrst vron#branch vleak#branch
 op
 let ron_kohm = 1m / abs(i(vron)) / 1000
 let leak_pa = -i(vleak) * 1e12
-print ron_kohm leak_pa
+let level_v = v(vrst)
+print ron_kohm leak_pa level_v
 
 ac lin 1 1meg 1meg
 let cin_ff = -imag(i(vleak)) / (2*pi*1meg) * 1e15
 print cin_ff
 
-* settling, stopped just before rst falls
+* Settling, stopped just before rst falls, against the level before the
+* reset, so the generator's own settling counts
 tran 0.02n 64.9n
-let err = v(vrst) - v(gate)
+meas tran level_before find v(vrst) at=4.9n
+let err = level_before - v(gate)
 meas tran err_end find err at=64.9n
 meas tran settle_at when err=0.5m fall=last
 let err_mv = abs(err_end) * 1000
