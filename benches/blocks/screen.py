@@ -33,12 +33,14 @@ STEP = 0.25e-3
 
 def header(corner, seed):
     process, passive, temp, vdd = CORNERS[corner]
+    # the kit calls its typical resistors and capacitors nom in continuous/ and typical in rescap/
+    rescap = "typical" if passive == "nom" else passive
     files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{passive}.spice",
              f"continuous/parameters_cap_{passive}.spice", "continuous/models_global.spice",
              "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
              "continuous/models_resistors.spice", "continuous/models_capacitors.spice",
              f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-             f"rescap/res_{passive}__cap_{passive}.spice", f"rescap/res_{passive}__cap_{passive}__lin.spice"]
+             f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
     lines = [f"* {corner} seed {seed}", f".param MC_MM_SWITCH={1 if seed else 0}", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     lines += [f".include {COMBINED}/{name}" for name in files]
