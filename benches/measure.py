@@ -415,6 +415,18 @@ def input_weight(frequency, window, ratio, conductance_over_cf, live=1.0, charge
     return np.abs(input_transfer(frequency, window, ratio, conductance_over_cf, live, charge)) ** 2
 
 
+def ota_input_weight(frequency, window, ratio, conductance_over_cf, live=1.0, charge=1.0):
+    """Weight of a voltage on sum, applied to its spectrum at ota_out.
+
+    Such a voltage reaches ota_out as 1 + a + g / (j w Cf), so its held
+    weight (input_weight) is divided by that gain squared.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2 * np.pi * np.where(frequency > 0, frequency, 1.0)
+    noise_gain = 1 + ratio + conductance_over_cf / (1j * omega)
+    return input_weight(frequency, window, ratio, conductance_over_cf, live, charge) / np.abs(noise_gain) ** 2
+
+
 def input_transfer(frequency, window, ratio, conductance_over_cf, live=1.0, charge=1.0):
     """Complex transfer of a voltage on sum to the held value (see input_weight).
 
@@ -457,23 +469,47 @@ def input_coefficients(frequency, ratio_to_sum, low, high):
 
     In the second integration ota_out = s (1 + a + g / (j w Cf)) for any
     voltage s on sum that is not a current into it, so the real part gives a
-    and the imaginary part g / Cf. Both must hold within 10 percent (or 0.01
-    and 1e3 /s) over the band from low to high.
+    and the imaginary part g / Cf. Returns their medians over the band from
+    low to high, and their values at every point of the band for
+    coefficient_effect.
     """
     frequency = np.asarray(frequency, dtype=float)
     ratio_to_sum = np.asarray(ratio_to_sum, dtype=complex)
+    if frequency.shape != ratio_to_sum.shape or not np.all(np.isfinite(ratio_to_sum)):
+        raise MeasureError("frequency and the ratio of ota_out to sum must be equal, finite vectors")
     band = (frequency >= low) & (frequency <= high)
     if band.sum() < 3:
         raise MeasureError(f"fewer than three points between {low:.3g} and {high:.3g} Hz")
     ratio = ratio_to_sum[band].real - 1.0
     conductance = -2 * np.pi * frequency[band] * ratio_to_sum[band].imag
     a, g = float(np.median(ratio)), float(np.median(conductance))
-    if np.ptp(ratio) > max(0.1 * abs(a), 0.01) or np.ptp(conductance) > max(0.1 * abs(g), 1e3):
-        raise MeasureError(f"a ({np.ptp(ratio):.3g} spread) or g/Cf ({np.ptp(conductance):.3g} /s spread) "
-                           "is not flat over the band")
     if a < 0:
         raise MeasureError(f"C_sum / Cf is negative ({a:.3g})")
-    return a, g
+    return a, g, ratio, conductance
+
+
+def coefficient_effect(variance, ratios, conductances, limit=0.1):
+    """Largest relative change of a held variance as a and g / Cf move over their band.
+
+    variance(a, g) is the held variance with a = C_sum / Cf and g / Cf. It is
+    taken with each coefficient at its least and its largest value in the
+    band and compared with the medians. A fit whose spread moves the variance
+    by more than limit is not flat enough to weight with.
+    """
+    ratios = np.asarray(ratios, dtype=float)
+    conductances = np.asarray(conductances, dtype=float)
+    if ratios.size == 0 or conductances.size == 0 or not (np.all(np.isfinite(ratios))
+                                                          and np.all(np.isfinite(conductances))):
+        raise MeasureError("a and g / Cf need finite values over the band")
+    base = variance(float(np.median(ratios)), float(np.median(conductances)))
+    if not base > 0:
+        raise MeasureError(f"the held variance at the median coefficients is {base:.4g}")
+    effect = max(abs(variance(a, g) / base - 1) for a in (ratios.min(), ratios.max())
+                 for g in (conductances.min(), conductances.max()))
+    if not effect <= limit:
+        raise MeasureError(f"a ({np.ptp(ratios):.3g} spread) and g/Cf ({np.ptp(conductances):.3g} /s spread) move "
+                           f"the held variance by {100 * effect:.3g} % over the band, more than {100 * limit:.3g} %")
+    return float(effect)
 
 
 def integrate_log(frequency, density):

@@ -26,6 +26,12 @@ COEFFICIENT_BAND = (1e5, 1e6)
 # poles, which bend a below about 300 kHz, and still well below the loop's
 # bandwidth.
 INPUT_BAND = (3e5, 3e6)
+# The spread of a and g/Cf over INPUT_BAND may move the held variance by at
+# most this part.
+COEFFICIENT_EFFECT_LIMIT = 0.1
+# A burst of frames lasts about 600 us, so noise below 1 kHz is an offset of
+# the burst. The noise deck's sweeps must reach down to here.
+BAND_LOW = 1e3
 
 
 def stage_m1_fingers(netlist):
@@ -188,7 +194,8 @@ def bench_noise(context, code=None, photon_frame=None, started=None):
     frequency = drive[:, 0]
     on_sum, on_ota, on_out, across_cf = complex_columns(drive, 4)
     charge = across_cf / (on_sum - on_ota)
-    ratio, conductance_over_cf = measure.input_coefficients(frequency, on_ota / on_sum, *INPUT_BAND)
+    ratio, conductance_over_cf, ratios, conductances = measure.input_coefficients(frequency, on_ota / on_sum,
+                                                                                  *INPUT_BAND)
     follower = on_out / on_ota
     follower_gain = band_median(frequency, np.abs(follower), "the follower gain")
     feedback = measure.read_table(context.folder / "noise_feedback.txt", 8)
@@ -198,8 +205,8 @@ def bench_noise(context, code=None, photon_frame=None, started=None):
     cf = band_median(frequency, 1 / (2 * np.pi * frequency * np.abs(current_to_ota)), "Cf")
 
     integrator = measure.read_raw_ascii(context.folder / "noise_ota.raw")
-    sampled = measure.read_raw_ascii(context.folder / "noise_out.raw")
-    for vectors in (integrator, sampled):
+    direct = measure.read_raw_ascii(context.folder / "noise_direct.raw")
+    for vectors in (integrator, direct):
         if len(vectors["frequency"]) != len(frequency) or not np.allclose(vectors["frequency"], frequency, rtol=1e-2):
             raise BenchError("the noise and AC sweeps are not on the same frequencies")
 
@@ -214,58 +221,77 @@ def bench_noise(context, code=None, photon_frame=None, started=None):
     follower, charge = regrid(follower), regrid(charge)
     current_to_sum, current_to_ota = regrid(current_to_sum), regrid(current_to_ota)
     frequency = grid
+    if frequency[0] > BAND_LOW * 1.001:
+        raise BenchError(f"the noise runs start at {frequency[0]:.4g} Hz, above {BAND_LOW:.4g} Hz")
     split = noise_split(context)
     at_ota = measure.noise_sources(integrator, split=split)
-    at_out = measure.noise_sources(sampled, split=split)
-    if set(at_ota) != set(at_out):
-        raise BenchError("the two noise runs found different source groups")
+    at_out = measure.noise_sources(direct, split=split)
+    if not set(at_out) <= set(at_ota):
+        raise BenchError("the noise run at out found a source group that ota_out does not have")
 
-    # A voltage on sum reaches ota_out as 1 + a + g / (j w Cf). The measured
-    # ratio is used only in its band, because above the loop's bandwidth the
-    # drive and the OTA's own sources reach sum by different paths.
-    noise_gain = 1 + ratio + conductance_over_cf / (2j * np.pi * frequency)
-
-    # Each group at out is its integrator part under its weight, then what it
-    # adds after ota_out. Groups that enter neither at sum nor in series with Cf
-    # (drivers, follower, bench) are weighted as integrator output noise.
+    # The measured ratio of ota_out to sum is used only in its band, because
+    # above the loop's bandwidth the drive and the OTA's own sources reach sum
+    # by different paths.
     live = follower / follower_gain
-    if np.max(np.abs(charge[frequency <= COEFFICIENT_BAND[1]] - 1)) > 0.02:
-        raise BenchError("the voltage across Cf does not follow sum less ota_out in band")
-    weights = {
-        "current": measure.sum_current_weight(frequency, WINDOW, ratio, conductance_over_cf, cf,
-                                              current_to_sum, current_to_ota, live, charge),
-        "input": (measure.input_weight(frequency, WINDOW, ratio, conductance_over_cf, live, charge)
-                  / np.abs(noise_gain) ** 2),
-        "sampled": np.abs(live) ** 2,
-        "other": measure.current_weight(frequency, WINDOW),
-    }
-    variance, flicker, after_total = {}, 0.0, 0.0
-    for group, (density, flicker_density) in at_ota.items():
-        kind = ("input" if group in INPUT_GROUPS else "sampled" if group in SAMPLED_GROUPS
-                else "current" if group in CURRENT_GROUPS else "other")
-        held = measure.weighted_variance(frequency, density, weights[kind]) * follower_gain**2
-        flicker += measure.weighted_variance(frequency, flicker_density, weights[kind]) * follower_gain**2
-        # A group that reaches out both through ota_out and after it (the
-        # reference chain) can cancel in part, so a small negative remainder is
-        # taken as zero, which overstates its noise.
-        through = measure.integrate_log(frequency, np.abs(follower) ** 2 * density)
-        after = measure.integrate_log(frequency, at_out[group][0]) - through
-        if after < -0.02 * through:
-            raise BenchError(f"{group} gives less noise at out than through the follower")
-        after = max(after, 0.0)
-        after_total += after
-        variance[group] = held + after
+    # The switches in series with Cf filter the charge from about Cf R_on up,
+    # and the weights take that from the measured transfer, so only the
+    # frequencies below the band, where it must be 1, check the probes.
+    if np.max(np.abs(charge[frequency <= COEFFICIENT_BAND[0]] - 1)) > 0.02:
+        raise BenchError(f"the voltage across Cf does not follow sum less ota_out below {COEFFICIENT_BAND[0]:.0e} Hz")
+
+    def held_parts(ratio, conductance_over_cf):
+        """Each group's held density and its flicker part, for the given a and g/Cf.
+
+        The part through ota_out is weighted by how the group enters the
+        integrator. Groups that enter neither at sum nor in series with Cf
+        (drivers, follower, bench) are weighted as integrator output noise.
+        The part that a group adds after ota_out is held as it is, and both
+        parts come from the same devices with a phase that the noise run does
+        not give, so they are added as amplitudes, which can overstate the sum.
+        """
+        weights = {
+            "current": measure.sum_current_weight(frequency, WINDOW, ratio, conductance_over_cf, cf,
+                                                  current_to_sum, current_to_ota, live, charge),
+            "input": measure.ota_input_weight(frequency, WINDOW, ratio, conductance_over_cf, live, charge),
+            "sampled": np.abs(live) ** 2,
+            "other": measure.current_weight(frequency, WINDOW),
+        }
+        parts = {}
+        for group, (density, flicker_density) in at_ota.items():
+            kind = ("input" if group in INPUT_GROUPS else "sampled" if group in SAMPLED_GROUPS
+                    else "current" if group in CURRENT_GROUPS else "other")
+            through = density * weights[kind] * follower_gain**2
+            after, after_flicker = at_out.get(group, (0.0, 0.0))
+            held = (np.sqrt(through) + np.sqrt(after)) ** 2
+            parts[group] = (held, held * (flicker_density * weights[kind] * follower_gain**2 + after_flicker)
+                            / np.maximum(through + after, 1e-300))
+        return parts
+
+    def held_total(ratio, conductance_over_cf):
+        return sum(measure.weighted_variance(frequency, held, 1.0)
+                   for held, _ in held_parts(ratio, conductance_over_cf).values())
+
+    parts = held_parts(ratio, conductance_over_cf)
+    variance = {group: measure.weighted_variance(frequency, held, 1.0) for group, (held, _) in parts.items()}
+    flicker = sum(measure.weighted_variance(frequency, part, 1.0) for _, part in parts.values())
+    after_total = sum(measure.integrate_log(frequency, after) for after, _ in at_out.values())
     kelvin = corner_temperature(context) + 273.15
     variance["precharge_ktc"] = BOLTZMANN * kelvin / cf * follower_gain**2
     variance["frozen_reset_ktc"] = frozen**2 * BOLTZMANN * kelvin / gate_capacitance
 
     total = sum(variance.values())
+
+    # the fit's flatness, judged by what its spread does to the total
+    fixed = total - held_total(ratio, conductance_over_cf)
+    effect = measure.coefficient_effect(lambda a, g: fixed + held_total(a, g), ratios, conductances,
+                                        COEFFICIENT_EFFECT_LIMIT)
     figures = {
         "enc_e": measure.enc_electrons(total, charge_gain),
         "charge_gain_uv_per_e": charge_gain * 1e6,
         "ac_charge_gain_uv_per_e": plateau * WINDOW * measure.ELECTRON * follower_gain * 1e6,
         "sum_over_cf": ratio,
         "sum_conductance_us": conductance_over_cf * cf * 1e6,
+        "coefficient_effect_pct": 100 * effect,
         "cf_pf": cf * 1e12,
         "gate_capacitance_pf": gate_capacitance * 1e12,
         "frozen_reset_weight": abs(frozen),
@@ -273,6 +299,8 @@ def bench_noise(context, code=None, photon_frame=None, started=None):
         "flicker_share_pct": 100 * flicker / total,
         "after_ota_out_e": measure.enc_electrons(after_total, charge_gain),
         "empty_out_v": empty,
+        "noise_band_low_hz": float(frequency[0]),
+        "noise_band_high_hz": float(frequency[-1]),
     }
     for group, value in sorted(variance.items()):
         figures[f"{group}_e"] = measure.enc_electrons(value, charge_gain)

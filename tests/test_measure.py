@@ -379,19 +379,131 @@ def test_sum_current_weight_with_ideal_ota():
     assert np.allclose(weight, measure.current_weight(frequency, WINDOW), rtol=1e-9, atol=1e-12)
 
 
+def test_ota_input_weight_white_voltage_on_sum():
+    """White s on sum, seen at ota_out through 1 + a + g / (j w Cf), held as (1+a) s(3T) - a s(2T) - a s(T) + a s(0)
+    plus (g/Cf) times the integral over the second window less the first.
+
+    One-sided density S up to B: S B ((1+a)^2 + 3 a^2) from the samples, (g/Cf)^2 S T from the integrals, and
+    (g/Cf) S/2 from each sample against the window it bounds, (1+a) - a + a - a = 1 of them net.
+    """
+    density, band, ratio = 1e-16, 1e8, 0.25
+    conductance_over_cf = 2 / WINDOW
+    frequency = np.linspace(0, band, 200001)
+    omega = 2 * np.pi * np.where(frequency > 0, frequency, 1.0)
+    at_ota = density * np.abs(1 + ratio + conductance_over_cf / (1j * omega)) ** 2
+    weight = measure.ota_input_weight(frequency, WINDOW, ratio, conductance_over_cf)
+    variance = measure.weighted_variance(frequency, at_ota, weight)
+    expected = density * (band * ((1 + ratio) ** 2 + 3 * ratio**2) + conductance_over_cf**2 * WINDOW
+                          + conductance_over_cf / 2)
+    assert variance == pytest.approx(expected, rel=0.03)
+
+
 def test_input_coefficients_known_network():
     frequency = np.logspace(4, 7, 61)
     ratio_to_sum = 1 + 0.13 + 4e6 / (2j * np.pi * frequency)
-    ratio, conductance_over_cf = measure.input_coefficients(frequency, ratio_to_sum, 1e5, 1e6)
+    ratio, conductance_over_cf, ratios, conductances = measure.input_coefficients(frequency, ratio_to_sum, 1e5, 1e6)
     assert ratio == pytest.approx(0.13, rel=1e-6)
     assert conductance_over_cf == pytest.approx(4e6, rel=1e-6)
+    assert len(ratios) == len(conductances) == 21
 
 
-def test_input_coefficients_not_flat_fails():
+# A channel with Cf four times larger (14 pF against 3.5 pF) and a resistance R
+# in series with Cf. With C_sum and g at sum, ota_out / sum is
+# 1 + (g + j w C_sum) (1 / (j w Cf) + R), so a = C_sum / Cf + g R at every
+# frequency, while the fitted g / Cf is g / Cf - w^2 R C_sum and falls by about
+# a quarter over the band.
+FOUR_CF, SUM_CAPACITANCE, SUM_CONDUCTANCE, SERIES = 14e-12, 1.23e-12, 8.95e-6, 400.0
+# 20 points a decade: the band from 3e5 to 3e6 Hz holds 10^5.5 to 10^6.45, and
+# its median lies between 10^5.95 and 10^6
+COEFFICIENT_GRID = np.logspace(3, 9, 121)
+
+
+def four_cf_network(series):
+    omega = 2j * np.pi * COEFFICIENT_GRID
+    return 1 + (SUM_CONDUCTANCE + omega * SUM_CAPACITANCE) * (1 / (omega * FOUR_CF) + series)
+
+
+def fitted_conductance(frequency, series):
+    return SUM_CONDUCTANCE / FOUR_CF - (2 * np.pi) ** 2 * frequency**2 * series * SUM_CAPACITANCE
+
+
+def test_input_coefficients_four_times_cf():
+    ratio, conductance_over_cf, ratios, conductances = measure.input_coefficients(
+        COEFFICIENT_GRID, four_cf_network(SERIES), 3e5, 3e6)
+    assert ratio == pytest.approx(SUM_CAPACITANCE / FOUR_CF + SUM_CONDUCTANCE * SERIES, rel=1e-6)
+    assert np.ptp(ratios) < 1e-9
+    median = (fitted_conductance(10**5.95, SERIES) + fitted_conductance(10**6, SERIES)) / 2
+    assert conductance_over_cf == pytest.approx(median, rel=1e-6)
+    assert conductances.min() == pytest.approx(fitted_conductance(10**6.45, SERIES), rel=1e-6)
+    # more than the tenth of g / Cf that a flatness bound on the coefficients themselves would allow
+    assert np.ptp(conductances) > 0.2 * conductance_over_cf
+
+
+def two_band_variance(ratio_median, conductance_median, flicker_share):
+    """Held variance against a and g/Cf, of white noise on sum from 100 MHz to 1 GHz and 1/f noise on sum
+    from 1 to 5 kHz, both seen at ota_out through the median coefficients.
+
+    The white part holds S B ((1+a)^2 + 3 a^2) whatever g is. In the flicker band g/(w Cf) is above 15, so
+    the flicker part goes as (g_median / g)^2. flicker_share is the flicker part's share at the medians.
+    """
+    white = np.linspace(1e8, 1e9, 90001)
+    flicker = np.logspace(3, np.log10(5e3), 2001)
+    density = 1e-16
+    white_variance = density * 9e8 * ((1 + ratio_median) ** 2 + 3 * ratio_median**2)
+    coefficient = flicker_share / (1 - flicker_share) * white_variance / math.log(5)
+
+    def at_ota(frequency):
+        return np.abs(1 + ratio_median + conductance_median / (2j * np.pi * frequency)) ** 2
+
+    def variance(ratio, conductance_over_cf):
+        return (measure.weighted_variance(white, density * at_ota(white),
+                                          measure.ota_input_weight(white, WINDOW, ratio, conductance_over_cf))
+                + measure.weighted_variance(flicker, coefficient / flicker * at_ota(flicker),
+                                            measure.ota_input_weight(flicker, WINDOW, ratio, conductance_over_cf)))
+    return variance
+
+
+@pytest.mark.parametrize("series", [SERIES, -SERIES])
+def test_coefficient_effect_four_times_cf_gets_a_figure(series):
+    """With 5 % of the variance in 1/f noise on sum, the effect is 0.05 times the larger of
+    (g_median / g_least)^2 - 1 and 1 - (g_median / g_largest)^2; about 3.2 % when g falls with frequency and
+    1.6 % when it rises."""
+    ratio, conductance_over_cf, ratios, conductances = measure.input_coefficients(
+        COEFFICIENT_GRID, four_cf_network(series), 3e5, 3e6)
+    effect = measure.coefficient_effect(two_band_variance(ratio, conductance_over_cf, 0.05), ratios, conductances)
+    median = (fitted_conductance(10**5.95, series) + fitted_conductance(10**6, series)) / 2
+    ends = fitted_conductance(np.array([10**5.5, 10**6.45]), series)
+    expected = 0.05 * max(abs((median / ends) ** 2 - 1))
+    assert effect == pytest.approx(expected, rel=0.05)
+    assert effect == pytest.approx(0.032 if series > 0 else 0.016, abs=0.002)
+
+
+def test_coefficient_effect_four_times_cf_with_flicker_on_sum_fails():
+    """The same spread with half the variance in 1/f noise on sum moves it by about 32 %."""
+    ratio, conductance_over_cf, ratios, conductances = measure.input_coefficients(
+        COEFFICIENT_GRID, four_cf_network(SERIES), 3e5, 3e6)
+    with pytest.raises(measure.MeasureError):
+        measure.coefficient_effect(two_band_variance(ratio, conductance_over_cf, 0.5), ratios, conductances)
+
+
+def test_coefficient_effect_not_flat_fails():
+    """a rising tenfold over the band moves the white part, (1+a)^2 + 3 a^2, far more than 10 %."""
     frequency = np.logspace(4, 7, 61)
     ratio_to_sum = 1 + 0.13 * frequency / 1e5 + 4e6 / (2j * np.pi * frequency)
+    ratio, conductance_over_cf, ratios, conductances = measure.input_coefficients(frequency, ratio_to_sum, 1e5, 1e6)
     with pytest.raises(measure.MeasureError):
-        measure.input_coefficients(frequency, ratio_to_sum, 1e5, 1e6)
+        measure.coefficient_effect(two_band_variance(ratio, conductance_over_cf, 0.05), ratios, conductances)
+
+
+@pytest.mark.parametrize("ratios, conductances", [([], [1e6]), ([0.1, float("nan")], [1e6, 1e6])])
+def test_coefficient_effect_garbled_coefficients_fail(ratios, conductances):
+    with pytest.raises(measure.MeasureError):
+        measure.coefficient_effect(lambda a, g: 1.0, ratios, conductances)
+
+
+def test_coefficient_effect_without_variance_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.coefficient_effect(lambda a, g: 0.0, [0.1, 0.2], [1e6, 1.1e6])
 
 
 def test_input_coefficients_short_band_fails():

@@ -49,7 +49,8 @@ def estimate(folder, density):
     drive = measure.read_table(folder / "noise_input.txt", 16)
     frequency = drive[:, 0]
     on_sum, on_ota, on_out, across_cf = noise_estimate.complex_columns(drive, 4)
-    ratio, conductance_over_cf = measure.input_coefficients(frequency, on_ota / on_sum, *noise_estimate.COEFFICIENT_BAND)
+    ratio, conductance_over_cf, _, _ = measure.input_coefficients(frequency, on_ota / on_sum,
+                                                                  *noise_estimate.COEFFICIENT_BAND)
     follower = on_out / on_ota
     follower_gain = noise_estimate.band_median(frequency, np.abs(follower), "the follower gain")
     feedback = measure.read_table(folder / "noise_feedback.txt", 8)
