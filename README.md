@@ -39,6 +39,16 @@ signoff/maincompress.toml BENCH --corner CORNER` runs one bench at one
 corner. Open items are listed in signoff/pending with their reasons. The
 noise figure is a .noise estimate weighted by the filter's weighting
 function, plus the reset's kTC frozen on the gate from two short transients.
+The noise bench holds the phases of the second integration and adds
+elements of its own, which make no noise and are open in band. A 1 MH
+inductor from ota_out to sum, in series with a DC source, gives the
+integrator its operating point (ota_out 50 mV below sum), and a 1 MH
+inductor from the vrst source gives the gate its DC level. At 1 kHz they
+carry under 1 % of the current in Cf and 4 % of that in the gate node.
+A capacitor on ota_out is 0 F in every run but the last .noise run, where
+1 F shorts ota_out to find what each source adds after it (the follower
+and its bias). Every sweep runs from 1 kHz to 20 GHz, because a burst of
+frames lasts about 600 us and anything slower is an offset of the burst.
 In the Source column, "extracted" means the channel on the three extracted
 blocks, "model" the channel model with its parameters from block runs of the
 extracted channel at the same corner (see Channel model), "logic" the
