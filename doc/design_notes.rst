@@ -450,6 +450,80 @@ share is R1's head resistance (about a third of R1), which a wider resistor
 would reduce.
 
 
+Reset level
+-----------
+
+The gate's reset level is made in the pixel by design/rest_level.spice. A
+copy of R1 ten times over and a 34 by 1 um PMOS in its own well carry a
+reference current of 1.84 to 2.71 uA (a tenth to a fifteenth of branch 1's),
+so the level follows vdd, temperature and M1's process. A loop integrates the
+replica's current less the reference on a 6 pF node (hold), and an lvt NMOS
+follower from vdd drives the level from hold. The replica senses the level
+only while phi_a or sample is on, so the loop is held through the reset. The
+bias table gives the reference current of each corner, in 10 nA steps, for
+the level that the rest-point rule finds (`make bias`).
+
+**A loop that sensed its own output rang and overshot after every reset.**
+The first cut sensed the level continuously. When the reset switch connected
+a full-scale gate, the level fell by about 0.6 V, hold slewed to the rail,
+and the level overshot by 0.25 to 0.45 V before it came back through the
+reference current alone. The follower's pole with the gate on the level
+(its gm over 0.7 pF) also sat under the loop's crossover, so the level rang
+for 60 ns after the reset opened (scratch decks of the generator, reset
+switch and 0.63 pF gate at the four corners). The replica now senses the
+level through small switches that are open through the reset, so the gate's
+charge never reaches the loop, and the follower settles the gate onto the
+held level with all the current it needs.
+
+**Sensing switches on rst captured part of the gate's dip.** With the sense
+switches opened by rst, the reset switch began to conduct before the sense
+switches had opened, and hold ended 40 to 55 mV high after a full-scale
+frame. They are now closed by phi_a and sample, which open 6 ns before the
+reset closes and stay open until 12 ns after it opens. The gate then ends
+the reset within 0.02 to 0.07 mV of the level that the generator held before
+it (`signoff sim signoff/reset_switch.toml reset_switch` at the four
+corners, the switch extracted, the generator from its schematic).
+
+**The loop capacitor was a drain junction.** The first hold capacitor was
+written with hold on the device's first port, which is its drain in the
+kit's d g s b order, so it gave about 4 fF instead of 0.5 pF. The loop then
+had no dominant pole. The capacitors now have their gate on the node.
+
+**One of M1's fingers as the replica gave 5.7 mV of level per sigma.** A
+6 by 0.35 um PMOS, an exact copy of one finger of M1, has a threshold sigma
+of 5.7 mV over 16 seeds at ss_hot, against 1.4 mV for 14 by 1 um and 1.5 mV
+for M1 itself. The gm plateau falls about 0.6 percent per mV on either side
+of the rest point, so that alone would have given about 3 percent of gain
+spread. The replica is 34 by 1 um, and its longer channel moves the level by
+tens of mV, which the reference current of each corner takes up.
+
+**The reference current's source resistance moved the level by 3.5 mV.**
+The channel's fixture feeds every reference current through 10 MOhm from
+vdd, and the first bias bench fed the generator from an ideal source. The
+extra 0.12 uA put the level 3.5 mV below the table's at tt. The bias bench
+now feeds it the same way.
+
+**An operating point with the loop held has no solution.** With phi_a and
+sample both off, hold is a floating node, and ngspice's operating point is
+then not defined. The trim search, the gate sweep of the model bench, the
+noise decks and the loop bench's reset and flat-top configurations hold
+sample on, which closes only the follower's sample switch besides, and the
+sequencer bench's hold pulse holds sample on with the reset until the first
+frame.
+
+**The level adds noise to the gate that the reset freezes.** With a stiff
+source the gate froze its kTC, 87 uV at ss_hot, which came to 53 e. The
+generator's loop and follower add their own, and the gate's noise in reset is
+133 uV over 1 kHz to 10 GHz, 81 e through the frozen-reset weight of 0.55
+(`signoff sim signoff/maincompress.toml noise --corner ss_hot`, extracted
+core). ENC is 286 e. The loop's own drift while it is held, 66 ns from the
+sample opening to the reset opening, is not in the estimate. By hand it is
+about 30 uV (the replica's and sink's current noise, about 1e-24 A^2/Hz,
+integrated on 6 pF for 66 ns), which through the same weight is about 18 e
+in quadrature and would raise ENC by under 1 e. A larger loop
+capacitor lowers the loop's share, at about 130 um^2 per pF.
+
+
 Integrator and filter
 ---------------------
 
