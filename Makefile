@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/maincompress.toml
 CROSSING_BENCHES := stage frame loop reset_switch mirror ota_settle follower logic
 
-.PHONY: all setup build bias check-bias layout pictures test channel logic signoff crossings flow datasheet linearity clean
+.PHONY: all setup build bias check-bias layout pictures test channel logic signoff drift crossings flow datasheet linearity clean
 
 all: build
 
@@ -65,10 +65,10 @@ linearity: setup
 logic:
 	python3 benches/logic/run.py
 
-# each drawn block alone beside the channel; every configuration runs even when one fails
-# The block runs are short and mostly single-threaded, so they go in the background
-# while the channel's benches take the cores, and their reports are printed after.
-BLOCK_CONFIGS := $(LAYOUTS:%=signoff/%.toml)
+# each drawn block alone, and the drift points, beside the channel; every configuration runs even when one fails
+# The block and drift runs are short, so they go in the background while the
+# channel's benches take the cores, and their reports are printed after.
+BLOCK_CONFIGS := $(LAYOUTS:%=signoff/%.toml) signoff/drift.toml
 
 signoff: build
 	mkdir -p build/signoff
@@ -94,6 +94,12 @@ datasheet: setup
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (build/flow)
 flow:
 	flow/run
+
+# every drift point of the table, outside CI (build/drift)
+drift: build
+	mkdir -p build/drift
+	signoff sim benches/drift_all.toml drift -j 4 --out build/drift/runs > build/drift/summary.txt 2>&1; \
+		status=$$?; cat build/drift/summary.txt; exit $$status
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: build
