@@ -635,12 +635,12 @@ def value_change(time, signal, reference, instant):
     return float(np.interp(instant, time, signal) - np.interp(reference, time, signal))
 
 
-def span_starting(spans, start, stop):
-    """The one span that begins inside [start, stop]."""
+def span_ending(spans, start, stop):
+    """The one span that ends inside [start, stop]."""
     spans = np.asarray(spans, dtype=float)
-    inside = [span for span in spans if start <= span[0] <= stop]
+    inside = [span for span in spans if start <= span[1] <= stop]
     if len(inside) != 1:
-        raise MeasureError(f"{len(inside)} spans begin between {start:.4g} s and {stop:.4g} s, expected one")
+        raise MeasureError(f"{len(inside)} spans end between {start:.4g} s and {stop:.4g} s, expected one")
     return inside[0]
 
 

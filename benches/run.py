@@ -41,9 +41,14 @@ def switch_drives(path):
 def switch_timing(time, drives, tfirst, frames):
     """Least gap of every pair that must not overlap, and the integration windows (ns).
 
-    Each window is read in frames 1 to frames - 1: phi_a's on-time, and phi_b
-    closing to sample opening.
+    Integration starts when unity opens, because the current that flows in the
+    gap charges sum and reaches Cf once the phase switch closes. Window 1 runs
+    from unity opening to phi_a opening, window 2 from unity opening to sample
+    opening, each read in frames 1 to frames - 1.
     """
+    missing = [name for name, _ in SWITCH_DEVICES if name not in drives]
+    if missing:
+        raise BenchError("no drive for " + ", ".join(missing))
     figures = {}
     for first, second in NON_OVERLAPPING:
         figures[f"gap_{first}_{second}_ns"] = measure.least_gap(time, drives[first], drives[second]) * 1e9
@@ -56,16 +61,20 @@ def switch_timing(time, drives, tfirst, frames):
         raise BenchError("no handover between unity and phi_a or phi_b within a clock cycle")
     figures["gap_unity_max_ns"] = float(near.max()) * 1e9
 
-    spans = {name: measure.on_spans(time, drives[name]) for name in ("phi_a", "phi_b", "sample")}
+    # openings at the start of cycles 0, 8, 16 and 24
+    spans = {name: measure.on_spans(time, drives[name]) for name in ("unity", "phi_a", "sample")}
+
+    def opening(name, frame_start, cycle):
+        edge = frame_start + cycle * CLOCK
+        return measure.span_ending(spans[name], edge - CLOCK, edge + CLOCK)[1]
+
     windows_a, windows_b, sample_opens = [], [], []
     for frame in range(1, frames):
         start = tfirst + frame * FRAME_CYCLES * CLOCK
-        phi_a = measure.span_starting(spans["phi_a"], start - CLOCK, start + CLOCK)
-        phi_b = measure.span_starting(spans["phi_b"], start + 15 * CLOCK, start + 17 * CLOCK)
-        sample = measure.span_starting(spans["sample"], start + 15 * CLOCK, start + 17 * CLOCK)
-        windows_a.append(phi_a[1] - phi_a[0])
-        windows_b.append(sample[1] - phi_b[0])
-        sample_opens.append(sample[1])
+        sample_open = opening("sample", start, 24)
+        windows_a.append(opening("phi_a", start, 8) - opening("unity", start, 0))
+        windows_b.append(sample_open - opening("unity", start, 16))
+        sample_opens.append(sample_open)
     figures["window_a_ns"] = windows_a[0] * 1e9
     figures["window_b_ns"] = windows_b[0] * 1e9
     figures["window_mismatch_ns"] = float(np.max(np.abs(np.subtract(windows_a, windows_b)))) * 1e9

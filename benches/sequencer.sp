@@ -27,5 +27,22 @@ ahold_pre [pre_d hold_d] pre_held seq_or
 ahold_rst [rst_d hold_d] rst_held seq_or
 .model seq_or d_or(rise_delay=1p fall_delay=1p)
 
-aseq_out [sample_d phi_b_d phi_a_d unity_held pre_held rst_held] [sample phi_b phi_a unity pre rst] seq_out
+* Phase lines
+* One buffer a line, so the skew bench can delay any line against the
+* others. Lines that pass no hold gate wait 1 ps longer, to match.
+.param delay_sample=0 delay_phi_b=0 delay_phi_a=0 delay_unity=0 delay_pre=0 delay_rst=0
+asample_line sample_d sample_late line_sample
+aphi_b_line phi_b_d phi_b_late line_phi_b
+aphi_a_line phi_a_d phi_a_late line_phi_a
+aunity_line unity_held unity_late line_unity
+apre_line pre_held pre_late line_pre
+arst_line rst_held rst_late line_rst
+.model line_sample d_buffer(rise_delay={2e-12+delay_sample} fall_delay={2e-12+delay_sample} input_load=1f)
+.model line_phi_b d_buffer(rise_delay={2e-12+delay_phi_b} fall_delay={2e-12+delay_phi_b} input_load=1f)
+.model line_phi_a d_buffer(rise_delay={2e-12+delay_phi_a} fall_delay={2e-12+delay_phi_a} input_load=1f)
+.model line_unity d_buffer(rise_delay={1e-12+delay_unity} fall_delay={1e-12+delay_unity} input_load=1f)
+.model line_pre d_buffer(rise_delay={1e-12+delay_pre} fall_delay={1e-12+delay_pre} input_load=1f)
+.model line_rst d_buffer(rise_delay={1e-12+delay_rst} fall_delay={1e-12+delay_rst} input_load=1f)
+
+aseq_out [sample_late phi_b_late phi_a_late unity_late pre_late rst_late] [sample phi_b phi_a unity pre rst] seq_out
 .model seq_out dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} input_load=1f t_rise=0.2n t_fall=0.2n)

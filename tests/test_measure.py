@@ -524,15 +524,15 @@ def test_switch_drive_unequal_devices_fail():
         measure.switch_drive([np.zeros(3), np.zeros(4)])
 
 
-def test_span_starting_picks_the_one_span():
+def test_span_ending_picks_the_one_span():
     spans = [[1.0, 2.0], [5.0, 6.5], [9.0, 9.5]]
-    assert list(measure.span_starting(spans, 4.0, 6.0)) == [5.0, 6.5]
+    assert list(measure.span_ending(spans, 6.0, 8.0)) == [5.0, 6.5]
 
 
-@pytest.mark.parametrize("window", [(2.5, 4.5), (0.0, 6.0)])
-def test_span_starting_none_or_two_fail(window):
+@pytest.mark.parametrize("window", [(3.0, 6.0), (0.0, 7.0)])
+def test_span_ending_none_or_two_fail(window):
     with pytest.raises(measure.MeasureError):
-        measure.span_starting([[1.0, 2.0], [5.0, 6.5]], *window)
+        measure.span_ending([[1.0, 2.0], [5.0, 6.5]], *window)
 
 
 def test_value_change_known_answer():

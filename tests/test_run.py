@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -94,6 +95,83 @@ def test_switch_drives_group_columns_by_switch(tmp_path):
     assert drives["sample"][0] == pytest.approx(0.2)
     assert drives["unity"][0] == pytest.approx(-0.5)
     assert drives["phi_b"][0] == pytest.approx(-0.5)
+
+
+# five synthetic frames of switch drives, in ns
+TFIRST_NS = 93.1
+FRAME_NS = 222.0
+DRIVE_GRID = np.arange(0, 1210, 0.01) * 1e-9
+
+
+def drive(spans, swing=0.6):
+    """Overdrive positive exactly inside each (on, off) span in ns, with 0.1 ns ramps."""
+    points_t, points_v = [0.0], [-swing]
+    for on, off in spans:
+        points_t += [(on - 0.05) * 1e-9, (on + 0.05) * 1e-9, (off - 0.05) * 1e-9, (off + 0.05) * 1e-9]
+        points_v += [-swing, swing, swing, -swing]
+    points_t.append(DRIVE_GRID[-1])
+    points_v.append(-swing)
+    return np.interp(DRIVE_GRID, points_t, points_v)
+
+
+def frame_drives(phi_a_open, sample_open, unity_open=(0.2, 0.2), skip_unity_opening=None):
+    """Drives of five frames. phi_a and sample open this far (ns) after the
+    ends of cycles 7 and 23, one entry a frame; unity opens unity_open after
+    the ends of cycles 36 and 15. Closings come 0.3 ns after the partner opens."""
+    spans = {name: [] for name in ("unity", "phi_a", "phi_b", "pre", "rst", "sample")}
+    unity_from = 1.0
+    for frame in range(5):
+        start = TFIRST_NS + frame * FRAME_NS
+        spans["unity"].append((unity_from, start + unity_open[0]))
+        spans["phi_a"].append((start + unity_open[0] + 0.3, start + 48 + phi_a_open[frame]))
+        spans["unity"].append((start + 48 + phi_a_open[frame] + 0.3, start + 96 + unity_open[1]))
+        spans["phi_b"].append((start + 96 + unity_open[1] + 0.3, start + 150.2))
+        spans["sample"].append((start + 96 + unity_open[1] + 0.3, start + 144 + sample_open[frame]))
+        unity_from = start + 150.5
+        spans["pre"].append((start + 150.5, start + 210.2))
+        spans["rst"].append((start + 150.4, start + 210.2))
+    spans["unity"].append((unity_from, TFIRST_NS + 5 * FRAME_NS + 0.2))
+    if skip_unity_opening is not None:
+        index = 2 * skip_unity_opening + 1
+        spans["unity"][index:index + 2] = [(spans["unity"][index][0], spans["unity"][index + 1][1])]
+    return {name: drive(value) for name, value in spans.items()}
+
+
+def test_switch_timing_windows_start_at_unity_opening():
+    drives = frame_drives(phi_a_open=[0.3] * 5, sample_open=[0.35] * 5, unity_open=(0.2, 0.25))
+    figures, opens = run.switch_timing(DRIVE_GRID, drives, TFIRST_NS * 1e-9, frames=5)
+    # window 1: 48.3 - 0.2, window 2: 144.35 - 96.25
+    assert figures["window_a_ns"] == pytest.approx(48.1, abs=0.002)
+    assert figures["window_b_ns"] == pytest.approx(48.1, abs=0.002)
+    assert figures["window_mismatch_ns"] == pytest.approx(0.0, abs=0.002)
+    assert opens[0] == pytest.approx((TFIRST_NS + FRAME_NS + 144.35) * 1e-9, abs=2e-12)
+    assert figures["gap_unity_phi_a_ns"] == pytest.approx(0.3, abs=0.002)
+    assert figures["gap_pre_phi_b_ns"] == pytest.approx(0.3, abs=0.002)
+
+
+@pytest.mark.parametrize("phi_a_open, sample_open", [
+    ([0.3, 0.3, 0.3, 0.3, 0.3], [0.35, 0.35, 0.35, 0.22, 0.35]),
+    ([0.35, 0.35, 0.35, 0.22, 0.35], [0.3, 0.3, 0.3, 0.3, 0.3]),
+])
+def test_switch_timing_mismatch_is_the_worst_frame_either_way(phi_a_open, sample_open):
+    figures, _ = run.switch_timing(DRIVE_GRID, frame_drives(phi_a_open, sample_open), TFIRST_NS * 1e-9, frames=5)
+    # frame 1 differs by 0.05 ns one way, frame 3 by 0.08 ns the other
+    assert figures["window_mismatch_ns"] == pytest.approx(0.08, abs=0.002)
+    assert figures["window_a_ns"] == pytest.approx(48 + phi_a_open[1] - 0.2, abs=0.002)
+    assert figures["window_b_ns"] == pytest.approx(48 + sample_open[1] - 0.2, abs=0.002)
+
+
+def test_switch_timing_without_unity_opening_fails():
+    drives = frame_drives([0.3] * 5, [0.3] * 5, skip_unity_opening=2)
+    with pytest.raises(run.measure.MeasureError):
+        run.switch_timing(DRIVE_GRID, drives, TFIRST_NS * 1e-9, frames=5)
+
+
+def test_switch_timing_without_a_switch_fails():
+    drives = frame_drives([0.3] * 5, [0.3] * 5)
+    del drives["sample"]
+    with pytest.raises(decks.BenchError):
+        run.switch_timing(DRIVE_GRID, drives, TFIRST_NS * 1e-9, frames=5)
 
 
 CHANNEL = """* top
