@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/maincompress.toml
 CROSSING_BENCHES := stage frame loop reset_switch mirror ota_settle follower logic
 
-.PHONY: all setup build bias check-bias layout pictures test channel logic signoff crossings flow datasheet linearity clean
+.PHONY: all setup build bias check-bias layout pictures test channel logic signoff crossings skew flow datasheet linearity clean
 
 all: build
 
@@ -94,6 +94,17 @@ datasheet: setup
 # the sequencer through the stock OpenROAD flow, timed at the slow and fast corners (build/flow)
 flow:
 	flow/run
+
+# every skew case of the skew bench at ss_cold and ff_cold, outside CI (build/skew)
+# One corner at a time, because the bench runs two cases at once.
+skew: build
+	mkdir -p build/skew
+	MAINCOMPRESS_SKEW_CASES=all signoff sim $(CONFIG) skew --corner ss_cold,ff_cold \
+		-j 1 --out build/skew/runs > build/skew/summary.txt 2>&1; \
+		status=$$?; cat build/skew/summary.txt; \
+		for corner in ss_cold ff_cold; do \
+			cp build/skew/runs/spec/skew/$$corner/skew_cases.csv build/skew/$$corner.csv || status=1; \
+		done; exit $$status
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: build

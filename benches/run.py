@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Command benches of the channel: trim search, frame, transfer, noise, loop and model."""
+"""Command benches of the channel: trim search, frame, skew, transfer, noise, loop and model."""
 
 import argparse
+import copy
 import math
 import os
 import re
@@ -14,8 +15,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model  # noqa: E402
 from decks import (CLOCK, FRAME_CYCLES, TOP_LEVEL, BenchError, Context, build_deck, find_trim,  # noqa: E402
-                   first_cycle_time, held_from_wave, printed, read_bias, run_ngspice, sample_edges_expected,
-                   trim_values, trimmed_run)
+                   finish_ngspice, first_cycle_time, held_from_wave, printed, read_bias, run_ngspice,
+                   sample_edges_expected, start_ngspice, trim_values, trimmed_run)
 from noise_estimate import bench_noise  # noqa: E402
 
 
@@ -117,6 +118,130 @@ def bench_frame(context):
         **timing,
         "sum_excursion_mv": excursion,
     }
+
+
+# skew cases: phase lines delayed by 1 ns against the others
+SKEW = 1e-9
+SKEW_CASES = {
+    "none": {},
+    "unity_late": {"unity": SKEW},
+    "phi_a_late": {"phi_a": SKEW},
+    "phi_b_late": {"phi_b": SKEW},
+    "pre_late": {"pre": SKEW},
+    "sample_late": {"sample": SKEW},
+    "rst_late": {"rst": SKEW},
+    "unity_phi_a_late": {"unity": SKEW, "phi_a": SKEW},
+    "unity_sample_late": {"unity": SKEW, "sample": SKEW},
+}
+# the two cases with the least gap and the largest gain change in the full sweep
+SKEW_CI_CASES = ["phi_b_late", "unity_phi_a_late"]
+# gain slope of each pair that sets a window: the cases where the pair's later
+# line leads and lags by 1 ns while the third line's window stays put
+SKEW_SLOPES = {
+    "unity_sample": ("sample_late", "unity_phi_a_late"),
+    "unity_phi_a": ("phi_a_late", "unity_sample_late"),
+    "phi_a_sample": ("sample_late", "phi_a_late"),
+}
+SKEW_PARALLEL = 2
+
+
+def skew_cases(selection):
+    """Case names from MAINCOMPRESS_SKEW_CASES: empty for the CI cases, all, or a comma list."""
+    if not selection:
+        return list(SKEW_CI_CASES)
+    if selection == "all":
+        return list(SKEW_CASES)
+    names = [name.strip() for name in selection.split(",") if name.strip()]
+    unknown = [name for name in names if name not in SKEW_CASES]
+    if unknown or not names:
+        raise BenchError("unknown skew cases: " + (", ".join(unknown) or selection))
+    return names
+
+
+def wave_table(path):
+    """A wrdata table whose vector count is read from its first line."""
+    try:
+        with open(path) as handle:
+            columns = len(handle.readline().split())
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    if columns < 4 or columns % 2:
+        raise measure.MeasureError(f"{path} has {columns} columns, not a table of vectors")
+    return measure.read_table(path, columns)
+
+
+def skew_case_figures(context, tfirst):
+    """One photon, recovery, gaps and windows of one skew case's frame run."""
+    held = held_from_wave(context, wave_table(context.folder / "frame_wave.txt"), tfirst, frames=5)
+    figures = measure.frame_figures(held, empty_index=1, photon_index=2, after_index=4)
+    time, drives = switch_drives(context.folder / "frame_switches.txt")
+    timing, _ = switch_timing(time, drives, tfirst, frames=5)
+    return {**timing, **figures}
+
+
+def skew_summary(results):
+    """Row figures over every case, the gain change against no skew and the pair slopes."""
+    figures = {}
+    for name, case in results.items():
+        for key in [key for key in case if key.startswith("gap_") and key != "gap_unity_max_ns"]:
+            figures[f"{name}_{key}"] = case[key]
+        for key in ("window_a_ns", "window_b_ns", "window_mismatch_ns", "one_photon_mv", "recovery_mv"):
+            figures[f"{name}_{key}"] = case[key]
+    if "none" in results:
+        reference = results["none"]["one_photon_mv"]
+        if not reference > 0:
+            raise BenchError(f"the frame without skew gives {reference:.4g} mV for one photon")
+        for name, case in results.items():
+            figures[f"{name}_gain_change_pct"] = 100 * (case["one_photon_mv"] / reference - 1)
+        for pair, (lead, lag) in SKEW_SLOPES.items():
+            if lead in results and lag in results:
+                change = (results[lead]["one_photon_mv"] - results[lag]["one_photon_mv"]) / reference
+                figures[f"gain_per_100ps_{pair}_pct"] = 100 * change * 0.1e-9 / (2 * SKEW)
+    figures["gap_min_ns"] = min(case["gap_min_ns"] for case in results.values())
+    figures["one_photon_mv"] = min(case["one_photon_mv"] for case in results.values())
+    figures["recovery_mv"] = max(case["recovery_mv"] for case in results.values())
+    return figures
+
+
+def bench_skew(context):
+    """Frames with phase lines delayed against each other, at the corner's trim."""
+    names = skew_cases(os.environ.get("MAINCOMPRESS_SKEW_CASES", ""))
+    vrst = read_bias(context.corner)
+    code, _, _ = find_trim(context, vrst)
+    tfirst = first_cycle_time("frame.sp")
+
+    contexts = {}
+    for name in names:
+        contexts[name] = copy.copy(context)
+        contexts[name].folder = context.folder / name
+        contexts[name].folder.mkdir(exist_ok=True)
+
+    # two runs at once
+    results = {}
+    for first in range(0, len(names), SKEW_PARALLEL):
+        batch = names[first:first + SKEW_PARALLEL]
+        started = []
+        for name in batch:
+            delays = {f"delay_{line}": delay for line, delay in SKEW_CASES[name].items()}
+            deck = build_deck(context, "frame.sp", {"vrst": vrst, **trim_values(code), **delays})
+            started.append((name, start_ngspice(contexts[name], "frame", deck)))
+        failures = []
+        for name, process in started:
+            try:
+                finish_ngspice(contexts[name], process)
+            except BenchError as error:
+                failures.append(f"{name}: {error}")
+        if failures:
+            raise BenchError("; ".join(failures))
+        for name in batch:
+            results[name] = skew_case_figures(contexts[name], tfirst)
+
+    with open(context.folder / "skew_cases.csv", "w") as handle:
+        keys = list(results[names[0]])
+        handle.write("case," + ",".join(keys) + "\n")
+        for name, case in results.items():
+            handle.write(name + "," + ",".join(f"{case[key]:.6g}" for key in keys) + "\n")
+    return {**skew_summary(results), "trim_code": code}
 
 
 TRANSFER_PHOTONS = [0, 1, 3, 10, 20, 35, 50, 100, 200, 400, 700, 900, 1000]
@@ -248,7 +373,7 @@ def bench_loop(context):
     return {"phase_margin_deg": margin, **figures, "trim_code": code}
 
 
-BENCHES_BY_NAME = {"frame": bench_frame, "transfer": bench_transfer, "bias": bench_bias, "noise": bench_noise,
+BENCHES_BY_NAME = {"frame": bench_frame, "skew": bench_skew, "transfer": bench_transfer, "bias": bench_bias, "noise": bench_noise,
                    "loop": bench_loop, "model": model.bench_model}
 
 

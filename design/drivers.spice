@@ -63,9 +63,12 @@ Xphi_a_gate phi_a unity_open phi_a_on_n vdd vss drivers_nand2
 Xphi_b_gate phi_b unity_open phi_b_on_n vdd vss drivers_nand2
 Xpre_gate pre phi_b_open pre_on_n vdd vss drivers_nand2
 
-* The sample gate waits for nothing. It matches the phi_a gate, so window 2
-* ends through the same path as window 1.
-Xsample_gate sample vdd sample_on_n vdd vss drivers_nand2
+* sample after phi_b has closed
+* Closing the sample switch kicks the follower with the last held value. With
+* unity still closed that kick reaches sum and the next window (0.8 mV of
+* memory after full scale with unity 1 ns late), with Cf in place the OTA
+* takes it. The gate matches the phi_a gate, so both windows end alike.
+Xsample_gate sample phi_b_d sample_on_n vdd vss drivers_nand2
 
 Xunity_out unity_on_n unity_b unity_d vdd vss drivers_output
 Xphi_a_out phi_a_on_n phi_a_b phi_a_d vdd vss drivers_output
