@@ -170,9 +170,14 @@ def wave_table(path):
     return measure.read_table(path, columns)
 
 
-def skew_case_figures(context, tfirst):
-    """One photon, recovery, gaps and windows of one skew case's frame run."""
-    held = held_from_wave(context, wave_table(context.folder / "frame_wave.txt"), tfirst, frames=5)
+def skew_case_figures(context, tfirst, sample_delay):
+    """One photon, recovery, gaps and windows of one skew case's frame run.
+
+    The sample line's own delay moves its openings, which the held values are
+    read after.
+    """
+    wave = wave_table(context.folder / "frame_wave.txt")
+    held = held_from_wave(context, wave, tfirst + sample_delay, frames=5)
     figures = measure.frame_figures(held, empty_index=1, photon_index=2, after_index=4)
     time, drives = switch_drives(context.folder / "frame_switches.txt")
     timing, _ = switch_timing(time, drives, tfirst, frames=5)
@@ -234,7 +239,7 @@ def bench_skew(context):
         if failures:
             raise BenchError("; ".join(failures))
         for name in batch:
-            results[name] = skew_case_figures(contexts[name], tfirst)
+            results[name] = skew_case_figures(contexts[name], tfirst, SKEW_CASES[name].get("sample", 0.0))
 
     with open(context.folder / "skew_cases.csv", "w") as handle:
         keys = list(results[names[0]])

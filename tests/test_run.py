@@ -204,3 +204,76 @@ def test_stage_m1_fingers_missing_fails(tmp_path):
     netlist.write_text(".subckt input_stage in sum vbn vdd vss\nX1 d1 vbn sum vss sky130_fd_pr__nfet_01v8 w=4.5 l=1\n.ends\n")
     with pytest.raises(decks.BenchError):
         noise_estimate.stage_m1_fingers(netlist)
+
+
+# skew bench
+
+@pytest.mark.parametrize("selection, names", [
+    ("", run.SKEW_CI_CASES),
+    ("all", list(run.SKEW_CASES)),
+    ("unity_late, none", ["unity_late", "none"]),
+])
+def test_skew_cases_selection(selection, names):
+    assert run.skew_cases(selection) == names
+
+
+@pytest.mark.parametrize("selection", ["unity_early", ", ,", "none,phi_c_late"])
+def test_skew_cases_unknown_fail(selection):
+    with pytest.raises(decks.BenchError):
+        run.skew_cases(selection)
+
+
+def skew_result(one_photon, gap=0.3, recovery=0.05):
+    return {"gap_unity_phi_a_ns": gap, "gap_min_ns": gap, "gap_unity_max_ns": 1.3, "window_a_ns": 48.0,
+            "window_b_ns": 48.0, "window_mismatch_ns": 0.01, "one_photon_mv": one_photon, "recovery_mv": recovery}
+
+
+def test_skew_summary_gain_slopes_known_answer():
+    results = {"none": skew_result(3.0), "sample_late": skew_result(3.06), "unity_phi_a_late": skew_result(2.94),
+               "phi_a_late": skew_result(3.015), "unity_sample_late": skew_result(2.985)}
+    figures = run.skew_summary(results)
+    # 60 uV more for sample 1 ns later on 3 mV is 2 %, and over the 2 ns between
+    # the leading and lagging case each 0.1 ns is a twentieth of the change
+    assert figures["sample_late_gain_change_pct"] == pytest.approx(2.0)
+    assert figures["unity_phi_a_late_gain_change_pct"] == pytest.approx(-2.0)
+    assert figures["gain_per_100ps_unity_sample_pct"] == pytest.approx(0.2)
+    assert figures["gain_per_100ps_unity_phi_a_pct"] == pytest.approx(0.05)
+    assert figures["gain_per_100ps_phi_a_sample_pct"] == pytest.approx(0.075)
+    assert figures["phi_a_late_gap_unity_phi_a_ns"] == pytest.approx(0.3)
+    assert "phi_a_late_gap_unity_max_ns" not in figures
+
+
+@pytest.mark.parametrize("order", [("unity_late", "phi_b_late"), ("phi_b_late", "unity_late")])
+def test_skew_summary_rows_take_the_worst_case_either_way(order):
+    cases = {"unity_late": skew_result(2.9, gap=0.35, recovery=0.02), "phi_b_late": skew_result(3.1, gap=0.2, recovery=0.4)}
+    figures = run.skew_summary({name: cases[name] for name in order})
+    assert figures["gap_min_ns"] == pytest.approx(0.2)
+    assert figures["one_photon_mv"] == pytest.approx(2.9)
+    assert figures["recovery_mv"] == pytest.approx(0.4)
+    assert not any(name.endswith("_gain_change_pct") for name in figures)
+
+
+def test_skew_summary_without_gain_reference_fails():
+    with pytest.raises(decks.BenchError):
+        run.skew_summary({"none": skew_result(0.0), "unity_late": skew_result(3.0)})
+
+
+def test_wave_table_counts_its_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1.0 0 0.5\n1e-9 1.1 1e-9 0.6\n")
+    table = run.wave_table(path)
+    assert table.shape == (2, 4)
+    assert table[1, 3] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("text", ["0 1.0 0\n1e-9 1.1 1e-9\n", "0 1.0\n", ""])
+def test_wave_table_garbled_fails(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(run.measure.MeasureError):
+        run.wave_table(path)
+
+
+def test_wave_table_missing_fails(tmp_path):
+    with pytest.raises(run.measure.MeasureError):
+        run.wave_table(tmp_path / "absent.txt")
