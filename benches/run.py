@@ -133,7 +133,8 @@ SKEW_CASES = {
     "unity_phi_a_late": {"unity": SKEW, "phi_a": SKEW},
     "unity_sample_late": {"unity": SKEW, "sample": SKEW},
 }
-# the two cases with the least gap and the largest gain change in the full sweep
+# from the full sweep: the least one photon (unity and phi_a late) and the largest
+# recovery (phi_b late, ff_cold), both at the least gap
 SKEW_CI_CASES = ["phi_b_late", "unity_phi_a_late"]
 # gain slope of each pair that sets a window: the cases where the pair's later
 # line leads and lags by 1 ns while the third line's window stays put
