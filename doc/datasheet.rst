@@ -100,6 +100,37 @@ With rst_n low or enable low the sequencer holds the reset phase, and a frame
 that has started always runs through cycle 24. Cycle 0 starts on the 12th
 rising clock edge, counted from the first edge that samples enable high.
 
+Each phase line can reach a pixel with its own delay, since the sequencer is
+shared by the array. A switch that hands over to another closes only once the
+other's gate line has fallen, so no two switches that must not conduct
+together overlap for any skew between the lines. The least gap between such a
+pair is 0.19 ns at ff_cold and 0.44 ns at ss_cold, with or without skew.
+
+Integration starts when unity opens, because the current that flows in the gap
+is held on the summing node and reaches the feedback capacitor when the phase
+switch closes. Window 1 therefore runs from unity opening to phi_a opening,
+and window 2 from unity opening to sample opening. The gain follows window 2.
+The table gives the change of the one-photon gain for every 0.1 ns by which
+the second line of a pair lags the first, with the third line held as listed.
+A skew common to every pixel scales every gain alike, while one that differs
+from pixel to pixel adds to the gain spread. The skew between phi_a and sample
+also sets the window mismatch, through which the bias current left after the
+trim reaches the held output as an offset.
+
+============== =================== =========== ===========
+Pair           Third line          ss_cold     ff_cold
+============== =================== =========== ===========
+unity, sample  phi_a with unity    +0.23 %     +0.26 %
+unity, phi_a   sample with unity   0.00 %      0.00 %
+phi_a, sample  unity midway        +0.11 %     +0.12 %
+============== =================== =========== ===========
+
+These come from the skew bench's sweep of lines delayed by 1 ns
+(``MAINCOMPRESS_SKEW_CASES=all signoff sim signoff/maincompress.toml skew
+--corner ss_cold,ff_cold -j 1``, which ``make skew`` runs, extracted core).
+The one-photon signal scatters by about 0.02 mV from run to run, so each
+figure holds to about 0.05 %.
+
 Rows of the specification
 -------------------------
 
