@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Command benches of the channel: trim search, frame, transfer, noise, loop and model."""
+"""Command benches of the channel: trim search, frame, skew, transfer, noise, loop and model."""
 
 import argparse
+import copy
 import math
 import os
 import re
@@ -15,8 +16,8 @@ import drift  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 from decks import (CLOCK, FRAME_CYCLES, TOP_LEVEL, BenchError, Context, build_deck, find_trim,  # noqa: E402
-                   first_cycle_time, held_from_wave, printed, read_bias, run_ngspice, sample_edges_expected,
-                   trim_values, trimmed_run)
+                   finish_ngspice, first_cycle_time, held_from_wave, printed, read_bias, run_ngspice,
+                   sample_edges_expected, start_ngspice, trim_values, trimmed_run)
 import noise_estimate  # noqa: E402
 from noise_estimate import bench_noise  # noqa: E402
 
@@ -43,12 +44,28 @@ def switch_drives(path):
     return table[:, 0], drives
 
 
+def frame_switch_drives(path):
+    """Switch drives of a frame run after the hold pulse.
+
+    The hold pulse of the operating point closes sample with the reset
+    switches for its first 5 ns, which no frame does.
+    """
+    time, drives = switch_drives(path)
+    after_hold = time > HOLD_END
+    return time[after_hold], {name: drive[after_hold] for name, drive in drives.items()}
+
+
 def switch_timing(time, drives, tfirst, frames):
     """Least gap of every pair that must not overlap, and the integration windows (ns).
 
-    Each window is read in frames 1 to frames - 1: phi_a's on-time, and phi_b
-    closing to sample opening.
+    Integration starts when unity opens, because the current that flows in the
+    gap charges sum and reaches Cf once the phase switch closes. Window 1 runs
+    from unity opening to phi_a opening, window 2 from unity opening to sample
+    opening, each read in frames 1 to frames - 1.
     """
+    missing = [name for name, _ in SWITCH_DEVICES if name not in drives]
+    if missing:
+        raise BenchError("no drive for " + ", ".join(missing))
     figures = {}
     for first, second in NON_OVERLAPPING:
         figures[f"gap_{first}_{second}_ns"] = measure.least_gap(time, drives[first], drives[second]) * 1e9
@@ -61,16 +78,20 @@ def switch_timing(time, drives, tfirst, frames):
         raise BenchError("no handover between unity and phi_a or phi_b within a clock cycle")
     figures["gap_unity_max_ns"] = float(near.max()) * 1e9
 
-    spans = {name: measure.on_spans(time, drives[name]) for name in ("phi_a", "phi_b", "sample")}
+    # openings at the start of cycles 0, 8, 16 and 24
+    spans = {name: measure.on_spans(time, drives[name]) for name in ("unity", "phi_a", "sample")}
+
+    def opening(name, frame_start, cycle):
+        edge = frame_start + cycle * CLOCK
+        return measure.span_ending(spans[name], edge - CLOCK, edge + CLOCK)[1]
+
     windows_a, windows_b, sample_opens = [], [], []
     for frame in range(1, frames):
         start = tfirst + frame * FRAME_CYCLES * CLOCK
-        phi_a = measure.span_starting(spans["phi_a"], start - CLOCK, start + CLOCK)
-        phi_b = measure.span_starting(spans["phi_b"], start + 15 * CLOCK, start + 17 * CLOCK)
-        sample = measure.span_starting(spans["sample"], start + 15 * CLOCK, start + 17 * CLOCK)
-        windows_a.append(phi_a[1] - phi_a[0])
-        windows_b.append(sample[1] - phi_b[0])
-        sample_opens.append(sample[1])
+        sample_open = opening("sample", start, 24)
+        windows_a.append(opening("phi_a", start, 8) - opening("unity", start, 0))
+        windows_b.append(sample_open - opening("unity", start, 16))
+        sample_opens.append(sample_open)
     figures["window_a_ns"] = windows_a[0] * 1e9
     figures["window_b_ns"] = windows_b[0] * 1e9
     figures["window_mismatch_ns"] = float(np.max(np.abs(np.subtract(windows_a, windows_b)))) * 1e9
@@ -98,11 +119,7 @@ def bench_frame(context):
     headroom = float(np.min(context.vdd - wave[window, 11])) * 1e3
 
     # switch gaps and windows at the switch thresholds, frames 1 to 4
-    # The hold pulse of the operating point closes sample with the reset
-    # switches for its first 5 ns, which no frame does.
-    switch_time, drives = switch_drives(context.folder / "frame_switches.txt")
-    after_hold = switch_time > HOLD_END
-    switch_time, drives = switch_time[after_hold], {name: drive[after_hold] for name, drive in drives.items()}
+    switch_time, drives = frame_switch_drives(context.folder / "frame_switches.txt")
     timing, sample_opens = switch_timing(switch_time, drives, tfirst, frames=5)
 
     # sum when the sample switch opens, full-scale frame against the empty frame before it
@@ -117,6 +134,136 @@ def bench_frame(context):
         **timing,
         "sum_excursion_mv": excursion,
     }
+
+
+# skew cases: phase lines delayed by 1 ns against the others
+SKEW = 1e-9
+SKEW_CASES = {
+    "none": {},
+    "unity_late": {"unity": SKEW},
+    "phi_a_late": {"phi_a": SKEW},
+    "phi_b_late": {"phi_b": SKEW},
+    "pre_late": {"pre": SKEW},
+    "sample_late": {"sample": SKEW},
+    "rst_late": {"rst": SKEW},
+    "unity_phi_a_late": {"unity": SKEW, "phi_a": SKEW},
+    "unity_sample_late": {"unity": SKEW, "sample": SKEW},
+}
+# from the full sweep: the least one photon (unity and phi_a late) and the largest
+# recovery (phi_b late, ff_cold), both at the least gap
+SKEW_CI_CASES = ["phi_b_late", "unity_phi_a_late"]
+# gain slope of each pair that sets a window: the cases where the pair's later
+# line leads and lags by 1 ns while the third line's window stays put
+SKEW_SLOPES = {
+    "unity_sample": ("sample_late", "unity_phi_a_late"),
+    "unity_phi_a": ("phi_a_late", "unity_sample_late"),
+    "phi_a_sample": ("sample_late", "phi_a_late"),
+}
+SKEW_PARALLEL = 2
+
+
+def skew_cases(selection):
+    """Case names from MAINCOMPRESS_SKEW_CASES: empty for the CI cases, all, or a comma list."""
+    if not selection:
+        return list(SKEW_CI_CASES)
+    if selection == "all":
+        return list(SKEW_CASES)
+    names = [name.strip() for name in selection.split(",") if name.strip()]
+    unknown = [name for name in names if name not in SKEW_CASES]
+    if unknown or not names:
+        raise BenchError("unknown skew cases: " + (", ".join(unknown) or selection))
+    return names
+
+
+def wave_table(path):
+    """A wrdata table whose vector count is read from its first line."""
+    try:
+        with open(path) as handle:
+            columns = len(handle.readline().split())
+    except OSError as error:
+        raise measure.MeasureError(f"cannot read {path}: {error}") from error
+    if columns < 4 or columns % 2:
+        raise measure.MeasureError(f"{path} has {columns} columns, not a table of vectors")
+    return measure.read_table(path, columns)
+
+
+def skew_case_figures(context, tfirst, sample_delay):
+    """One photon, recovery, gaps and windows of one skew case's frame run.
+
+    The sample line's own delay moves its openings, which the held values are
+    read after.
+    """
+    wave = wave_table(context.folder / "frame_wave.txt")
+    held = held_from_wave(context, wave, tfirst + sample_delay, frames=5)
+    figures = measure.frame_figures(held, empty_index=1, photon_index=2, after_index=4)
+    time, drives = frame_switch_drives(context.folder / "frame_switches.txt")
+    timing, _ = switch_timing(time, drives, tfirst, frames=5)
+    return {**timing, **figures}
+
+
+def skew_summary(results):
+    """Row figures over every case, the gain change against no skew and the pair slopes."""
+    figures = {}
+    for name, case in results.items():
+        for key in [key for key in case if key.startswith("gap_") and key != "gap_unity_max_ns"]:
+            figures[f"{name}_{key}"] = case[key]
+        for key in ("window_a_ns", "window_b_ns", "window_mismatch_ns", "one_photon_mv", "recovery_mv"):
+            figures[f"{name}_{key}"] = case[key]
+    if "none" in results:
+        reference = results["none"]["one_photon_mv"]
+        if not reference > 0:
+            raise BenchError(f"the frame without skew gives {reference:.4g} mV for one photon")
+        for name, case in results.items():
+            figures[f"{name}_gain_change_pct"] = 100 * (case["one_photon_mv"] / reference - 1)
+        for pair, (lead, lag) in SKEW_SLOPES.items():
+            if lead in results and lag in results:
+                change = (results[lead]["one_photon_mv"] - results[lag]["one_photon_mv"]) / reference
+                figures[f"gain_per_100ps_{pair}_pct"] = 100 * change * 0.1e-9 / (2 * SKEW)
+    figures["gap_min_ns"] = min(case["gap_min_ns"] for case in results.values())
+    figures["one_photon_mv"] = min(case["one_photon_mv"] for case in results.values())
+    figures["recovery_mv"] = max(case["recovery_mv"] for case in results.values())
+    return figures
+
+
+def bench_skew(context):
+    """Frames with phase lines delayed against each other, at the corner's trim."""
+    names = skew_cases(os.environ.get("MAINCOMPRESS_SKEW_CASES", ""))
+    vrst = read_bias(context.corner)
+    code, _, _ = find_trim(context, vrst)
+    tfirst = first_cycle_time("frame.sp")
+
+    contexts = {}
+    for name in names:
+        contexts[name] = copy.copy(context)
+        contexts[name].folder = context.folder / name
+        contexts[name].folder.mkdir(exist_ok=True)
+
+    # two runs at once
+    results = {}
+    for first in range(0, len(names), SKEW_PARALLEL):
+        batch = names[first:first + SKEW_PARALLEL]
+        started = []
+        for name in batch:
+            delays = {f"delay_{line}": delay for line, delay in SKEW_CASES[name].items()}
+            deck = build_deck(context, "frame.sp", {"vrst": vrst, **trim_values(code), **delays})
+            started.append((name, start_ngspice(contexts[name], "frame", deck)))
+        failures = []
+        for name, process in started:
+            try:
+                finish_ngspice(contexts[name], process)
+            except BenchError as error:
+                failures.append(f"{name}: {error}")
+        if failures:
+            raise BenchError("; ".join(failures))
+        for name in batch:
+            results[name] = skew_case_figures(contexts[name], tfirst, SKEW_CASES[name].get("sample", 0.0))
+
+    with open(context.folder / "skew_cases.csv", "w") as handle:
+        keys = list(results[names[0]])
+        handle.write("case," + ",".join(keys) + "\n")
+        for name, case in results.items():
+            handle.write(name + "," + ",".join(f"{case[key]:.6g}" for key in keys) + "\n")
+    return {**skew_summary(results), "trim_code": code}
 
 
 TRANSFER_PHOTONS = [0, 1, 3, 10, 20, 35, 50, 100, 200, 400, 700, 900, 1000]
@@ -284,8 +431,8 @@ def bench_loop(context):
     return {"phase_margin_deg": margin, **figures, "trim_code": code}
 
 
-BENCHES_BY_NAME = {"frame": bench_frame, "transfer": bench_transfer, "bias": bench_bias, "noise": bench_noise,
-                   "loop": bench_loop, "model": model.bench_model, "drift": drift.bench_drift}
+BENCHES_BY_NAME = {"frame": bench_frame, "skew": bench_skew, "transfer": bench_transfer, "bias": bench_bias,
+                   "noise": bench_noise, "loop": bench_loop, "model": model.bench_model, "drift": drift.bench_drift}
 
 
 
