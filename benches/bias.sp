@@ -21,7 +21,7 @@ Vsense_on sense_on vss {vdd}
 
 xstage in sum vbn vdd vss input_stage
 xbias ibias ota_bias fol_bias vbn vdd vss bias
-xrest irst vrst sense_on vss sense_on vss vdd vss rest_level
+xrest irst vrst sense_on sense_on vdd vss rest_level
 
 .control
 set num_threads=1

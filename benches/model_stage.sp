@@ -30,21 +30,17 @@ Rrst_b rst_b_source rst_b 100
 
 * the generator's sense phases, phi_a in cycles 0 to 7 and sample in 16 to 23;
 * sample is on from the operating point to cycle 24 of the first frame
-Vphi_a_d phi_a_source vss PULSE(0 {vdd} {tfirst} 0.2n 0.2n {8*tclk-0.2n} {tframe})
-Rphi_a_d phi_a_source phi_a_d 100
-Vphi_a_b phi_a_b_source vss PULSE({vdd} 0 {tfirst} 0.2n 0.2n {8*tclk-0.2n} {tframe})
-Rphi_a_b phi_a_b_source phi_a_b 100
-Vsample_d sample_source vss PULSE({vdd} 0 {tfirst+24*tclk} 0.2n 0.2n {29*tclk-0.2n} {tframe})
-Rsample_d sample_source sample_d 100
-Vsample_b sample_b_source vss PULSE(0 {vdd} {tfirst+24*tclk} 0.2n 0.2n {29*tclk-0.2n} {tframe})
-Rsample_b sample_b_source sample_b 100
+Vphi_a phi_a_source vss PULSE(0 {vdd} {tfirst} 0.2n 0.2n {8*tclk-0.2n} {tframe})
+Rphi_a phi_a_source phi_a 50
+Vsample sample_source vss PULSE({vdd} 0 {tfirst+24*tclk} 0.2n 0.2n {29*tclk-0.2n} {tframe})
+Rsample sample_source sample 50
 
 Cdetector in vss 0.5p
 Cwire_in in vss 20f
 
 xstage in sum vbn vdd vss input_stage
 xreset in vrst rst_d rst_b vdd vss reset_switch
-xrest irst vrst phi_a_d phi_a_b sample_d sample_b vdd vss rest_level
+xrest irst vrst phi_a sample vdd vss rest_level
 xbias ibias ota_bias fol_bias vbn vdd vss bias
 
 .options reltol=1e-5

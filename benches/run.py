@@ -228,8 +228,8 @@ def skew_summary(results):
 def bench_skew(context):
     """Frames with phase lines delayed against each other, at the corner's trim."""
     names = skew_cases(os.environ.get("MAINCOMPRESS_SKEW_CASES", ""))
-    vrst = read_bias(context.corner)
-    code, _, _ = find_trim(context, vrst)
+    bias = read_bias(context.corner)
+    code, _, _ = find_trim(context, bias)
     tfirst = first_cycle_time("frame.sp")
 
     contexts = {}
@@ -245,7 +245,7 @@ def bench_skew(context):
         started = []
         for name in batch:
             delays = {f"delay_{line}": delay for line, delay in SKEW_CASES[name].items()}
-            deck = build_deck(context, "frame.sp", {"vrst": vrst, **trim_values(code), **delays})
+            deck = build_deck(context, "frame.sp", {**bias.values(), **trim_values(code), **delays})
             started.append((name, start_ngspice(contexts[name], "frame", deck)))
         failures = []
         for name, process in started:

@@ -14,7 +14,7 @@ xfollower ota_out out sample_d sample_b fol_bias vdd vss follower
 
 * support
 xbias ibias ota_bias fol_bias vbn vdd vss bias
-xrest irst vrst phi_a_d phi_a_b sample_d sample_b vdd vss rest_level
+xrest irst vrst phi_a sample vdd vss rest_level
 xdrivers rst pre unity phi_a phi_b sample rst_d rst_b pre_d pre_b unity_d unity_b
 + phi_a_d phi_a_b phi_b_d phi_b_b sample_d sample_b vdd vss drivers
 

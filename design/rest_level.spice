@@ -1,6 +1,6 @@
 * Gate reset level, from a replica of branch 1 referred to vdd
 
-.subckt rest_level irst out phi_a phi_a_b sample sample_b vdd vss
+.subckt rest_level irst out phi_a sample vdd vss
 
 * reference, one current per corner from the pin
 * L = 8 and a low W/L keep the sinks' noise and their share of the level's mismatch small
@@ -30,7 +30,11 @@ XMR hold sense replica_source replica_source sky130_fd_pr__pfet_01v8 w=34 l=1 ad
 * Sense switches, closed in phi_a and sample and open through the reset
 * The replica sees out only while the gate is away from it, so the charge of a
 * full-scale gate never reaches the loop. The hold capacitor keeps their
-* charge injection near 0.1 mV.
+* charge injection near 0.1 mV. They take the phase lines before the drivers,
+* whose sample waits for phi_b, so that a DC bench can close them with sample
+* alone.
+XIA phi_a_b phi_a vdd vss rest_level_inverter
+XIS sample_b sample vdd vss rest_level_inverter
 XSNA out phi_a sense vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSPA out phi_a_b sense vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSNS out sample sense vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -55,3 +59,9 @@ XCC6 vss hold vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 
 XMF vdd hold out vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends rest_level
+
+* Complement of a phase line for the sense switches
+.subckt rest_level_inverter out in vdd vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends rest_level_inverter

@@ -40,8 +40,8 @@ def read_figures(folder):
 def main():
     try:
         context = decks.Context()
-        vrst = decks.read_bias(context.corner)
-        deck = decks.build_deck(context, "blocks/input_stage.sp", {"vrst": vrst}, top=None)
+        bias = decks.read_bias(context.corner)
+        deck = decks.build_deck(context, "blocks/input_stage.sp", {"vrst": bias.vrst}, top=None)
         decks.run_ngspice(context, "input_stage", deck)
         figures = read_figures(context.folder)
     except (decks.BenchError, measure.MeasureError) as error:

@@ -1,6 +1,7 @@
 * reset switch testbench: settling from its reset level generator, on-resistance, injection, leakage
 
-* irst and vrst are the corner's parameters, from its row of the bias table
+* benches/blocks/reset_switch.py sets irst and vrst from the corner's row of the bias table
+.param irst=2.6u vrst=0.8
 .param start = {vrst - 0.69}
 
 Vdd vdd 0 {vdd}
@@ -9,20 +10,16 @@ Vss vss 0 0
 * reset level generator, fed from vdd
 Irst vdd irst {irst}
 Rirst_source vdd irst 10meg
-Xlevel irst vrst phi_a phi_a_b sample sample_b vdd vss rest_level
+Xlevel irst vrst phi_a sample vdd vss rest_level
 
 * Phases through 100 Ohm: sample opens at 2 ns, reset closes from 5 ns to
 * 65 ns, phi_a closes at 77 ns, as in a frame
 Vsd sd 0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
-Vsb sb 0 pwl(0 0 2n 0 2.2n {vdd})
 Vad ad 0 pwl(0 0 77n 0 77.2n {vdd})
-Vab ab 0 pwl(0 {vdd} 77n {vdd} 77.2n 0)
 Vrd rd 0 pwl(0 0 5n 0 5.2n {vdd} 65n {vdd} 65.2n 0)
 Vrb rb 0 pwl(0 {vdd} 5n {vdd} 5.2n 0 65n 0 65.2n {vdd})
 Rsd sd sample 100
-Rsb sb sample_b 100
 Rad ad phi_a 100
-Rab ab phi_a_b 100
 Rrd rd rst 100
 Rrb rb rst_b 100
 
