@@ -296,6 +296,8 @@ REFERENCE_STEP = 10e-9
 LEVEL_TOLERANCE = 3e-3
 # temperature moves at which the level is printed beside the rule's
 DRIFT_KELVIN = 20
+# the reference current's source resistance in the bias deck and the channel's fixture
+SOURCE_RESISTANCE = 10e6
 
 
 def bias_control(temperatures):
@@ -304,7 +306,7 @@ def bias_control(temperatures):
     for name, temperature in temperatures.items():
         lines += [f"option temp={temperature:g}",
                   "dc vgate -0.4 1.6 0.5m", f"wrdata bias_sweep_{name}.txt i(vsum)",
-                  "dc irst 0.5u 6u 5n", f"wrdata bias_level_{name}.txt v(vrst)"]
+                  "dc irst 0.5u 6u 5n", f"wrdata bias_level_{name}.txt v(vrst) v(irst)"]
     return "\n".join(lines + [".endc"])
 
 
@@ -318,7 +320,7 @@ def bench_bias(context):
     for name in temperatures:
         sweep = measure.read_table(context.folder / f"bias_sweep_{name}.txt", 2)
         rules[name] = measure.rest_point(sweep[:, 0], sweep[:, 1], REST_OFFSET)[0]
-        levels[name] = measure.read_table(context.folder / f"bias_level_{name}.txt", 2)
+        levels[name] = measure.read_table(context.folder / f"bias_level_{name}.txt", 4)
     sweep = measure.read_table(context.folder / "bias_sweep_corner.txt", 2)
     gate, current = sweep[:, 0], sweep[:, 1]
     peak, peak_gm, _, _ = measure.gm_peak(gate, current)
@@ -328,16 +330,22 @@ def bench_bias(context):
     irst = measure.reference_for_level(levels["corner"][:, 0], levels["corner"][:, 1], vrst, REFERENCE_STEP)
     level = {name: float(np.interp(irst, table[:, 0], table[:, 1])) for name, table in levels.items()}
     error = level["corner"] - vrst
+    # the current into the pin, with the fixture's 10 MOhm source resistance
+    pin_voltage = float(np.interp(irst, levels["corner"][:, 0], levels["corner"][:, 3]))
+    pin = irst + (context.vdd - pin_voltage) / SOURCE_RESISTANCE
+    slope = float(np.interp(irst, levels["corner"][1:, 0], np.diff(levels["corner"][:, 1]) / np.diff(levels["corner"][:, 0])))
     if abs(error) > LEVEL_TOLERANCE:
         raise BenchError(f"the reset level lies {error * 1e3:.2f} mV from the rule's at {irst * 1e6:.2f} uA")
-    row = (f"{context.corner},{irst * 1e6:.2f},{vrst:.4f},{level['corner']:.4f},{error * 1e3:.2f},"
+    row = (f"{context.corner},{irst * 1e6:.2f},{pin * 1e6:.3f},{slope * 1e-3:.1f},{vrst:.4f},{level['corner']:.4f},"
+           f"{error * 1e3:.2f},"
            f"{rules['cold']:.4f},{level['cold']:.4f},{rules['hot']:.4f},{level['hot']:.4f},"
            f"{gm * 1e3:.3f},{peak:.4f},{peak_gm * 1e3:.3f},{margin * 1e3:.1f},{rest * 1e6:.1f}\n")
     rows = os.environ.get("MAINCOMPRESS_BIAS_ROWS")
     if rows:
         with open(rows, "a") as handle:
             handle.write(row)
-    return {"irst_ua": irst * 1e6, "vrst_v": vrst, "level_v": level["corner"], "level_error_mv": error * 1e3,
+    return {"irst_ua": irst * 1e6, "irst_pin_ua": pin * 1e6, "level_slope_mv_per_ua": slope * 1e-3,
+            "vrst_v": vrst, "level_v": level["corner"], "level_error_mv": error * 1e3,
             "level_cold_error_mv": (level["cold"] - rules["cold"]) * 1e3,
             "level_hot_error_mv": (level["hot"] - rules["hot"]) * 1e3,
             "rule_cold_shift_mv": (rules["cold"] - vrst) * 1e3, "rule_hot_shift_mv": (rules["hot"] - vrst) * 1e3,
