@@ -197,6 +197,32 @@ def frame_figures(held, empty_index, photon_index, after_index):
     return {"one_photon_mv": one_photon, "recovery_mv": recovery}
 
 
+def frame_supply(time, current, starts, period):
+    """Mean supply current over each frame [start, start + period].
+
+    current is what the channel draws from its supply, so a frame whose mean
+    is not positive means a swapped sign or a dead supply and fails.
+    """
+    time, current = time_series(time, current, "current")
+    if not np.all(np.isfinite(current)):
+        raise MeasureError("the supply current holds a value that is not finite")
+    if not period > 0:
+        raise MeasureError(f"frame period {period} must be positive")
+    means = []
+    for start in np.atleast_1d(np.asarray(starts, dtype=float)):
+        stop = start + period
+        if start < time[0] or stop > time[-1]:
+            raise MeasureError(f"frame {start:.4g} to {stop:.4g} s lies outside the record")
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate([[start], time[inside], [stop]])
+        values = np.interp(grid, time, current)
+        mean = float(np.trapezoid(values, grid) / period)
+        if not mean > 0:
+            raise MeasureError(f"the frame from {start:.4g} s draws {mean:.4g} A from the supply")
+        means.append(mean)
+    return np.array(means)
+
+
 def transfer_figures(photons, signal_mv):
     """Figures of a transfer sweep, signal in mV against photons per frame.
 

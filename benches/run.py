@@ -14,8 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import model  # noqa: E402
 from decks import (CLOCK, FRAME_CYCLES, TOP_LEVEL, BenchError, Context, build_deck, find_trim,  # noqa: E402
-                   first_cycle_time, held_from_wave, printed, read_bias, run_ngspice, sample_edges_expected,
-                   trim_values, trimmed_run)
+                   finish_ngspice, first_cycle_time, held_from_wave, printed, read_bias, run_ngspice,
+                   sample_edges_expected, start_ngspice, trim_values, trimmed_run)
 from noise_estimate import bench_noise  # noqa: E402
 
 
@@ -72,8 +72,31 @@ def switch_timing(time, drives, tfirst, frames):
     return figures, np.array(sample_opens)
 
 
+# frames of the full-scale deck that are measured, after its settling frame
+FULL_FRAMES = 2
+
+
+def full_scale_supply(context, tfirst):
+    """Mean supply current of the full-scale deck's frames, each checked to hold a full-scale output."""
+    wave = measure.read_table(context.folder / "frame_full_wave.txt", 6)
+    held = held_from_wave(context, wave, tfirst, frames=FULL_FRAMES + 1)
+    swing = (held[0] - held[1:]) * 1e3
+    if np.any(swing < 100):
+        raise BenchError(f"the full-scale deck held {np.round(swing, 1)} mV below its empty frame")
+    starts = tfirst + np.arange(1, FULL_FRAMES + 1) * FRAME_CYCLES * CLOCK
+    return measure.frame_supply(wave[:, 0], -wave[:, 5], starts, FRAME_CYCLES * CLOCK)
+
+
 def bench_frame(context):
-    trim = trimmed_run(context, "frame")
+    vrst = read_bias(context.corner)
+    code, residual, step = find_trim(context, vrst)
+    values = {"vrst": vrst, **trim_values(code)}
+    full = start_ngspice(context, "frame_full", build_deck(context, "frame_full.sp", values))
+    try:
+        run_ngspice(context, "frame", build_deck(context, "frame.sp", values))
+    finally:
+        finish_ngspice(context, full)
+    trim = {"trim_code": code, "residual_ua": residual * 1e6, "trim_step_ua": step * 1e6, "vrst_v": vrst}
     wave = measure.read_table(context.folder / "frame_wave.txt", 12)
     tfirst = first_cycle_time("frame.sp")
     held = held_from_wave(context, wave, tfirst, frames=5)
@@ -84,6 +107,10 @@ def bench_frame(context):
     window = time >= start
     supply = -wave[window, 5]
     power = float(np.trapezoid(supply, time[window]) / (time[window][-1] - time[window][0])) * context.vdd
+
+    # supply current of the empty frame, and of full-scale frames in a row from their own deck
+    empty = measure.frame_supply(time, -wave[:, 5], [start], FRAME_CYCLES * CLOCK)[0]
+    full = float(np.mean(full_scale_supply(context, first_cycle_time("frame_full.sp"))))
 
     # vbn - sum at the end of the second integration, empty and full-scale frames
     drive = wave[:, 7] - wave[:, 9]
@@ -102,6 +129,10 @@ def bench_frame(context):
     return {
         **figures,
         "power_mw": power * 1e3,
+        "supply_empty_ua": empty * 1e6,
+        "supply_full_ua": full * 1e6,
+        "supply_full_ratio": full / empty,
+        "power_full_mw": full * context.vdd * 1e3,
         **trim,
         "vbn_shift_mv": shift,
         "follower_headroom_mv": headroom,

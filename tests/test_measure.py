@@ -100,6 +100,53 @@ def test_frame_figures_missing_frame_fails():
         measure.frame_figures([0.6, 0.6, 0.597], 1, 2, 4)
 
 
+
+# supply current of a frame
+
+def lit_frame_current(first_lit):
+    """370 uA, and 250 uA more for 90 ns (1 ns edges) in the lit one of two 222 ns frames."""
+    time = np.linspace(0, 444e-9, 44401)
+    start = (222e-9 if not first_lit else 0.0) + 60e-9
+    rise = np.clip((time - start + 0.5e-9) / 1e-9, 0, 1)
+    fall = np.clip((start + 90e-9 + 0.5e-9 - time) / 1e-9, 0, 1)
+    return time, 370e-6 + 250e-6 * np.minimum(rise, fall)
+
+
+@pytest.mark.parametrize("first_lit", [False, True])
+def test_frame_supply_known_answer_in_either_order(first_lit):
+    time, current = lit_frame_current(first_lit)
+    empty, lit = 370e-6, 370e-6 + 250e-6 * 90 / 222
+    means = measure.frame_supply(time, current, [0.0, 222e-9], 222e-9)
+    expected = [lit, empty] if first_lit else [empty, lit]
+    assert means == pytest.approx(expected, rel=1e-4)
+
+
+def test_frame_supply_frame_between_samples():
+    time = np.linspace(0, 100e-9, 101)
+    current = np.where(time < 49.5e-9, 100e-6, 300e-6)
+    # 10.25 ns at 100 uA, 1 ns ramp to 300 uA (200 uA on average), 38.75 ns at 300 uA: 12850 uA ns over 50 ns
+    mean = measure.frame_supply(time, current, 38.75e-9, 50e-9)[0]
+    assert mean == pytest.approx(257e-6, rel=1e-6)
+
+
+def test_frame_supply_swapped_sign_fails():
+    time, current = lit_frame_current(False)
+    with pytest.raises(measure.MeasureError):
+        measure.frame_supply(time, -current, [0.0], 222e-9)
+
+
+def test_frame_supply_frame_past_record_fails():
+    time, current = lit_frame_current(False)
+    with pytest.raises(measure.MeasureError):
+        measure.frame_supply(time, current, [0.0, 230e-9], 222e-9)
+
+
+def test_frame_supply_garbled_current_fails():
+    time, current = lit_frame_current(False)
+    current[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.frame_supply(time, current, [0.0], 222e-9)
+
 # transfer figures
 
 PHOTONS = [0, 1, 3, 10, 20, 35, 50, 100, 200, 400, 700, 900, 1000]
