@@ -12,8 +12,8 @@ XM1 d1 in s1 s1 sky130_fd_pr__pfet_01v8 w=48 l=0.35 nf=8 ad=13.92 as=13.92 pd=10
 * L=1 and 54 um keep its threshold sigma near 0.5 mV. Fingers of 4.5 um, as drawn,
 * put the loads in the replica's model bin, so the knee tracks the replica's.
 XMN1 d1 vbn sum vss sky130_fd_pr__nfet_01v8 w=54 l=1 nf=12 ad=15.66 as=15.66 pd=114.96 ps=114.96
-* d1 clamp, off at rest. Past the knee it holds d1 0.4 to 0.6 V above sum and takes
-* M1's excess to vss. Left free, d1 climbed toward the rail for some 50 ns and pulled
+* d1 clamp, off at rest. Past the knee it holds d1 0.4 to 0.7 V above sum and takes
+* M1's excess into clamp1, which sets the limiter. Left free, d1 climbed toward the rail for some 50 ns and pulled
 * the gate back through M1's Cgd, so the second window saw a flat step from 85 to
 * 100 photons at ss_hot. Low Vt and its body on d1 put the clamp just above the knee.
 XMC1 d1 sum clamp1 d1 sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
@@ -39,12 +39,14 @@ XMC3 d3 sum clamp3 d3 sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 * At rest the clamps are off, the sinks hold clamp1 and clamp3 at vss and each limiter is a
 * small resistor in its branch. Past a knee the clamp's current rises to its sink's, clamp1 or
 * clamp3 lifts, and the limiter throttles the branch, so M1 carries at most MN1's current plus
-* XMS1's (85 to 106 uA, about twice the knee) and M3 MN3's plus XMS3's (8 to 12 uA).
+* XMS1's (94 to 122 uA, about twice the knee) and M3 MN3's plus XMS3's (8 to 12 uA).
 * 40 um at L=0.15 is about 0.1 kOhm of R1's degeneration at rest. Four 10 um fingers, as drawn.
 XML1 top1 clamp1 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
 * the sinks' gates on vbn, so their overdrive follows the loads' threshold
-* 1.6 by 2 um sinks 37 to 58 uA over the corners
-XMS1 clamp1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* 1.1 by 1 um sinks 46 to 75 uA over the corners. Where the limit sets in, the branch loses
+* the gm that MN1's rising drain had added, so the limit is placed below the weakest stretch
+* of the curve at ss_cold (200 to 400 photons) and at ss_hot (400 to 700).
+XMS1 clamp1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 * 4 by 0.15 um is about 0.8 kOhm, taken from R3
 XML3 top3 clamp3 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.42 by 4 um sinks 4 to 8 uA

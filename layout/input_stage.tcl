@@ -229,22 +229,22 @@ via2 58.7 13.8
 rect metal2 55.6 13.61 58.94 13.99
 rect metal3 58.5 2.9 58.9 13.8
 
-# sinks, gates on vbn, diffusion tops at 3.2 um: XMS3 (0.42 by 4) drains on its left, XMS1 (1.6 by 2) on its right
+# sinks, gates on vbn, diffusion tops at 3.2 um: XMS3 (0.42 by 4) drains on its left, XMS1 (1.1 by 1) on its right
 set sink_top 3.2
 device sky130_fd_pr__nfet_01v8 XMS3 {-2.29 -0.495} 58.0 [expr {$sink_top - 0.055}] \
     {w 0.42 l 4 nf 1 guard 0 topc 1 botc 0}
-device sky130_fd_pr__nfet_01v8 XMS1 {-1.29 -1.085} 62.3 [expr {$sink_top - 0.645}] \
-    {w 1.6 l 2 nf 1 guard 0 topc 1 botc 0}
+device sky130_fd_pr__nfet_01v8 XMS1 {-0.79 -0.835} 62.3 [expr {$sink_top - 0.395}] \
+    {w 1.1 l 1 nf 1 guard 0 topc 1 botc 0}
 rect metal1 56.0 [expr {$sink_top + 0.16}] 60.0 [expr {$sink_top + 0.39}]
-rect metal1 61.3 [expr {$sink_top + 0.16}] 63.3 [expr {$sink_top + 0.39}]
+rect metal1 61.8 [expr {$sink_top + 0.16}] 62.8 [expr {$sink_top + 0.39}]
 # sources down to vss
 rect metal1 60.03 0.45 60.26 2.9
-rect metal1 61.04 0.45 61.27 1.8
+rect metal1 61.54 0.45 61.77 2.2
 # drains over to the clamp lines
 stack 58.7 2.9
 rect metal1 55.74 2.71 58.89 3.09
 stack 62.6 2.4
-rect metal1 62.41 2.21 63.56 2.59
+rect metal1 62.41 2.21 63.06 2.59
 
 # vbn from the loads' gate strap to the sinks
 via1 41.6 6.945
