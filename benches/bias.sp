@@ -13,7 +13,8 @@ Vsum sum vss {vref_level}
 Ibias vdd ibias {ibias_level}
 Iota ota_bias vss 0
 Ifollower fol_bias vss 0
-Vgate in vss 0.7
+* The stage is off between the gate sweeps, which keeps the reference sweeps fast.
+Vgate in vss 1.6
 * the reference current's source, as in the channel's fixture
 Irst vdd irst 2.6u
 Rirst_source vdd irst 10meg
@@ -27,7 +28,7 @@ xrest irst vrst sense_on sense_on vdd vss rest_level
 set num_threads=1
 dc vgate -0.4 1.6 0.5m
 wrdata bias_sweep.txt i(vsum)
-dc irst 0.5u 6u 5n
+dc irst 0.5u 6u 20n
 wrdata bias_level.txt v(vrst)
 .endc
 .end

@@ -331,13 +331,26 @@ DRIFT_KELVIN = 20
 SOURCE_RESISTANCE = 10e6
 
 
-def bias_control(temperatures):
-    """The gate and reference sweeps of the bias deck at each temperature."""
+# The limiters make most points past the knee need gmin stepping, so a coarse
+# sweep first finds the peak and the fine sweeps cover only this far around it.
+COARSE_SWEEP = (0.2, 1.4, 10e-3)
+FINE_SPAN = (-0.1, 0.1)
+FINE_STEP = 0.5e-3
+
+
+def coarse_control():
+    low, high, step = COARSE_SWEEP
+    return "\n".join([".control", "set num_threads=1", f"dc vgate {low:g} {high:g} {step:g}",
+                       "wrdata bias_coarse.txt i(vsum)", ".endc"])
+
+
+def bias_control(temperatures, low, high):
+    """The fine gate sweeps and the reference sweeps of the bias deck at each temperature."""
     lines = [".control", "set num_threads=1"]
     for name, temperature in temperatures.items():
         lines += [f"option temp={temperature:g}",
-                  "dc vgate -0.4 1.6 0.5m", f"wrdata bias_sweep_{name}.txt i(vsum)",
-                  "dc irst 0.5u 6u 5n", f"wrdata bias_level_{name}.txt v(vrst) v(irst)"]
+                  f"dc vgate {low:.4f} {high:.4f} {FINE_STEP:g}", f"wrdata bias_sweep_{name}.txt i(vsum)",
+                  "dc irst 0.5u 6u 20n", f"wrdata bias_level_{name}.txt v(vrst) v(irst)"]
     return "\n".join(lines + [".endc"])
 
 
@@ -345,8 +358,11 @@ def bench_bias(context):
     """Rest point of the input stage on nominal devices, and the reference current that sets it, for the bias table."""
     temperature = noise_estimate.corner_temperature(context)
     temperatures = {"corner": temperature, "cold": temperature - DRIFT_KELVIN, "hot": temperature + DRIFT_KELVIN}
-    deck = build_deck(context, "bias.sp", {}, control=bias_control(temperatures), top=None)
-    run_ngspice(context, "bias", deck)
+    run_ngspice(context, "bias_coarse", build_deck(context, "bias.sp", {}, control=coarse_control(), top=None))
+    coarse = measure.read_table(context.folder / "bias_coarse.txt", 2)
+    centre = measure.gm_peak(coarse[:, 0], coarse[:, 1])[0]
+    control = bias_control(temperatures, centre + FINE_SPAN[0], centre + FINE_SPAN[1])
+    run_ngspice(context, "bias", build_deck(context, "bias.sp", {}, control=control, top=None))
     rules, levels = {}, {}
     for name in temperatures:
         sweep = measure.read_table(context.folder / f"bias_sweep_{name}.txt", 2)
