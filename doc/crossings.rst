@@ -3,59 +3,110 @@ Crossing runs
 
 The specification's corners put the slow process at 1.62 V and the fast one
 at 1.98 V and -20 C. Its ranges also allow the crossings in between, so each
-block's shortest bench was run once at four of them, outside CI, with
-``make crossings``. The crossing corners and the budgets that judge the block
-benches are in benches/crossings.toml. Every figure below comes from that run
-on the schematic, with vrst from the bias bench at each crossing (the same
-rule as ``make bias``).
+block's shortest bench is run at four of them, outside CI, with
+``make crossings``. The crossing corners and the budgets that judge the
+benches are in benches/crossings.toml.
 
-=====================  =======  ======  ======  =============  ==============
-Crossing               Process  Supply  Temp.   Resistors and  vrst
-                                                capacitors
-=====================  =======  ======  ======  =============  ==============
-slow_cold              ss       1.62 V  -20 C   high           0.488 V
-fast_hot_low_supply    ff       1.62 V  70 C    low            0.699 V
-fast_passives_high     ff       1.98 V  -20 C   high           0.890 V
-slow_passives_low      ss       1.62 V  70 C    low            0.655 V
-=====================  =======  ======  ======  =============  ==============
+The channel makes its gate reset level in the pixel, from one reference
+current per corner. ``make crossings`` therefore first runs the bias bench at
+each crossing and writes build/crossings/bias.csv with the same rule as
+``make bias``, and every bench then reads its reference current from that
+table. The reset level is what the rest-level generator gives with that
+current, within 0.2 mV of the bias rule's vrst at every crossing.
+
+=====================  =======  ======  ======  =============  =========  =======
+Crossing               Process  Supply  Temp.   Resistors and  Reference  Reset
+                                                capacitors     current    level
+=====================  =======  ======  ======  =============  =========  =======
+slow_cold              ss       1.62 V  -20 C   high           2.53 uA    0.498 V
+fast_hot_low_supply    ff       1.62 V  70 C    low            2.02 uA    0.710 V
+fast_passives_high     ff       1.98 V  -20 C   high           1.97 uA    0.899 V
+slow_passives_low      ss       1.62 V  70 C    low            2.63 uA    0.663 V
+=====================  =======  ======  ======  =============  =========  =======
 
 Results
 -------
 
-=============================================  ==========  ==========  ==========  ==========
-Figure (budget)                                slow cold   fast hot,   fast, high  slow, low
-                                                           low supply  passives    passives
-=============================================  ==========  ==========  ==========  ==========
-one photon, frame bench (at least 2 mV)        3.43 mV     3.92 mV     3.31 mV     4.10 mV
-recovery, frame bench (at most 1 mV)           0.062 mV    0.090 mV    0.061 mV    0.091 mV
-power, frame bench                             0.574 mW    0.610 mW    0.770 mW    0.584 mW
-least switch gap, frame bench                  0.39 ns     0.37 ns     0.50 ns     0.30 ns
-phase margin, loop bench (at least 60 deg)     73.0        62.0        76.3        64.7
-knee margin of vrst (at least 20 mV)           42.5 mV     38 mV       49 mV       38 mV
-rest current of the stage                      38.2 uA     41.1 uA     39.1 uA     41.8 uA
-flip settling, OTA testbench (at most 10 ns)   8.28 ns     9.49 ns     9.97 ns     9.22 ns
-reset settling error (at most 0.5 mV)          1.2e-6 mV   5.8e-7 mV   8.2e-7 mV   1.2e-6 mV
-least trim step (above 0)                      0.33 uA     0.33 uA     0.34 uA     0.32 uA
-unity gaps, drivers (0.3 to 0.5 ns)            0.34 to     0.33 to     0.47 to     0.26 to
-                                               0.41 ns     0.40 ns     0.54 ns     0.33 ns
-=============================================  ==========  ==========  ==========  ==========
+Every figure below comes from one run of ``make crossings`` at commit
+453549b (ngspice 45 and Icarus). The input stage, the reset switch and the
+subtraction mirror ran from their extracted layouts (capacitance only), as in
+the channel's sign-off. The OTA, flip filter, follower, drivers, bias and
+rest-level generator ran as schematics with junction areas and estimated
+wire loads. Note that signoff's summary says "met on the schematic" for
+every row of a run, extracted blocks or not.
 
-The channel keeps every row of the specification that the crossings can
-reach: one photon, recovery and stability hold at all four, with the trim
-code between 11 and 21. The knee margin and the trim range hold, because the
-rest current stays between 38 and 42 uA.
+=================================================  ==========  ==========  ==========  ==========
+Figure (budget)                                    slow cold   fast hot,   fast, high  slow, low
+                                                               low supply  passives    passives
+=================================================  ==========  ==========  ==========  ==========
+one photon, frame bench (at least 2 mV)            3.15 mV     3.39 mV     3.14 mV     3.73 mV
+recovery, frame bench (at most 1 mV)               0.058 mV    0.201 mV    0.045 mV    0.064 mV
+power, frame bench                                 0.600 mW    0.621 mW    0.787 mW    0.608 mW
+full-scale over empty supply current               1.09        1.08        1.11        1.07
+trim code, frame bench                             23          26          28          34
+least switch gap, frame bench (above 0 ns)         0.44 ns     0.29 ns     0.19 ns     0.43 ns
+window mismatch, frame bench (at most 0.1 ns)      0.027 ns    0.027 ns    0.023 ns    0.033 ns
+phase margin, loop bench (at least 60 deg)         74.9        64.9        78.9        67.7
+knee margin of vrst (at least 20 mV)               33.5 mV     42.5 mV     31.0 mV     31.5 mV
+rest current of the stage                          34.9 uA     36.3 uA     36.9 uA     38.6 uA
+reset level less vrst                              -0.12 mV    0.18 mV     -0.16 mV    -0.07 mV
+the same, 20 K below and above                     -2.94 and   -0.11 and   -1.92 and   -0.13 and
+                                                   2.25 mV     0.42 mV     1.11 mV     -0.96 mV
+flip settling, OTA testbench (at most 10 ns)       8.28 ns     9.49 ns     9.97 ns     9.22 ns
+reset settling error (at most 0.5 mV)              0.089 mV    0.053 mV    0.075 mV    0.064 mV
+reset settling time to 0.5 mV                      25.7 ns     39.1 ns     27.6 ns     39.7 ns
+least trim step (above 0)                          0.328 uA    0.335 uA    0.340 uA    0.320 uA
+largest trim step (at most 2 % of 50 uA)           0.71 %      0.74 %      0.75 %      0.70 %
+least switch gap, drivers alone (above 0 ns)       0.52 ns     0.33 ns     0.22 ns     0.50 ns
+window mismatch, drivers alone (at most 0.1 ns)    0.046 ns    0.012 ns    0.019 ns    0.025 ns
+failed checks of the drivers deck (0)              0           0           0           0
+=================================================  ==========  ==========  ==========  ==========
 
-Two budgets of the blocks break. The break-before-make gaps come from the
-difference of two poly RC delays, which moves with the resistor corner, while
-the gates that read them move with the transistors. With low resistors and
-slow transistors the unity gaps fall to 0.26 ns, and with high resistors and
-fast transistors they grow to 0.54 ns, outside the drivers' 0.3 to 0.5 ns.
-Neither overlaps (the 10 percent points of the drives stay 0.155 ns apart at
-least), and one photon and recovery hold at both, so the case is listed in
-signoff/pending rather than mended. A mend would need a delay whose
-resistor and transistor parts track, for example a current-starved delay
-biased from a poly resistor.
+Every row holds at all four crossings. One photon gives at least 3.14 mV,
+the largest recovery is 0.20 mV with the fast process at 70 C and 1.62 V,
+and the trim codes lie between 23 and 34. The reset level follows the bias
+rule within 3 mV at every crossing, also 20 K to either side with the
+corner's own current, and the knee margin stays at 31 mV or more.
 
-Two figures are thin: the flip settles in 9.97 ns with high capacitors and
-the fast process at 1.98 V, and the phase margin is 62 degrees with the fast
-process at 70 C and 1.62 V.
+Switch timing
+-------------
+
+The drivers close each switch only once its partner's own NMOS gate line has
+fallen, so a gap is the delay of a sense inverter, a gate and an output stage.
+It moves with the transistors alone and no longer with the resistor corner.
+The gaps are shortest with the fast process at 1.98 V and -20 C (0.19 ns in
+the channel, between unity and phi_a) and longest with the slow process
+(0.44 ns at slow_cold), and no pair overlaps at any crossing. Both windows
+run from unity opening, to phi_a opening and to sample opening, and they
+agree within 0.033 ns in the channel.
+
+The frame bench reads these figures from the gate overdrive of every switch
+device in the channel. The drivers deck (benches/logic_cosim.sp) runs the
+sequencer through d_cosim into the drivers alone, with 40 fF on each line of
+the filter's switches and 20 fF on those of the reset and sample switches. A
+switch counts as closed there while either of its devices conducts, the NMOS
+taken against the lowest level of its signal range and the PMOS against the
+highest (0.25 to 0.7 V for the filter, the ADC's 0.54 to 1.04 V for the sample
+switch, the rails for the reset switch). The deck reads every pair that must
+not overlap in three frames and checks that no pair conducts at once anywhere
+after the sequencer's reset. It also checks that each window is within
+0.25 ns of 48 ns, that each complement switches within 50 ps of its line
+(at most 18.3 ps here), that cycle 0 starts on the 12th edge, and that a frame
+cut by enable still ends in cycles 23 and 24. Its gaps run 0.03 to 0.08 ns
+longer than the channel's, whose loads and signal levels differ from the
+deck's.
+
+Thin figures and failures
+-------------------------
+
+Two figures are thin. The flip settles in 9.97 ns with high capacitors and
+the fast process at 1.98 V, and the phase margin is 64.9 degrees with the
+fast process at 70 C and 1.62 V.
+
+The follower testbench's headroom copy gives no value for i_145 and in_145
+at fast_hot_low_supply, because its source never reaches 1.45 V while the
+input is swept up to 1.3 V. No row reads these two figures, and the frame
+bench at that crossing leaves the follower 744 mV of headroom.
+
+The crossings run with ngspice's default solver, because KLU stops the
+mirror testbench's .noise run.
