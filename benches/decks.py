@@ -59,8 +59,8 @@ class Bias:
         self.vrst = vrst
 
     def values(self):
-        """Deck parameters of the channel fixture: the reference current, and the level as a first guess."""
-        return {"irst_level": f"{self.irst:.6e}", "rest_level": f"{self.vrst:.4f}"}
+        """Deck parameters of the channel fixture."""
+        return {"irst_level": f"{self.irst:.6e}"}
 
 
 def read_bias(corner, table=None):
@@ -107,29 +107,7 @@ def set_params(text, values):
     left = set(values) - done
     if left:
         raise BenchError("no .param default for " + ", ".join(sorted(left)))
-    return "\n".join(nodeset_values(lines)) + "\n"
-
-
-def nodeset_values(lines):
-    """.nodeset lines with each {NAME} or {NAME+NUMBER} replaced by its number.
-
-    ngspice reads no parameters in a .nodeset, so its guesses are evaluated
-    here from the deck's numeric .param values.
-    """
-    params = {}
-    for line in lines:
-        if line.lower().startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)(?=\s|$)", line):
-                params[name] = float(value)
-
-    def evaluate(match):
-        name, offset = match.group(1), match.group(2)
-        if name not in params:
-            raise BenchError(f".nodeset names {name}, which has no numeric .param")
-        return f"{params[name] + (float(offset.replace(' ', '')) if offset else 0.0):.6g}"
-
-    pattern = re.compile(r"\{(\w+)\s*([-+]\s*[0-9.]+)?\}")
-    return [pattern.sub(evaluate, line) if line.lower().startswith(".nodeset") else line for line in lines]
+    return "\n".join(lines) + "\n"
 
 
 def trim_values(code):

@@ -1,7 +1,7 @@
 * channel fixture: supply, reference lines, detector and ADC load
 
 .param vref_level=0.55 vpre_level=0.43
-.param ibias_level=10u iref_level=7u irst_level=2.6u rest_level=0.7
+.param ibias_level=10u iref_level=7u irst_level=2.6u
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=1
 
 Vsupply supply 0 {vdd}
@@ -21,10 +21,6 @@ Iref vdd iref {iref_level}
 Riref_source vdd iref 10meg
 Irst vdd irst {irst_level}
 Rirst_source vdd irst 10meg
-* The reset level generator's loop integrates on a node of very high
-* resistance, and some mismatch seeds find no operating point without a
-* first guess for it.
-.nodeset v(xchan.xrest.hold)={rest_level+0.62}
 
 * static trim bits
 Vtrim0 trim0 vss {trim0*vdd}

@@ -11,7 +11,7 @@ maincompress loop gain of the integrator OTA inside the channel
 * full-scale current.
 
 .param vref_level=0.55 vpre_level=0.43 vrst=0.69
-.param ibias_level=10u iref_level=7u irst_level=2.6u rest_level=0.7
+.param ibias_level=10u iref_level=7u irst_level=2.6u
 .param trim0=0 trim1=0 trim2=0 trim3=0 trim4=0 trim5=1
 
 Vsupply supply 0 {vdd}
@@ -30,10 +30,6 @@ Iref vdd iref {iref_level}
 Riref_source vdd iref 10meg
 Irst vdd irst {irst_level}
 Rirst_source vdd irst 10meg
-* The reset level generator's loop integrates on a node of very high
-* resistance, and some mismatch seeds find no operating point without a
-* first guess for it.
-.nodeset v(xchan.xrest.hold)={rest_level+0.62}
 
 Vtrim0 trim0 vss {trim0*vdd}
 Vtrim1 trim1 vss {trim1*vdd}

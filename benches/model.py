@@ -92,8 +92,7 @@ def start_stage(context, values):
     stop = decks.first_cycle_time("model_stage.sp") + (len(STAGE_PHOTONS) + 1) * decks.FRAME_CYCLES * decks.CLOCK
     control = "\n".join([".control", "set num_threads=1", "save i(vsum) v(in)",
                          f"tran 0.05n {stop * 1e9:.1f}n 0 0.5n", "wrdata model_stage.txt i(vsum) v(in)", ".endc"])
-    bias = {name: values[name] for name in ("irst_level", "rest_level")}
-    deck = decks.build_deck(context, template, bias, control=control, top=None)
+    deck = decks.build_deck(context, template, {"irst_level": values["irst_level"]}, control=control, top=None)
     return decks.start_ngspice(context, "model_stage", deck)
 
 

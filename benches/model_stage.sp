@@ -9,7 +9,7 @@ maincompress stage frames for the channel model
 * near the branches' knees is not yet the DC step, because their drains
 * settle over tens of nanoseconds.
 
-.param vref_level=0.55 irst_level=2.6u rest_level=0.7 ibias_level=10u
+.param vref_level=0.55 irst_level=2.6u ibias_level=10u
 .param tclk=6n tframe={37*tclk} tfirst=60n
 .param photon_current={3000*1.602176634e-19/12n}
 
@@ -21,10 +21,6 @@ Iota ota_bias vss 0
 Ifollower fol_bias vss 0
 Irst vdd irst {irst_level}
 Rirst_source vdd irst 10meg
-* The reset level generator's loop integrates on a node of very high
-* resistance, and some mismatch seeds find no operating point without a
-* first guess for it.
-.nodeset v(xrest.hold)={rest_level+0.62}
 
 * reset drive with the drivers' edges, closed at the operating point
 Vrst_d rst_source vss PULSE({vdd} 0 {tfirst-2*tclk} 0.2n 0.2n {27*tclk-0.2n} {tframe})

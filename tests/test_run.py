@@ -17,7 +17,7 @@ def test_read_bias_known_table():
     assert (ss_hot.irst, ss_hot.vrst) == (pytest.approx(2.80e-6), pytest.approx(0.585))
     tt = decks.read_bias("tt", CASES / "bias_table.csv")
     assert (tt.irst, tt.vrst) == (pytest.approx(2.44e-6), pytest.approx(0.706))
-    assert tt.values() == {"irst_level": "2.440000e-06", "rest_level": "0.7060"}
+    assert tt.values() == {"irst_level": "2.440000e-06"}
 
 
 def test_read_bias_negative_current_fails(tmp_path):
@@ -287,14 +287,3 @@ def test_wave_table_garbled_fails(tmp_path, text):
 def test_wave_table_missing_fails(tmp_path):
     with pytest.raises(run.measure.MeasureError):
         run.wave_table(tmp_path / "absent.txt")
-
-
-def test_set_params_evaluates_nodeset_guesses():
-    deck = ".param rest_level=0.7 other={2*rest_level}\n.nodeset v(x.hold)={rest_level+0.62} v(x.b)={rest_level}\n"
-    out = decks.set_params(deck, {"rest_level": "0.4980"})
-    assert ".nodeset v(x.hold)=1.118 v(x.b)=0.498\n" in out
-
-
-def test_set_params_nodeset_without_param_fails():
-    with pytest.raises(decks.BenchError):
-        decks.set_params(".param a=1\n.nodeset v(x.hold)={rest_level+0.62}\n", {})
