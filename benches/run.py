@@ -102,13 +102,18 @@ def switch_timing(time, drives, tfirst, frames):
 FULL_FRAMES = 2
 
 
-def full_scale_supply(context, tfirst):
-    """Mean supply current of the full-scale deck's frames, each checked to hold a full-scale output."""
+def full_scale_supply(context, tfirst, full_scale_mv):
+    """Mean supply current of the full-scale deck's frames.
+
+    Each frame must hold within 10 % of the frame bench's own full-scale
+    signal, full_scale_mv, so that both decks saw the same charge.
+    """
     wave = measure.read_table(context.folder / "frame_full_wave.txt", 6)
     held = held_from_wave(context, wave, tfirst, frames=FULL_FRAMES + 1)
     swing = (held[0] - held[1:]) * 1e3
-    if np.any(swing < 100):
-        raise BenchError(f"the full-scale deck held {np.round(swing, 1)} mV below its empty frame")
+    if not full_scale_mv > 0 or np.any(np.abs(swing / full_scale_mv - 1) > 0.1):
+        raise BenchError(f"the full-scale deck held {np.round(swing, 1)} mV below its empty frame, "
+                         f"against {full_scale_mv:.1f} mV in the frame bench")
     starts = tfirst + np.arange(1, FULL_FRAMES + 1) * FRAME_CYCLES * CLOCK
     return measure.frame_supply(wave[:, 0], -wave[:, 5], starts, FRAME_CYCLES * CLOCK)
 
@@ -136,7 +141,8 @@ def bench_frame(context):
 
     # supply current of the empty frame, and of full-scale frames in a row from their own deck
     empty = measure.frame_supply(time, -wave[:, 5], [start], FRAME_CYCLES * CLOCK)[0]
-    full = float(np.mean(full_scale_supply(context, first_cycle_time("frame_full.sp"))))
+    full_scale_mv = (held[1] - held[3]) * 1e3
+    full = float(np.mean(full_scale_supply(context, first_cycle_time("frame_full.sp"), full_scale_mv)))
 
     # vbn - sum at the end of the second integration, empty and full-scale frames
     drive = wave[:, 7] - wave[:, 9]

@@ -16,20 +16,17 @@ XMK hold irst vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 
 * three times the reference for the follower, so out settles the gate within the reset
 XMB out irst vss vss sky130_fd_pr__nfet_01v8 w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
-* Branch 1's degeneration ten times over: the limiter at a tenth of its width,
-* its gate on vss as the limiter's is at rest, and ten copies of R1's body, so
-* that R1's ends and contacts scale too
-XMLR vdd vss limiter_drain vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRR1 limiter_drain r1 vss sky130_fd_pr__res_high_po_1p41 l=2.6
-XRR2 r1 r2 vss sky130_fd_pr__res_high_po_1p41 l=2.6
-XRR3 r2 r3 vss sky130_fd_pr__res_high_po_1p41 l=2.6
-XRR4 r3 r4 vss sky130_fd_pr__res_high_po_1p41 l=2.6
-XRR5 r4 r5 vss sky130_fd_pr__res_high_po_1p41 l=2.6
-XRR6 r5 r6 vss sky130_fd_pr__res_high_po_1p41 l=2.6
-XRR7 r6 r7 vss sky130_fd_pr__res_high_po_1p41 l=2.6
-XRR8 r7 r8 vss sky130_fd_pr__res_high_po_1p41 l=2.6
-XRR9 r8 r9 vss sky130_fd_pr__res_high_po_1p41 l=2.6
-XRR10 r9 replica_source vss sky130_fd_pr__res_high_po_1p41 l=2.6
+* R1 ten times over, as ten copies of its body, so ends and contacts scale too
+XRR1 vdd r1 vss sky130_fd_pr__res_high_po_1p41 l=3
+XRR2 r1 r2 vss sky130_fd_pr__res_high_po_1p41 l=3
+XRR3 r2 r3 vss sky130_fd_pr__res_high_po_1p41 l=3
+XRR4 r3 r4 vss sky130_fd_pr__res_high_po_1p41 l=3
+XRR5 r4 r5 vss sky130_fd_pr__res_high_po_1p41 l=3
+XRR6 r5 r6 vss sky130_fd_pr__res_high_po_1p41 l=3
+XRR7 r6 r7 vss sky130_fd_pr__res_high_po_1p41 l=3
+XRR8 r7 r8 vss sky130_fd_pr__res_high_po_1p41 l=3
+XRR9 r8 r9 vss sky130_fd_pr__res_high_po_1p41 l=3
+XRR10 r9 replica_source vss sky130_fd_pr__res_high_po_1p41 l=3
 
 * M1's replica, in its own well on its source like M1
 * At 1/10 of branch 1's current or less. L = 1 brings the threshold sigma to about

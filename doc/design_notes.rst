@@ -225,6 +225,57 @@ full scale at ff_cold (it clamped first at ss_cold, 1.7 to 2.9 at 1000
 photons), and the d1 clamp alone (0.35 at ss_hot, at the branch 3
 handover).
 
+**The clamps drew up to 0.26 mA a pixel at full scale.** XMC1 and XMC3
+shunted M1's and M3's excess to vss with nothing to bound it, so a full-scale
+frame drew 475 uA against 371 uA for an empty one at tt. Each clamp now
+drains into a node held at vss by a sink on vbn (XMS1 1.1 by 1 um, XMS3 0.42
+by 4 um), and that node drives a PMOS limiter between vdd and R1 or R3 (XML1
+40 by 0.15 um, XML3 4 by 0.15 um). At rest the clamp is off and the limiter
+is about 0.1 kOhm of R1's degeneration, so vrst and gm moved by at most 1 mV
+and 0.002 mS (bias table). Past the knee the clamp's current lifts the node,
+and the limiter holds M1 at MN1's current plus the sink's, 94 to 122 uA
+(about twice the knee, DC sweeps of the stage alone), where it reached 172 to
+430 uA before. A full-scale frame now draws 1.07 to 1.10 times an empty one
+(``signoff sim signoff/maincompress.toml frame`` at each corner, extracted
+stage, before the reset level generator went in).
+
+**A limiter with its gate on vss would have taken the gm.** A PMOS that
+saturates near 100 uA with the full supply on its gate has an on-resistance
+times saturation current of about 0.3 V, which is 3 to 4 kOhm in M1's
+source, more than all of R1. Letting the clamp's own current throttle a wide
+limiter keeps it a few hundred ohms at rest.
+
+**Where the limit sets in costs slope.** Above the limit d1 stops rising, and
+the branch loses the gm that MN1's rising drain used to add (2 to 3 uS in DC
+sweeps). With XMS1 at 1.6 by 2 um (limit 85 to 106 uA) the least secant
+ratio at ss_cold fell from 1.23 to 1.16, in its weakest stretch from 200 to
+400 photons. At 1.8 by 1 um (127 to 173 uA) ss_hot fell to 1.13 from 400 to
+700 photons. At 1.1 by 1 um (94 to 122 uA) they are 1.167 at ss_hot and 1.227
+at ss_cold (``transfer --corner ss_hot`` and ``ss_cold``, extracted stage).
+
+**The limiters slowed the bias bench's sweeps twentyfold.** Past the knee
+most points of the gate sweep needed gmin stepping under signoff's HSPICE
+compatibility mode, and a reference sweep that followed a gate sweep at the
+same corner took over a minute. The bias bench now finds the peak with a
+coarse sweep and sweeps 100 mV either side of it finely, and holds the gate
+at 1.6 V, where the stage is off, under its reference sweeps. ``make bias``
+takes 37 s for the four corners side by side.
+
+**The limiters cost the channel its operating point at some seeds.** With the
+limiters in, gmin and source stepping both failed at the channel's operating
+point for some mismatch seeds under signoff's HSPICE compatibility mode (24
+seeds at ss_cold: samples 2 and 21), and ngspice fell back to a transient
+operating point, which finished for the transfer deck but stalled for over 10
+minutes on the model bench's integrator frames at ss_cold. Disabling the
+limiters (their gates on vss) let it finish, so the clamp and limiter loops
+make the Newton steps hard. A first guess for the reset level loop's node
+rescued one seed and lost another. The channel's configurations now set gmin
+to 0.1 nS, where source stepping finds every one of those points, and the
+benches take the transient fallback as converged when it finishes, since the
+channel holds no latch. 0.1 nS is 0.1 nA at 1 V, against the 0.5 fC of one
+photon it moves the gate by under 0.04 photon a frame, the same in every
+frame.
+
 Mismatch
 --------
 
@@ -461,7 +512,7 @@ replica's current less the reference on a 6 pF node (hold), and an lvt NMOS
 follower from vdd drives the level from hold. The replica senses the level
 only while phi_a or sample is on, so the loop is held through the reset. The
 bias table gives the reference current of each corner, in 10 nA steps, for
-the level that the rest-point rule finds (`make bias`).
+the level that the rest-point rule finds (``make bias``).
 
 **A loop that sensed its own output rang and overshot after every reset.**
 The first cut sensed the level continuously. When the reset switch connected
@@ -481,7 +532,7 @@ switches had opened, and hold ended 40 to 55 mV high after a full-scale
 frame. They are now closed by phi_a and sample, which open 6 ns before the
 reset closes and stay open until 12 ns after it opens. The gate then ends
 the reset within 0.02 to 0.07 mV of the level that the generator held before
-it (`signoff sim signoff/reset_switch.toml reset_switch` at the four
+it (``signoff sim signoff/reset_switch.toml reset_switch`` at the four
 corners, the switch extracted, the generator from its schematic).
 
 **The loop capacitor was a drain junction.** The first hold capacitor was
@@ -515,7 +566,7 @@ frame.
 source the gate froze its kTC, 87 uV at ss_hot, which came to 53 e. The
 generator's loop and follower add their own, and the gate's noise in reset is
 133 uV over 1 kHz to 10 GHz, 81 e through the frozen-reset weight of 0.55
-(`signoff sim signoff/maincompress.toml noise --corner ss_hot`, extracted
+(``signoff sim signoff/maincompress.toml noise --corner ss_hot``, extracted
 core). ENC is 286 e. The loop's own drift while it is held, 66 ns from the
 sample opening to the reset opening, is not in the estimate. By hand it is
 about 30 uV (the replica's and sink's current noise, about 1e-24 A^2/Hz,
@@ -698,8 +749,8 @@ channel's 307 devices. Each path now has a single poly RC delay read by one
 low-threshold gate, so the drivers have 94 devices and the channel 177. The
 one-core user time at ss_cold went from 71 s to 39 s for a frame run and from
 176 s to 92 s for a transfer run, with the two benches run side by side on a
-shared machine (`signoff sim signoff/maincompress.toml frame --corner ss_cold
---samples 0 -j 1`, and the same for transfer). On a quieter machine the new
+shared machine (``signoff sim signoff/maincompress.toml frame --corner ss_cold
+--samples 0 -j 1``, and the same for transfer). On a quieter machine the new
 drivers took 25 s and 65 s.
 
 **Standard gates reading an RC node spread the gaps over the corners.** With
@@ -721,7 +772,7 @@ are unity and phi_a, unity and phi_b, phi_a and phi_b, pre and phi_a, pre and
 phi_b, rst and phi_a (the reset must be released before the first
 integration), and sample with pre and with rst (the output is held from cycle
 23 on). These are the frame bench's figures on the schematic at the four
-corners (`signoff sim signoff/maincompress.toml frame --corner C -j 1`):
+corners (``signoff sim signoff/maincompress.toml frame --corner C -j 1``):
 
 =======  ============  ==========  ========  ==========  =========
 Corner   unity         pre after   least     window      sum
@@ -746,6 +797,34 @@ opens, sum is still about 50 mV above vref, and the OTA slews its lightly
 loaded output down until unity closes 0.4 ns later. The earlier drivers gave
 0.25 V at the same point. The sample has opened 6 ns before, so the held value
 is not affected. The OTA's output current sets this, not the drivers.
+
+**Break-before-make from the partner's gate line.** The former drivers made
+each gap open-loop from a poly RC, which gave 0.3 to 0.5 ns. The routed
+sequencer alone spreads the phases by 0.4 ns and the array adds more, so a
+skew between lines could close one switch before its partner had opened.
+Each closing edge is now gated by an inverter that reads the partner's driven
+NMOS gate line and trips near 0.7 V, below where the switch stops
+conducting. The gap is then the sense, the gate and the output stage, 0.19 ns
+at ff_cold and 0.44 ns at ss_cold, for any skew. Openings pass straight
+through, so the windows are set by the phase lines alone and agree within
+0.03 ns.
+
+**Sample closing while unity is closed.** With the unity line 1 ns late, the
+empty frame after full scale moved by 0.83 mV at tt. The sample switch closed
+while unity was still closed, and its kick from the previous held value
+passed through the follower to ota_out. From there it reached sum, which was
+still tied to ota_out, and was taken into the next window. Rerunning at
+reltol 1e-4 gave the same memory, and delaying unity's opening edge alone
+reproduced it. sample now closes only once phi_b's gate line is up. Cf is
+then in the loop when the kick arrives, and the recovery at that skew is
+0.048 mV.
+
+**Windows start when unity opens.** The current that flows in the gap before
+a phase switch closes is held on sum's 1.2 pF and then moved onto Cf, so
+integration starts at unity opening, not at phase closing. The frame bench
+reads window 1 from unity opening to phi_a opening and window 2 from unity
+opening to sample opening. A line skew moves the gain only through window 2,
+by about 0.23 to 0.26 % for every 0.1 ns between unity and sample.
 
 Noise estimate
 --------------
@@ -916,6 +995,36 @@ The reference diode is now the largest share outside the signal path. It
 reaches the replica through the 16 kHz filter, but the OTA and the follower
 through their own gate lines.
 
+**The part after ota_out kept a cross term.** We used to find what a source
+adds after ota_out by subtracting its noise through the follower from its
+noise at out. That difference keeps the cross term between the two paths,
+unweighted. Once the sweeps went down to 1 kHz, the integrated path was
+thousands of times the direct one, and the bias mirror's share fell to about
+a tenth, so ENC fell as the band grew (235 e at tt). The bench now runs a
+last .noise with ota_out shorted by 1 F and takes the direct path from there.
+It adds that to the weighted path as amplitudes, because the noise run gives
+no phase, so the sum is an upper bound.
+
+**The coefficient fit refused a larger Cf.** The noise bench rejected a and
+g/Cf when either spread by more than 10 % over 0.3 to 3 MHz. With Cf four
+times larger, g/Cf is small, and a spread that comes from the switch
+resistance at the top of the band (about w^2 R C_sum) went over it, so a
+legitimate channel got no figure. The fit is now judged by what its spread
+does to the total held variance, with each coefficient set to its least and
+largest value in the band, against a 10 % limit. The planted Cf slip gives
+0.37 % and the channel 0.25 % at ss_hot. The check that the voltage across
+Cf follows sum less ota_out is made below 100 kHz only, because the weights
+use the measured transfer above that.
+
+**The band started at 10 kHz.** The sweeps now start at 1 kHz, because a
+burst of frames lasts about 600 us and anything slower is an offset of the
+burst. At 1 kHz the bench's 1 MH inductors carry under 1 % of the current in
+Cf and 4 % of that in the gate node. The flicker share at ss_hot went from
+1.9 % to 5.9 %. For currents into sum, the voltage they leave on sum is still
+weighted as if the integrator were never reset, which between 1 and 10 kHz
+adds about 37 e (mirror) and 36 e (stage) in quadrature, so ENC is overstated
+by roughly 6 e at ss_hot.
+
 Layout
 ------
 
@@ -930,7 +1039,7 @@ n-well tied to its own source, with its fingers between dummies, and so has
 each of the two low-Vt clamps on d1 and d3 (see Input stage), right of
 branch 3. Before the clamps the stage was 53.2 by 23.9 um. The three
 poly resistors lie along x above the wells. It passed Magic and KLayout DRC,
-LVS and extraction at its first `signoff run signoff/input_stage.toml`.
+LVS and extraction at its first ``signoff run signoff/input_stage.toml``.
 
 **The loads' knee moved up by 6 to 10 mV on the extracted stage.** The loads
 are drawn as 4.5 um fingers where the schematic had 13.5 um ones, so the
@@ -1131,6 +1240,12 @@ the .spiceinit of its run folders. A plain ngspice run of the same deck
 without it reads the models differently. Decks run by hand must use that
 .spiceinit (set ngbehavior=hsa).
 
+**The screening script named no kit file at tt.** The kit names its typical
+resistor and capacitor corner "nom" in continuous/ and "typical" in rescap/.
+benches/blocks/screen.py used "nom" for both, so ``screen.py tt`` failed on a
+missing file. It now runs at tt (24 seeds, gm spread 0.0233, schematic stage
+and bias).
+
 Channel model
 -------------
 
@@ -1226,12 +1341,12 @@ Sequencer flow
 **Hold failed at eight registers after clock tree synthesis.** With the tree
 built, the flow's own timing found hold and removal misses at eight
 endpoints, the worst at reset_meta's RESET_B by 0.628 ns including the
-0.1 ns hold margin (4_1_cts.log of `make flow`). The cause is the tree itself.
+0.1 ns hold margin (4_1_cts.log of ``make flow``). The cause is the tree itself.
 rst_n and enable arrive as early as 0.3 ns after the clock edge at the port,
 while the two levels of clkbuf_8 delay the registers' clock by 0.5 ns at the
 fast corner, and the removal time of dfrtp_1 adds to that. The flow's hold
 repair inserted two delay buffers (one dlygate4sd3_1 on rst_n), and the
 routed layout now has 0.139 ns of hold slack at the fast corner and 0.416 ns
-at the slow one (`signoff sim signoff/maincompress.toml flow --corner tt`,
+at the slow one (``signoff sim signoff/maincompress.toml flow --corner tt``,
 routed layout). No other step of the flow failed. The detailed router left 9
 violations after its first pass and none after its fourth.

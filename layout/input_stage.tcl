@@ -1,7 +1,6 @@
 # Input stage: MN1, MN2, MN3 and the replica XRN1 share one NMOS row at L = 1, interdigitated about the replica between dummies.
 # M1's fingers lie between dummies in its own well, and M2 and M3 each take two fingers between dummies in theirs.
 # The d1 and d3 clamps have wells of their own on d1 and d3, right of branch 3.
-# The limiters and their sinks take a column at the right edge, the limiters in one well on vdd.
 
 drc off
 snap internal
@@ -120,7 +119,7 @@ set gate_y 15.025
 
 proc pmos_row {branch fingers first_x pitch w l finger_depth half_width top_height active_corner \
         dummy_depth dummy_corner well_left well_right well_bottom rail_y bus_y \
-        {model sky130_fd_pr__pfet_01v8} {strap_to_in 1} {via_shift 0}} {
+        {model sky130_fd_pr__pfet_01v8} {strap_to_in 1}} {
     set row_y [expr {$::gate_y - $top_height}]
     set count [llength $fingers]
     set strip_in [expr {$half_width - 0.44}]
@@ -141,7 +140,7 @@ proc pmos_row {branch fingers first_x pitch w l finger_depth half_width top_heig
             # source strip down to the well's own tap rail
             rect metal1 [expr {$x - $strip_out}] [expr {$rail_y - 0.2}] [expr {$x - $strip_in}] \
                 [expr {$row_y - $finger_depth + 0.1}]
-            via1 [expr {$x + ($strip_in + $strip_out) / 2.0 + $via_shift}] $bus_y
+            via1 [expr {$x + ($strip_in + $strip_out) / 2.0}] $bus_y
         }
         incr index
     }
@@ -149,8 +148,8 @@ proc pmos_row {branch fingers first_x pitch w l finger_depth half_width top_heig
     set last_active [expr {$first_x + $pitch * ($count - 2)}]
     rect metal1 [expr {$first_active - 0.15}] $::gate_y [expr {$last_active + 0.15}] [expr {$::gate_y + 0.23}]
     rect metal2 [expr {$first_active + $strip_in - 0.05}] [expr {$bus_y - 0.19}] \
-        [expr {$last_active + $strip_out + $via_shift + 0.05}] [expr {$bus_y + 0.19}]
-    rect nwell $well_left $well_bottom $well_right [expr {$::gate_y + 0.675}]
+        [expr {$last_active + $strip_out + 0.05}] [expr {$bus_y + 0.19}]
+    rect nwell $well_left $well_bottom $well_right 15.7
     tap nsubdiff nsubdiffcont [expr {$well_left + 0.4}] [expr {$well_right - 0.4}] $rail_y
     if {$strap_to_in} {
         # gate strap up to the in line
@@ -175,7 +174,9 @@ via2 42.0 $bus_sum
 stack 40.9 9.75
 rect metal3 40.7 $bus_y(A) 41.1 9.75
 via2 40.9 $bus_y(A)
-# drain bus (clamp1) carried on to the limiter column
+via2 44.0 13.0
+rect metal3 43.8 0.45 44.2 13.0
+stack 44.0 0.45
 
 # d3 clamp: one 2 um low-Vt finger between dummies in a well on d3
 pmos_row C3 {D A D} 49.9 1.5 2 0.35 1.18 0.645 1.025 -1.49 0.82 -1.32 48.4 54.4 11.2 11.75 13.8 \
@@ -191,71 +192,11 @@ via2 51.4 $bus_sum
 via2 49.2 $bus_y(C)
 rect metal3 49.0 $bus_y(C) 49.4 11.75
 stack 49.2 11.75
-# drain bus (clamp3) out past the gate's line, on to the limiter column
-rect metal2 51.8 13.61 55.64 13.99
-
-# limiter column: M1's and M3's limiters in one well on vdd, their sinks below
-set column_right 65.0
-set limiter_bus 20.7
-set limiter3_bus 7.4
-set top1_jog 55.0
-set top3_drop 54.0
-
-# XML1, four 10 um fingers at L = 0.15 between dummies; each drain via sits off the narrow drain column
-set gate_y 21.3
-pmos_row L1 {D A A A A D} 56.6 1.4 10 0.15 5.18 0.545 5.025 -5.49 4.82 -5.32 55.7 65.0 9.775 10.325 \
-    $limiter_bus sky130_fd_pr__pfet_01v8 0 0.075
-# gate strap out to clamp1, which comes up from the sink
-rect metal1 62.35 $gate_y 62.79 [expr {$gate_y + 0.23}]
-stack 62.6 [expr {$gate_y + 0.19}]
-rect metal3 62.4 2.4 62.8 [expr {$gate_y + 0.19}]
-
-# XML3, one 4 um finger between dummies, gate strap out to clamp3
-set gate_y 9.2
-pmos_row L3 {D A D} 56.6 1.4 4 0.15 2.18 0.545 2.025 -2.49 1.82 -2.32 55.7 65.0 3.675 4.225 \
-    $limiter3_bus sky130_fd_pr__pfet_01v8 0 0.075
-rect metal1 58.15 $gate_y 58.89 [expr {$gate_y + 0.23}]
-stack 58.7 [expr {$gate_y + 0.19}]
-set gate_y 15.025
-
-# the two limiter rows share one well, tied to vdd at the right edge
-rect nwell 55.7 9.5 65.0 9.9
-rect metal1 64.2 3.975 64.6 22.8
-
-# clamp1 on from the d1 clamp's drain bus, clamp3 down from the d3 clamp's
-rect metal2 44.3 12.81 62.84 13.19
-via2 62.6 13.0
-via2 58.7 13.8
-rect metal2 55.6 13.61 58.94 13.99
-rect metal3 58.5 2.9 58.9 13.8
-
-# sinks, gates on vbn, diffusion tops at 3.2 um: XMS3 (0.42 by 4) drains on its left, XMS1 (1.1 by 1) on its right
-set sink_top 3.2
-device sky130_fd_pr__nfet_01v8 XMS3 {-2.29 -0.495} 58.0 [expr {$sink_top - 0.055}] \
-    {w 0.42 l 4 nf 1 guard 0 topc 1 botc 0}
-device sky130_fd_pr__nfet_01v8 XMS1 {-0.79 -0.835} 62.3 [expr {$sink_top - 0.395}] \
-    {w 1.1 l 1 nf 1 guard 0 topc 1 botc 0}
-rect metal1 56.0 [expr {$sink_top + 0.16}] 60.0 [expr {$sink_top + 0.39}]
-rect metal1 61.8 [expr {$sink_top + 0.16}] 62.8 [expr {$sink_top + 0.39}]
-# sources down to vss
-rect metal1 60.03 0.45 60.26 2.9
-rect metal1 61.54 0.45 61.77 2.2
-# drains over to the clamp lines
-stack 58.7 2.9
-rect metal1 55.74 2.71 58.89 3.09
-stack 62.6 2.4
-rect metal1 62.41 2.21 63.06 2.59
-
-# vbn from the loads' gate strap to the sinks
-via1 41.6 6.945
-rect metal2 41.41 6.755 53.59 7.135
-rect metal2 53.21 3.36 53.59 7.135
-rect metal2 53.21 3.36 62.19 3.74
-via1 57.0 3.55
-via1 62.0 3.55
-
-# substrate tie under the sinks
-tap psubdiff psubdiffcont 44.3 64.6 0.45
+# drain bus out past the gate's line, then down to vss
+rect metal2 51.8 13.61 52.84 13.99
+via2 52.6 13.8
+rect metal3 52.4 0.45 52.8 13.8
+stack 52.6 0.45
 
 # in line across the three straps, kept narrow for its capacitance on the sensor
 set in_left [expr {(3.5 + 14.0) / 2.0 - 0.115}]
@@ -290,13 +231,13 @@ proc resistor {kind name l x y} {
 set r2_y 18.3
 set upper_y 20.5
 resistor sky130_fd_pr__res_high_po_0p35 XR2 48 27.0 $r2_y
-resistor sky130_fd_pr__res_high_po_1p41 XR1 2.6 8.0 $upper_y
-resistor sky130_fd_pr__res_high_po_0p35 XR3 15.25 41.0 $upper_y
+resistor sky130_fd_pr__res_high_po_1p41 XR1 3 8.0 $upper_y
+resistor sky130_fd_pr__res_high_po_0p35 XR3 16 41.0 $upper_y
 
 # terminal centres, 1 um beyond the end of the body, which is drawn 0.16 um shorter than l
 set r2_end [expr {(48 - 0.16) / 2.0 + 1.0}]
-set r1_end [expr {(2.6 - 0.16) / 2.0 + 1.0}]
-set r3_end [expr {(15.25 - 0.16) / 2.0 + 1.0}]
+set r1_end [expr {(3 - 0.16) / 2.0 + 1.0}]
+set r3_end [expr {(16 - 0.16) / 2.0 + 1.0}]
 
 # s1, s2, s3 down to their wells' tap rails
 set s1_x [expr {8.0 - $r1_end}]
@@ -321,24 +262,10 @@ set vdd_y 22.3
 set r1_top [expr {8.0 + $r1_end}]
 set r2_top [expr {27.0 + $r2_end}]
 set r3_top [expr {41.0 + $r3_end}]
-rect metal1 [expr {$r1_top - 0.5}] $vdd_y $column_right [expr {$vdd_y + 0.5}]
+rect metal1 [expr {$r1_top - 0.5}] $vdd_y [expr {$r2_top + 0.5}] [expr {$vdd_y + 0.5}]
+rect metal1 [expr {$r1_top - 0.2}] $upper_y [expr {$r1_top + 0.2}] $vdd_y
+rect metal1 [expr {$r3_top - 0.2}] $upper_y [expr {$r3_top + 0.2}] $vdd_y
 rect metal1 [expr {$r2_top - 0.2}] $r2_y [expr {$r2_top + 0.2}] $vdd_y
-
-# R1's far end (top1) and R3's (top3) over to the limiters' drains
-set top1_y 21.5
-set top3_y 20.9
-rect metal1 [expr {$r1_top - 0.2}] $upper_y [expr {$r1_top + 0.2}] $top1_y
-via1 $r1_top $top1_y
-rect metal2 $r1_top [expr {$top1_y - 0.19}] [expr {$top1_jog + 0.19}] [expr {$top1_y + 0.19}]
-rect metal2 [expr {$top1_jog - 0.19}] [expr {$limiter_bus - 0.19}] [expr {$top1_jog + 0.19}] [expr {$top1_y + 0.19}]
-rect metal2 [expr {$top1_jog - 0.19}] [expr {$limiter_bus - 0.19}] 58.3 [expr {$limiter_bus + 0.19}]
-rect metal1 [expr {$r3_top - 0.2}] $upper_y [expr {$r3_top + 0.2}] $top3_y
-via1 $r3_top $top3_y
-rect metal2 $r3_top [expr {$top3_y - 0.19}] [expr {$top3_drop + 0.24}] [expr {$top3_y + 0.19}]
-via2 $top3_drop $top3_y
-rect metal3 [expr {$top3_drop - 0.2}] $limiter3_bus [expr {$top3_drop + 0.2}] $top3_y
-via2 $top3_drop $limiter3_bus
-rect metal2 $top3_drop [expr {$limiter3_bus - 0.19}] 58.3 [expr {$limiter3_bus + 0.19}]
 
 # second substrate tie above the resistors, strapped down the left edge to the vss rail
 tap psubdiff psubdiffcont 0.2 [expr {$r2_top + 1.2}] 23.6

@@ -287,3 +287,27 @@ def test_wave_table_garbled_fails(tmp_path, text):
 def test_wave_table_missing_fails(tmp_path):
     with pytest.raises(run.measure.MeasureError):
         run.wave_table(tmp_path / "absent.txt")
+
+
+class Folder:
+    def __init__(self, folder):
+        self.folder = folder
+
+
+def finish_with_log(tmp_path, text):
+    import subprocess
+
+    (tmp_path / "deck.log").write_text(text)
+    return decks.finish_ngspice(Folder(tmp_path), (subprocess.Popen(["true"]), tmp_path / "deck.sp"))
+
+
+def test_finish_rejects_failed_stepping_without_recovery(tmp_path):
+    text = "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\nWarning: source stepping failed\n"
+    with pytest.raises(decks.BenchError):
+        finish_with_log(tmp_path, text)
+
+
+def test_finish_rejects_timestep_too_small_after_fallback(tmp_path):
+    text = "Note: Transient op finished successfully\nError: timestep too small\n"
+    with pytest.raises(decks.BenchError):
+        finish_with_log(tmp_path, text)

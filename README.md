@@ -7,13 +7,15 @@ Three PMOS branches turn the detector charge into a current through NMOS
 loads that sit in triode at rest and rise in resistance with signal, so the
 response bends toward a square root. A flip-capacitor filter integrates that
 current twice around the photon's arrival and subtracts, and a source follower
-hands the result to the ADC's 1 pF sampling capacitor. The channel uses SKY130
-1.8 V devices over 1.62 to 1.98 V and -20 to 70 C.
+hands the result to the ADC's 1 pF sampling capacitor. The gate's reset level
+is made in the pixel by a replica of the first branch referred to vdd, so it
+follows the supply and temperature. The channel uses SKY130 1.8 V devices over
+1.62 to 1.98 V and -20 to 70 C.
 
 ```
-            vrst (one value per corner, design/bias.csv)
-              |
- detector  [reset_switch]                                      vref   vpre
+ irst (one current per corner, design/bias.csv) -> [rest_level] (replica of branch 1, referred to vdd)
+                                                       | vrst
+ detector  [reset_switch] -----------------------------+       vref   vpre
  0.5 pF       |                                                  |      |
   in ---------+--[input_stage]-- sum ------+--------[flip_filter + ota]-- ota_out --[follower]-- out -> 1 pF ADC
               M1 + MN1 branch    (virtual  |          Cf flips A/B,          pfet_01v8_lvt,
@@ -118,7 +120,7 @@ testbenches feed it as listed here.
 |---|---|---|
 | in | input | the detector (0.5 pF), collected charge is electrons |
 | out | output | the ADC's 1 pF sampling capacitor, held after cycle 23 |
-| vrst | bias | gate reset level, one value per corner from design/bias.csv (0.50 to 0.91 V) |
+| irst | bias | reference of the reset level, into the pin from vdd, one value per corner from design/bias.csv (1.96 to 2.80 uA into the pin); the level moves 30 to 34 mV per uA, so the current must be held within about 0.1 uA |
 | vref | bias | 0.55 V, line resistance at most 500 Ohm |
 | vpre | bias | 0.43 V, line resistance at most 500 Ohm |
 | iref | bias | 7 uA into the pin from vdd, reference of the subtraction mirror |
