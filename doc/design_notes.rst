@@ -225,56 +225,44 @@ full scale at ff_cold (it clamped first at ss_cold, 1.7 to 2.9 at 1000
 photons), and the d1 clamp alone (0.35 at ss_hot, at the branch 3
 handover).
 
-**The clamps drew up to 0.26 mA a pixel at full scale.** XMC1 and XMC3
-shunted M1's and M3's excess to vss with nothing to bound it, so a full-scale
-frame drew 475 uA against 371 uA for an empty one at tt. Each clamp now
-drains into a node held at vss by a sink on vbn (XMS1 1.1 by 1 um, XMS3 0.42
-by 4 um), and that node drives a PMOS limiter between vdd and R1 or R3 (XML1
-40 by 0.15 um, XML3 4 by 0.15 um). At rest the clamp is off and the limiter
-is about 0.1 kOhm of R1's degeneration, so vrst and gm moved by at most 1 mV
-and 0.002 mS (bias table). Past the knee the clamp's current lifts the node,
-and the limiter holds M1 at MN1's current plus the sink's, 94 to 122 uA
-(about twice the knee, DC sweeps of the stage alone), where it reached 172 to
-430 uA before. A full-scale frame now draws 1.07 to 1.10 times an empty one
-(``signoff sim signoff/maincompress.toml frame`` at each corner, extracted
-stage, before the reset level generator went in).
+**The clamps draw up to 0.26 mA a pixel at full scale, and a limiter did not
+hold the code step (attempt 1).** XMC1 and XMC3 shunt M1's and M3's excess to
+vss with nothing to bound it, so a full-scale frame draws 475 uA against 371
+uA for an empty one at tt, and the ratio stays near 1.28 (frame bench, row
+supply_full_ratio, which is listed as open). The first attempt drained each
+clamp into a node held at vss by a sink on vbn (1.1 by 1 um for M1, 0.42 by
+4 um for M3), and that node drove a PMOS limiter between vdd and R1 or R3
+(40 by 0.15 um and 4 by 0.15 um, R1 shortened to 2.6 um and R3 to 15.25 um to
+keep the degeneration). At rest the clamp is off and the limiter is about
+0.1 kOhm of R1, so vrst and gm moved by at most 1 mV and 0.002 mS. Past the
+knee the clamp's current lifts the node and the limiter holds M1 at MN1's
+current plus the sink's, 94 to 122 uA against 172 to 430 uA without it. A
+full-scale frame then drew 1.07 to 1.11 times an empty one at the four
+corners, and 0.739 mW at tt with every frame at full scale. It was drawn, and
+signoff/input_stage.toml passed. A limiter with its gate on vss instead would
+have been 3 to 4 kOhm in M1's source, more than all of R1.
 
-**A limiter with its gate on vss would have taken the gm.** A PMOS that
-saturates near 100 uA with the full supply on its gate has an on-resistance
-times saturation current of about 0.3 V, which is 3 to 4 kOhm in M1's
-source, more than all of R1. Letting the clamp's own current throttle a wide
-limiter keeps it a few hundred ohms at rest.
+Two faults took it out again. The model's code step over sqrt(n) rose to
+0.270 at ss_cold (at 252 photons) and 0.252 at ss_hot (at 300), against 0.25:
+the slope fell from 0.39 mV per photon between 150 and 200 photons to 0.11
+between 260 and 300 at ss_cold, where the limiters take the gm that MN1's
+and MN3's rising drains used to add (``signoff run
+signoff/maincompress.toml`` on the extracted stage, model bench). The
+transfer bench's secants had not shown it (least ratio 1.15 at ss_hot). Where
+the limit sets in moves the loss between the corners: a sink of 1.6 by 2 um
+gave a least secant ratio of 1.16 at ss_cold, one of 1.8 by 1 um 1.13 at
+ss_hot. And with the limiters in, gmin and source stepping failed at the
+channel's operating point for some mismatch seeds (sample 21 at ss_cold in
+the sign-off run), and on the schematic ngspice's transient fallback stalled
+for over 10 minutes on the model bench's integrator frames at ss_cold. The limiters also made most points past
+the knee of the bias bench's gate sweep need gmin stepping. The design and its
+layout are in commit bf9492a, for a second attempt that limits branch 1 only,
+above the stretch where branch 3 hands over.
 
-**Where the limit sets in costs slope.** Above the limit d1 stops rising, and
-the branch loses the gm that MN1's rising drain used to add (2 to 3 uS in DC
-sweeps). With XMS1 at 1.6 by 2 um (limit 85 to 106 uA) the least secant
-ratio at ss_cold fell from 1.23 to 1.16, in its weakest stretch from 200 to
-400 photons. At 1.8 by 1 um (127 to 173 uA) ss_hot fell to 1.13 from 400 to
-700 photons. At 1.1 by 1 um (94 to 122 uA) they are 1.167 at ss_hot and 1.227
-at ss_cold (``transfer --corner ss_hot`` and ``ss_cold``, extracted stage).
-
-**The limiters slowed the bias bench's sweeps twentyfold.** Past the knee
-most points of the gate sweep needed gmin stepping under signoff's HSPICE
-compatibility mode, and a reference sweep that followed a gate sweep at the
-same corner took over a minute. The bias bench now finds the peak with a
+**The bias bench's sweeps.** The bias bench now finds the gm peak with a
 coarse sweep and sweeps 100 mV either side of it finely, and holds the gate
 at 1.6 V, where the stage is off, under its reference sweeps. ``make bias``
-takes 37 s for the four corners side by side.
-
-**The limiters cost the channel its operating point at some seeds.** With the
-limiters in, gmin and source stepping both failed at the channel's operating
-point for some mismatch seeds under signoff's HSPICE compatibility mode (24
-seeds at ss_cold: samples 2 and 21), and ngspice fell back to a transient
-operating point, which finished for the transfer deck but stalled for over 10
-minutes on the model bench's integrator frames at ss_cold. Disabling the
-limiters (their gates on vss) let it finish, so the clamp and limiter loops
-make the Newton steps hard. A first guess for the reset level loop's node
-rescued one seed and lost another. The channel's configurations now set gmin
-to 0.1 nS, where source stepping finds every one of those points, and the
-benches take the transient fallback as converged when it finishes, since the
-channel holds no latch. 0.1 nS is 0.1 nA at 1 V, against the 0.5 fC of one
-photon it moves the gate by under 0.04 photon a frame, the same in every
-frame.
+takes 21 s for the four corners side by side.
 
 Mismatch
 --------
