@@ -1,6 +1,7 @@
 """Channel decks for the command benches: context, deck assembly, ngspice runs, trim search and held outputs."""
 
 import csv
+import math
 import os
 import re
 import subprocess
@@ -276,3 +277,21 @@ def trimmed_run(context, name):
     run_ngspice(context, name, build_deck(context, f"{name}.sp", {**bias.values(), **trim_values(code)}))
     return {"trim_code": code, "residual_ua": residual * 1e6, "trim_step_ua": step * 1e6, "irst_ua": bias.irst * 1e6}
 
+
+
+def run_bench(name, bench):
+    """Run a command bench on signoff's context and print its figures as 'name = value'.
+
+    Returns the exit status: 1 when the bench fails or a figure is not finite.
+    """
+    try:
+        figures = bench(Context())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            print(f"{name}: {figure} is not finite", file=sys.stderr)
+            return 1
+        print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
+    return 0

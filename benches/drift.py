@@ -3,8 +3,6 @@
 import os
 import re
 
-import numpy as np
-
 import decks
 import measure
 from decks import BenchError

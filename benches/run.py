@@ -3,7 +3,6 @@
 
 import argparse
 import copy
-import math
 import os
 import re
 import sys
@@ -12,10 +11,11 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import decks  # noqa: E402
 import drift  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
-from decks import (CLOCK, FRAME_CYCLES, TOP_LEVEL, BenchError, Context, build_deck, find_trim,  # noqa: E402
+from decks import (CLOCK, FRAME_CYCLES, TOP_LEVEL, BenchError, build_deck, find_trim,  # noqa: E402
                    finish_ngspice, first_cycle_time, held_from_wave, printed, read_bias, run_ngspice,
                    sample_edges_expected, start_ngspice, trim_values, trimmed_run)
 import noise_estimate  # noqa: E402
@@ -502,18 +502,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES_BY_NAME))
     args = parser.parse_args(argv)
-    try:
-        context = Context()
-        figures = BENCHES_BY_NAME[args.bench](context)
-    except (BenchError, measure.MeasureError) as error:
-        print(f"{args.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if isinstance(value, float) and not math.isfinite(value):
-            print(f"{args.bench}: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return decks.run_bench(args.bench, BENCHES_BY_NAME[args.bench])
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Command bench of the input stage alone: current step for one photon."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -37,22 +36,15 @@ def read_figures(folder):
     return photon_figures(measure.read_table(Path(folder) / "stage_wave.txt", 6))
 
 
+def bench(context):
+    bias = decks.read_bias(context.corner)
+    deck = decks.build_deck(context, "blocks/input_stage.sp", {"vrst": bias.vrst}, top=None)
+    decks.run_ngspice(context, "input_stage", deck)
+    return {name: float(value) for name, value in read_figures(context.folder).items()}
+
+
 def main():
-    try:
-        context = decks.Context()
-        bias = decks.read_bias(context.corner)
-        deck = decks.build_deck(context, "blocks/input_stage.sp", {"vrst": bias.vrst}, top=None)
-        decks.run_ngspice(context, "input_stage", deck)
-        figures = read_figures(context.folder)
-    except (decks.BenchError, measure.MeasureError) as error:
-        print(f"input_stage: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"input_stage: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return decks.run_bench("input_stage", bench)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Command bench of the reset switch with its reset level generator, fed from the corner's row of the bias table."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -11,23 +10,16 @@ import decks  # noqa: E402
 FIGURES = ["ron_kohm", "leak_pa", "level_v", "cin_ff", "err_mv", "settle_ns", "injection_mv"]
 
 
+def bench(context):
+    bias = decks.read_bias(context.corner)
+    values = {"irst": f"{bias.irst:.6e}", "vrst": bias.vrst}
+    text = decks.run_ngspice(context, "reset_switch", decks.build_deck(context, "blocks/reset_switch.sp", values,
+                                                                       top=None))
+    return {name: decks.printed(text, name)[-1] for name in FIGURES}
+
+
 def main():
-    try:
-        context = decks.Context()
-        bias = decks.read_bias(context.corner)
-        values = {"irst": f"{bias.irst:.6e}", "vrst": bias.vrst}
-        deck = decks.build_deck(context, "blocks/reset_switch.sp", values, top=None)
-        text = decks.run_ngspice(context, "reset_switch", deck)
-        figures = {name: decks.printed(text, name)[-1] for name in FIGURES}
-    except decks.BenchError as error:
-        print(f"reset_switch: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"reset_switch: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return decks.run_bench("reset_switch", bench)
 
 
 if __name__ == "__main__":
