@@ -29,11 +29,12 @@ levels are 0 V and vdd, and every phase is asserted high.
 ============================== =========== ==================================== ==============================================================
 Pin                            Direction   Level                                Purpose
 ============================== =========== ==================================== ==============================================================
-in                             input       vrst at rest, down to about 0.69 V   sensor pixel (0.5 pF), which collects electrons
-                                           lower at 3e6 e
+in                             input       the reset level at rest, down to     sensor pixel (0.5 pF), which collects electrons
+                                           about 0.69 V lower at 3e6 e
 out                            output      falls with charge                    ADC sampling capacitor (1 pF), tracks in cycles 16 to 23 and
                                                                                 is held from the end of cycle 23
-vrst                           bias        one value per corner, see below      gate reset level
+irst                           bias        one value per corner into the pin    reference of the gate's reset level
+                                           from vdd, see below
 vref                           bias        0.55 V                               OTA reference, line resistance at most 500 Ohm
 vpre                           bias        0.43 V                               precharge of the feedback capacitor, line resistance at most
                                                                                 500 Ohm
@@ -50,20 +51,37 @@ Supplies and bias
 -----------------
 
 The channel works from 1.62 to 1.98 V and from -20 to 70 C. vref, vpre, iref
-and ibias are the same at every corner. vrst must sit at the input stage's
-maximum of gm, which moves with process and temperature, so it is set once for
-each corner. The values in design/bias.csv are found by ``make bias`` on
-nominal devices, 12 mV above the maximum of gm averaged over plus and minus
-10 mV.
+and ibias are the same at every corner. The gate's reset level is made in the
+pixel by a replica of the input stage's first branch referred to vdd, so it
+follows the supply, and follows temperature and process as M1 does. It must
+sit 12 mV above the input stage's maximum of gm (averaged over plus and minus
+10 mV), on the side away from the load knee, and the reference current irst
+that puts it there is set once for each corner. ``make bias`` finds both on
+nominal devices and writes them to design/bias.csv. The level moves 30 to
+34 mV per uA of irst, so the reference must hold irst within about 0.1 uA.
 
-========= ========== ====== ======== ========================
-Corner    Process    vdd    Temp     vrst
-========= ========== ====== ======== ========================
-tt        tt         1.80 V 27 C     0.784 V
-ss_cold   ss         1.62 V -20 C    0.498 V
-ss_hot    ss         1.62 V 70 C     0.654 V
-ff_cold   ff         1.98 V -20 C    0.908 V
-========= ========== ====== ======== ========================
+======= ====== ===== ============ ========= ======== ========== =========== ========== ===========
+Corner  vdd    Temp  irst, source irst, pin Level    Rule -20 K Level -20 K Rule +20 K Level +20 K
+======= ====== ===== ============ ========= ======== ========== =========== ========== ===========
+tt      1.80 V 27 C  2.33 uA      2.44 uA   0.7844 V 0.7490 V   0.7479 V    0.8205 V   0.8207 V
+ss_cold 1.62 V -20 C 2.53 uA      2.62 uA   0.4980 V 0.4645 V   0.4617 V    0.5320 V   0.5343 V
+ss_hot  1.62 V 70 C  2.71 uA      2.80 uA   0.6539 V 0.6185 V   0.6186 V    0.6895 V   0.6889 V
+ff_cold 1.98 V -20 C 1.84 uA      1.97 uA   0.9080 V 0.8725 V   0.8705 V    0.9440 V   0.9456 V
+======= ====== ===== ============ ========= ======== ========== =========== ========== ===========
+
+The source column is the current of an ideal source with 10 MOhm beside it,
+as the benches feed it, and the next column the current that then flows into
+the pin. Rule is the level that the rest-point rule finds 20 K below and above
+the corner, and Level the generator's level there with the same current. With the bias and trim set at a corner's own supply and temperature,
+the channel keeps its rows with the supply 50 mV away and the temperature
+20 K away ({drift_summary}, from ``make drift``, extracted core).
+
+An empty frame draws {empty_tt} from the supply at tt. The d1 and d3 clamps
+take M1's and M3's excess to vss, so a full-scale frame draws {ratio_range}
+times as much over the corners, a step that every lit pixel takes from the
+shared supply at once, and the power with every frame at full scale is
+{power_full} at tt. The project's own bound on that ratio, 1.2, is not met
+yet and stands open in signoff/pending.
 
 The subtraction mirror removes the input stage's rest current from the
 summing node. Its trim code (trim5 to trim0) adds about 0.34 uA a step to

@@ -23,20 +23,21 @@ module sequencer_tb;
   localparam real ADC_TOP = 1.04;
   localparam real LSB_MV = 500.0 / 1024.0;
 
-  // Transistor signal at tt from model_agreement.csv of `signoff sim signoff/maincompress.toml
-  // model --corner tt --samples 0` (drawn blocks extracted, the others from schematics). A frame
+  // Transistor signal at tt from model_agreement.csv of the model bench at tt in `signoff run
+  // signoff/maincompress.toml` of commit 9c62af9 (drawn blocks extracted, the others from
+  // schematics), the same run that wrote the parameters. A frame
   // code may differ from the code of that signal by 2 % of the run's full scale, which is the
   // model's agreement limit at tt, plus one code for the two roundings.
-  localparam real FULL_SCALE_MV = 353.90129;
+  localparam real FULL_SCALE_MV = 351.10398;
   localparam real TOLERANCE_MV = 0.02 * FULL_SCALE_MV;
 
   function automatic real transistor_mv(input int photons);
     case (photons)
-      1: return 3.37841;
-      3: return 10.16565;
-      10: return 34.20095;
-      100: return 171.42962;
-      1000: return 353.90129;
+      1: return 3.33340;
+      3: return 10.02650;
+      10: return 33.75599;
+      100: return 171.09528;
+      1000: return 351.10398;
       default: $fatal(1, "no transistor signal for %0d photons", photons);
     endcase
   endfunction

@@ -104,12 +104,72 @@ alone to one row of its budget in a short testbench at the four corners.
 | Block | Size | Area | Matching | Row of its own, extracted layout, worst corner (`signoff run signoff/BLOCK.toml`) |
 |---|---|---|---|---|
 | input_stage | 54.3 x 23.9 um | 1298 um2 | MN1, MN2, MN3 and the replica interdigitated in one row at L = 1 between dummies; each PMOS branch in its own well between dummies, and the low-Vt clamps on d1 and d3 in wells of their own | photon current at least 156 nA: 245 nA at ss_hot |
-| reset_switch | 4.26 x 5.45 um | 23 um2 | none; the in side is one junction of each device | settling to vrst at most 0.5 mV: 0.0002 mV at tt |
+| reset_switch | 4.26 x 5.45 um | 23 um2 | none; the in side is one junction of each device | settling to the level from its generator at most 0.5 mV: {rs_settle} (generator from its schematic, so the row stands open until it is drawn) |
 | subtract_mirror | 123.3 x 126.3 um | 15575 um2 | reference between the four output units in one row, 63 trim units in four rows with every cell centred on the array, dummies at every row's ends | largest trim step at most 2 %: 0.73 % at ff_cold |
 
 ![input stage](doc/layout_input_stage.png)
 ![reset switch](doc/layout_reset_switch.png)
 ![subtraction mirror](doc/layout_subtract_mirror.png)
+
+## Reset level
+
+The gate's reset level comes from design/rest_level.spice in the pixel. It is
+a replica of branch 1 referred to vdd: ten copies of R1's body in series and
+a 34 by 1 um PMOS in its own well on its source, carrying a reference current
+irst of 1.84 to 2.71 uA (a tenth to a fifteenth of branch 1's). A loop
+integrates the replica's current less the reference on a 3.6 pF MIM node,
+and an lvt NMOS follower drives the level from that node onto the reset
+switch. The replica senses the level only while phi_a or sample is on, so the
+charge of a full-scale gate never reaches the loop, and the follower settles
+the gate within the reset. The level therefore moves with the supply, and
+with temperature and process as M1 does, and one reference current per
+corner sets it on the rest-point rule (12 mV above the gm peak, away from the
+knee). The generator draws 9.9 uA at tt besides its 2.4 uA reference (a DC
+run of the schematic), and holds about 700 um2 of device gate and 2160 um2 of
+MIM capacitor, which can sit above the devices.
+
+`make bias` writes design/bias.csv. For each corner it finds the rule's
+level, the reference current (in 10 nA steps) whose level lies on it, the
+current that this puts into the pin with the source's 10 MOhm, the level's
+slope, and the rule and the level 20 K either side with the current kept.
+CI rebuilds the table and fails if it differs.
+
+| Corner | irst (source) | Into the pin | Rule's level | Level | Rule's level, -20 K / +20 K | Level, -20 K / +20 K |
+|---|---|---|---|---|---|---|
+| tt | 2.33 uA | 2.44 uA | 0.7845 V | 0.7844 V | 0.7490 / 0.8205 V | 0.7479 / 0.8207 V |
+| ss_cold | 2.53 uA | 2.62 uA | 0.4980 V | 0.4980 V | 0.4645 / 0.5320 V | 0.4617 / 0.5343 V |
+| ss_hot | 2.71 uA | 2.80 uA | 0.6540 V | 0.6539 V | 0.6185 / 0.6895 V | 0.6186 / 0.6889 V |
+| ff_cold | 1.84 uA | 1.97 uA | 0.9080 V | 0.9080 V | 0.8725 / 0.9440 V | 0.8705 / 0.9456 V |
+
+The level moves 30 to 34 mV per uA, so a reference must hold irst within
+about 0.1 uA for 3 mV of level.
+
+## Drift
+
+signoff/drift.toml sets the bias and the trim at a corner's own supply and
+temperature and then runs the frame at a point moved from it, with both
+kept. Its four points are those that the former fixed level failed or came
+closest to failing, and `make drift` runs the whole table
+(benches/drift_all.toml, outside CI). The bench fails if the trim search or
+the frames at the setting fail, and never searches the trim again at the
+point. Extracted core, `make drift`:
+
+| Point | Setting | One photon | Recovery | Gain against the setting | Residual current |
+|---|---|---|---|---|---|
+{drift_rows}
+
+Rows of our own: one photon at least 2 mV and recovery at most 1 mV at every
+point, and the gain within 5 % of the setting's at the supply points.
+
+## Supply current
+
+The frame bench prints the mean supply current of the empty and of the
+full-scale frame and their ratio, and the power with every frame at full
+scale from a short deck of full-scale frames of its own. The d1 and d3
+clamps take M1's and M3's excess to vss, so the ratio is {ratio_range},
+against the 1.2 of our own row, which stands open in signoff/pending with
+its attempt. The power with every frame at full scale is {power_full} at tt,
+against 0.9 mW.
 
 ## Pins
 
@@ -140,8 +200,10 @@ make channel
 make test
 ```
 
-`make signoff` runs the whole sign-off (the three drawn blocks beside the
-channel), and `.ci/run` is what CI runs.
+`make signoff` runs the whole sign-off (the three drawn blocks and the drift
+points beside the channel), and `.ci/run` is what CI runs. `make drift` runs
+every drift point of the table and `make skew` every case of the skew bench,
+both outside CI, in build/drift and build/skew.
 `make datasheet` draws the curves of doc/datasheet.rst (doc/datasheet_NAME.png)
 and writes its row table (doc/datasheet_rows.rst) from the channel sign-off's
 run folder, build/signoff/maincompress by default or another given as
@@ -179,6 +241,18 @@ The sequencer runs from a 166.7 MHz clock (6 ns). A frame is 37 cycles.
 With rst_n low or enable low the sequencer holds the reset phase. A frame
 that has started always runs through cycle 24. Cycle 0 starts on the 12th
 rising clock edge counted from the first edge that samples enable high.
+
+The drivers (design/drivers.spice) close a switch that hands over to another
+only once the other's own gate line has fallen, and open every switch straight
+through, so no two switches that must not conduct together overlap for any
+skew between the phase lines, and both windows are set by the lines alone.
+Integration starts when unity opens, so window 1 runs from unity opening to
+phi_a opening and window 2 from unity opening to sample opening. The frame
+bench prints both and the least gap of every pair. The skew bench delays
+phase lines by 1 ns against the others. CI runs its two worst cases at
+ss_cold and ff_cold (phi_b late, and unity with phi_a late), and `make skew`
+runs all nine cases. The datasheet gives the gain's change per 0.1 ns of
+skew for each pair that sets a window.
 
 ## Channel model
 
@@ -223,10 +297,12 @@ reads 3.5 to 6.2 mV below the transistors at tt. The gap forms between 20 and
 from the stage alone with sum held, and what the whole channel adds there has
 not been run down. The
 planted fault tests/faults/cf_length_slip.patch (one Cf square entered ten
-times long) fails function_tt at tt, and through the model's tables at
-ss_hot it moves code_step_low from 0.18 to 0.75 photon (run by hand from the
-model bench's block runs of the faulted channel, whose noise step stops
-because the OTA's coefficients are no longer flat in band).
+times long) fails function_tt at tt, and through the model's tables it moves
+code_step_low to 0.62 photon at ss_cold and 0.76 at ss_hot, against 0.5, so
+the sign-off plants it twice: as cf_length_slip for function_tt and as
+cf_length_slip_model for code_step_low. The noise bench judges the flatness of
+a and g/Cf by what their spread does to the held variance (0.37 % with the
+fault, against 10 %), so the faulted channel gets its figures.
 
 ## Sequencer logic bench
 
@@ -243,7 +319,7 @@ The sequencer then drives the channel model (model/channel.sv with
 tests/cases/channel_model_tt.par and +noiseless) and the ADC model
 (model/adc.sv, 0.5 V below a top of 1.04 V) through the photon train 0, 1, 0,
 3, 10, 0, 100, 1000, 0, 1. Each code must lie within 2 % of the transistor
-full scale (353.90 mV, plus one code) of the code of the transistor signal
+full scale (351.10 mV, plus one code) of the code of the transistor signal
 from the model bench at tt, and each empty frame within one code of the
 pedestal. The reset test (reset_tb.sv) applies random enable and 60
 asynchronous resets over about 25000 cycles and counts the output bits that are
@@ -296,16 +372,17 @@ about half of it in pin access and detailed routing.
 
 | Path | Content |
 |---|---|
-| design/ | one subcircuit a block, design/channel.spice the top level alone, design/bias.csv the generated gate bias table |
+| design/ | one subcircuit a block (rest_level.spice the gate's reset level), design/channel.spice the top level alone, design/bias.csv the generated bias table of reference currents and levels |
 | rtl/sequencer.sv | the frame sequencer |
 | model/ | the real-number channel model (channel.sv), its frame recorder (record.sv) and the ADC model (adc.sv) |
 | flow/ | the sequencer's flow: ORFS configuration, SDC, the script flow/run, its timing script and the report parsing in flow_reports.py |
 | layout/ | Magic Tcl scripts of the drawn blocks, one a block, written to build/layout by `make layout`, and picture.py for their PNGs |
-| benches/ | testbench decks, the command-bench driver run.py, its channel decks and trim search in decks.py, the noise estimate in noise_estimate.py, the measurements in measure.py, the model bench model.py and the long records of linearity.py |
+| benches/ | testbench decks, the command-bench driver run.py, its channel decks and trim search in decks.py, the noise estimate in noise_estimate.py, the drift bench in drift.py, the measurements in measure.py, the model bench model.py and the long records of linearity.py |
 | benches/blocks/ | testbenches and screening scripts of single blocks. input_stage, reset_switch and subtract_mirror are the benches of the drawn blocks' own configurations; the others run by hand with a corner's model header placed ahead of them, or by `make crossings` |
 | benches/logic/ | the sequencer's self-checking bench, its reset test and their runner run.py |
 | benches/logic_cosim.sp | the sequencer and drivers through d_cosim, run by `make crossings` |
 | benches/crossings.toml | the crossing corners and the block budgets that `make crossings` judges |
-| signoff/ | the locked limits, the channel's configuration, one configuration of kind analog for each drawn block, and the pending list |
+| benches/drift_all.toml | every drift point of the table, for `make drift` |
+| signoff/ | the locked limits, the channel's configuration, the drift points' configuration (drift.toml), one configuration of kind analog for each drawn block, and the pending list |
 | tests/ | pytest tests, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | the design review table, the design notes, the crossing runs, the layout pictures, the datasheet with datasheet.py, which draws its curves, and linearity.rst, written by `make linearity` |
