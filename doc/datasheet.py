@@ -14,6 +14,8 @@ GENERATOR = "doc/datasheet.py"
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_RUN = "build/signoff/maincompress"
 DEFAULT_LIMITS = ROOT / "signoff" / "maincompress.limits.toml"
+# the channel's configuration, whose own rows (drift, skew, supply) the table lists too
+DEFAULT_CONFIG = ROOT / "signoff" / "maincompress.toml"
 
 LSB_MV = 500 / 1024
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
@@ -204,8 +206,12 @@ def limit_text(spec):
     return ", ".join(bounds)
 
 
-def spec_rows(run, limits_path):
-    """One record a row of the specification, from the run's spec/table.md and report.json."""
+def spec_rows(run, limits_path, *more_paths):
+    """One record a row, from the run's spec/table.md and report.json.
+
+    limits_path is the locked limits file, and more_paths name files with
+    rows of the project's own, whose records say so in their source.
+    """
     report_path = Path(run) / "report.json"
     if not report_path.is_file():
         raise DatasheetError(f"{report_path}: missing")
@@ -218,6 +224,8 @@ def spec_rows(run, limits_path):
 
     table = read_markdown_table(Path(run) / "spec" / "table.md")
     specs = {spec["about"]: spec for spec in read_limits(limits_path)}
+    own = {spec["about"]: spec for path in more_paths for spec in read_limits(path)}
+    specs.update({about: {**spec, "own": True} for about, spec in own.items() if about not in specs})
     rows = []
     for line in table:
         for column in ("Row", "Limit", "Worst", "Unit", "Where", "Status"):
@@ -225,7 +233,8 @@ def spec_rows(run, limits_path):
                 raise DatasheetError(f"spec/table.md has no {column} column")
         spec = specs.get(line["Row"])
         if spec is None:
-            raise DatasheetError(f"spec/table.md row {line['Row']!r} is not a row of {limits_path}")
+            raise DatasheetError(f"spec/table.md row {line['Row']!r} is not a row of {limits_path} "
+                                 f"or {', '.join(map(str, more_paths)) or 'another file'}")
         name, status = spec["name"], row_status(line["Status"])
 
         # cross-check with the report, which names the rows
@@ -240,8 +249,9 @@ def spec_rows(run, limits_path):
                 raise DatasheetError(f"row {name}: table's worst {line['Worst']} is not the report's {figure}")
 
         worst = f"{line['Worst']} {line['Unit']}".strip() if line["Worst"] else ""
+        source = row_source(spec["figure"]) + (", row of our own" if spec.get("own") else "")
         rows.append({"name": name, "about": line["Row"], "limit": limit_text(spec), "worst": worst,
-                     "where": line["Where"], "source": row_source(spec["figure"]), "status": status})
+                     "where": line["Where"], "source": source, "status": status})
 
     missing = set(items) - {row["name"] for row in rows}
     if missing:
@@ -417,6 +427,7 @@ def main(argv=None):
     parser.add_argument("run", nargs="?", default=DEFAULT_RUN, help=f"channel sign-off run folder ({DEFAULT_RUN})")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNGs and the row table")
     parser.add_argument("--limits", default=str(DEFAULT_LIMITS), help="the locked limits file")
+    parser.add_argument("--config", default=str(DEFAULT_CONFIG), help="the configuration with rows of our own")
     parser.add_argument("--name", help="how the footers and the row table name the run (default: its folder)")
     args = parser.parse_args(argv)
     name = args.name or args.run
@@ -425,7 +436,7 @@ def main(argv=None):
         sys.exit(f"datasheet: no run folder {args.run} (run make signoff first, or give RUNS=DIR)")
     try:
         data = load_run(args.run)
-        rows = spec_rows(args.run, args.limits)
+        rows = spec_rows(args.run, args.limits, args.config)
     except DatasheetError as error:
         sys.exit(f"datasheet: {error}")
 

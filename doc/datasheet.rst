@@ -16,7 +16,7 @@ The figures and curves below come from the channel sign-off, which CI runs as
 curves and writes the row table from that run's folder
 (build/signoff/maincompress, or another given as ``RUNS=DIR``), and every
 picture names the run it was made from in its footer. The figures and curves
-here come from the CI run of commit a31e18f on a clean clone. The model's
+here come from the CI run of commit 5a04bcf on a clean clone. The model's
 long records with noise are in the report "Linearity of the channel model"
 (``make linearity``).
 
@@ -74,13 +74,15 @@ as the benches feed it, and the next column the current that then flows into
 the pin. Rule is the level that the rest-point rule finds 20 K below and above
 the corner, and Level the generator's level there with the same current. With the bias and trim set at a corner's own supply and temperature,
 the channel keeps its rows with the supply 50 mV away and the temperature
-20 K away ({drift_summary}, from ``make drift``, extracted core).
+20 K away (one photon 2.66 to 4.32 mV and recovery at most 0.064 mV over the ten
+points of the table, and the gain within 0.85 % of the setting's at the
+supply points, from ``make drift`` at commit 5a04bcf, extracted core).
 
-An empty frame draws {empty_tt} from the supply at tt. The d1 and d3 clamps
-take M1's and M3's excess to vss, so a full-scale frame draws {ratio_range}
+An empty frame draws 378 uA from the supply at tt. The d1 and d3 clamps
+take M1's and M3's excess to vss, so a full-scale frame draws 1.15 (ss_cold) to 1.42 (ff_cold), 1.28 at tt
 times as much over the corners, a step that every lit pixel takes from the
 shared supply at once, and the power with every frame at full scale is
-{power_full} at tt. The project's own bound on that ratio, 1.2, is not met
+0.873 mW at tt. The project's own bound on that ratio, 1.2, is not met
 yet and stands open in signoff/pending.
 
 The subtraction mirror removes the input stage's rest current from the
@@ -90,7 +92,7 @@ Subtraction mirror, with its least step of 0.32 to 0.34 uA at the crossings in
 the report "Crossing runs", schematic), and is set once per channel so that the
 net rest current is near zero. The sign-off benches choose the code for every
 corner and mismatch seed from operating points of the channel held in reset
-(code 35 at ss_hot in the CI run of commit a31e18f, for example). There is no
+(code 35 at ss_hot in the CI run of commit 5a04bcf, for example). There is no
 gain trim.
 
 Timing
@@ -158,7 +160,8 @@ ss_cold and ss_hot), and the mismatch rows over 24 fixed seeds at ss_cold and
 ss_hot. The Where column gives the corner or seed of the worst figure.
 In the Source column, "extracted core" means transistor benches of the whole
 channel in which the input stage, reset switch and subtraction mirror are
-their extracted layouts (capacitance only), and the other blocks are
+their extracted layouts (capacitance only), and the other blocks, the reset
+level generator among them, are
 schematics with junction areas and estimated wire loads. "model" is the
 real-number channel model (model/channel.sv) with its parameters from block
 runs at the same corner, "logic" the sequencer's benches in Icarus, and

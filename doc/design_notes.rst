@@ -550,6 +550,13 @@ sample on, which closes only the follower's sample switch besides, and the
 sequencer bench's hold pulse holds sample on with the reset until the first
 frame.
 
+**The sense switches first followed the drivers' sample.** They were driven
+from sample_d, which the drivers now close only once phi_b's gate line is up.
+The DC benches (trim search, noise, the model's gate sweep) hold sample on
+without phi_b, so the loop stayed open there and the trim search failed. The
+generator now reads the phase lines ahead of the drivers through inverters of
+its own.
+
 **The level adds noise to the gate that the reset freezes.** With a stiff
 source the gate froze its kTC, 87 uV at ss_hot, which came to 53 e. The
 generator's loop and follower add their own, and the gate's noise in reset is
@@ -1227,6 +1234,14 @@ kit's models need ngspice's HSPICE compatibility mode, which signoff sets in
 the .spiceinit of its run folders. A plain ngspice run of the same deck
 without it reads the models differently. Decks run by hand must use that
 .spiceinit (set ngbehavior=hsa).
+
+**A check of the full-scale deck stopped a planted fault.** The frame bench's
+second deck of full-scale frames first had to hold within 10 % of the frame
+bench's own full-scale signal. Without plate A's precharge (a planted fault)
+the second full-scale frame in a row held 792 mV against 355 mV, so the bench
+failed instead of giving the recovery figure that must catch the fault. The
+deck's frames must now hold at least half the frame bench's full scale, which
+shows only that the charge arrived.
 
 **The screening script named no kit file at tt.** The kit names its typical
 resistor and capacitor corner "nom" in continuous/ and "typical" in rescap/.

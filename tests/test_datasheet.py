@@ -153,3 +153,18 @@ def test_run_with_missing_input_writes_nothing(tmp_path):
     with pytest.raises(SystemExit, match="transfer_curve.csv: missing"):
         datasheet.main([str(run), "--out", str(out)])
     assert not out.exists()
+
+
+def test_spec_rows_of_our_own_from_another_file(tmp_path):
+    # the case's limits file split in two: the last row moves to a file of our own
+    text = (CASES / "datasheet_limits.toml").read_text()
+    head, _, last = text.rpartition("[[spec]]")
+    (tmp_path / "locked.toml").write_text(head)
+    (tmp_path / "own.toml").write_text("[[spec]]" + last)
+    rows = datasheet.spec_rows(CASES / "datasheet_run", tmp_path / "locked.toml", tmp_path / "own.toml")
+    whole = datasheet.spec_rows(CASES / "datasheet_run", CASES / "datasheet_limits.toml")
+    assert [row["name"] for row in rows] == [row["name"] for row in whole]
+    own = [row for row in rows if row["source"].endswith("row of our own")]
+    assert len(own) == 1 and own[0]["source"] == whole[[row["name"] for row in whole].index(own[0]["name"])]["source"] + ", row of our own"
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.spec_rows(CASES / "datasheet_run", tmp_path / "locked.toml")

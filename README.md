@@ -30,68 +30,85 @@ follows the supply and temperature. The channel uses SKY130 1.8 V devices over
 
 The input stage, the reset switch and the subtraction mirror are drawn in
 Magic, and every channel bench simulates their extracted netlists
-(capacitance only) with the other blocks as schematics with junction areas
-and estimated wire loads. The figures below come from one run of `.ci/run`
-in a fresh clone of commit a31e18f with an empty HOME, which took 1545 s on
-8 cores in all; its `signoff run signoff/maincompress.toml` ran every
-bench at its corners (ngspice 45, Icarus and the stock flow), with 24 fixed
-seeds at ss_cold and ss_hot for the mismatch rows; it ended SIGNOFF PASS,
-every row met and every planted fault caught. `signoff sim
+(capacitance only) with the other blocks, the reset level generator among
+them, as schematics with junction areas and estimated wire loads. The figures
+below come from one run of `.ci/run` in a fresh clone of commit 5a04bcf
+with an empty HOME, which took 1372 s (22.9 minutes) on 8 cores in all. Its `signoff run
+signoff/maincompress.toml` ran every bench at its corners (ngspice 45, Icarus
+and the stock flow), with 24 fixed seeds at ss_cold and ss_hot for the
+mismatch rows, and every planted fault was caught. It ended SIGNOFF OPEN:
+every row of the specification is met, and the one row of our own that is
+not (the supply-current ratio) is listed in signoff/pending. `signoff sim
 signoff/maincompress.toml BENCH --corner CORNER` runs one bench at one
-corner. Open items are listed in signoff/pending with their reasons. The
-noise figure is a .noise estimate weighted by the filter's weighting
-function, plus the reset's kTC frozen on the gate from two short transients.
-The noise bench holds the phases of the second integration and adds
-elements of its own, which make no noise and are open in band. A 1 MH
-inductor from ota_out to sum, in series with a DC source, gives the
-integrator its operating point (ota_out 50 mV below sum), and a 1 MH
-inductor from the vrst source gives the gate its DC level. At 1 kHz they
-carry under 1 % of the current in Cf and 4 % of that in the gate node.
-A capacitor on ota_out is 0 F in every run but the last .noise run, where
-1 F shorts ota_out to find what each source adds after it (the follower
-and its bias). Every sweep runs from 1 kHz to 20 GHz, because a burst of
-frames lasts about 600 us and anything slower is an offset of the burst.
-In the Source column, "extracted" means the channel on the three extracted
-blocks, "model" the channel model with its parameters from block runs of the
-extracted channel at the same corner (see Channel model), "logic" the
-sequencer's testbenches in Icarus, and "flow" the routed sequencer from the
-stock OpenROAD flow (see Sequencer flow).
+corner. Open items are listed in signoff/pending with their reasons.
+
+The noise figure is a .noise estimate weighted by the filter's weighting
+function, plus the gate's noise in reset, which the opening reset switch
+freezes on it, from a .noise of the reset phase weighted by a short transient
+with the reset level moved. The noise bench holds the phases of the second
+integration and adds elements of its own, which make no noise and are open in
+band. A 1 MH inductor from ota_out to sum, in series with a DC source, gives
+the integrator its operating point (ota_out 50 mV below sum), and a 1 MH
+inductor from the reset level gives the gate its DC level. At 1 kHz they
+carry under 1 % of the current in Cf and 4 % of that in the gate node. A
+capacitor on ota_out is 0 F in every run but the last .noise run, where 1 F
+shorts ota_out to find what each source adds after it (the follower and its
+bias). Every sweep runs from 1 kHz to 20 GHz, because a burst of frames lasts
+about 600 us and anything slower is an offset of the burst. In the Source
+column, "extracted" means the channel on the three extracted blocks, "model"
+the channel model with its parameters from block runs of the extracted
+channel at the same corner (see Channel model), "logic" the sequencer's
+testbenches in Icarus, and "flow" the routed sequencer from the stock
+OpenROAD flow (see Sequencer flow).
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| function_tt, one photon at tt | at least 2 mV | 3.38 mV | tt | extracted | met |
-| one_photon | at least 2 mV | 2.72 to 4.39 mV | worst ss_hot | extracted | met |
-| rises, least rise between sweep points | at least 0.05 mV | 2.72 mV | ss_hot | extracted | met |
-| full_scale, output at 3e6 e | at most 500 mV | 269 to 465 mV | worst ff_cold | extracted | met |
+| function_tt, one photon at tt | at least 2 mV | 3.33 mV | tt | extracted | met |
+| one_photon | at least 2 mV | 2.68 to 4.36 mV | worst ss_hot | extracted | met |
+| rises, least rise between sweep points | at least 0.05 mV | 2.67 mV | ss_hot | extracted | met |
+| full_scale, output at 3e6 e | at most 500 mV | 265 to 460 mV | worst ff_cold | extracted | met |
 | end_gain, incremental gain at 3e6 e over small-signal gain | at most 0.25 | 0.033 to 0.041 | worst tt | extracted | met |
-| recovery, empty frame after full scale | at most 1 mV | 0.046 to 0.070 mV | worst ff_cold | extracted | met |
-| power | at most 0.9 mW | 0.716 mW | tt | extracted | met |
+| recovery, empty frame after full scale | at most 1 mV | 0.027 to 0.048 mV | worst ff_cold | extracted | met |
+| power | at most 0.9 mW | 0.730 mW | tt | extracted | met |
 | stability, worst phase margin | at least 60 deg | 69.0 deg | ff_cold | extracted | met |
-| enc | at most 300 e | 282 e | ss_hot | extracted | met |
-| one_photon_mismatch | at least 2 mV | 2.66 mV in the worst of 48 samples | ss_hot | extracted | met |
-| rises_mismatch | at least 0.05 mV | 2.66 mV | ss_hot | extracted | met |
-| full_scale_mismatch | at most 500 mV | 329 mV | ss_cold | extracted | met |
-| end_gain_mismatch | at most 0.25 | 0.037 | ss_hot | extracted | met |
-| gain_spread, sigma over mean | at most 0.03 | 0.0129 | ss_cold (0.0112 at ss_hot) | extracted | met |
-| enc_stretch, gain_spread_stretch | 150 e, 0.01 | 282 e, 0.0129 | | extracted | stretch, missed |
-| code_step_low, code step up to 4 photons | at most 0.5 photon | 0.154 to 0.180 photon | worst ss_hot | model | met |
-| code_step_sqrt, code step over sqrt(n) up to 1000 photons | at most 0.25 | 0.217 to 0.221 | worst ss_cold (at 60 photons) | model | met |
-| model_agreement, model against transistors | at most 2 % of full scale | 1.75 % | tt (at 300 photons) | model against extracted | met |
+| enc | at most 300 e | 290 e | ss_hot | extracted | met |
+| one_photon_mismatch | at least 2 mV | 2.60 mV in the worst of 48 samples | ss_hot | extracted | met |
+| rises_mismatch | at least 0.05 mV | 2.60 mV | ss_hot | extracted | met |
+| full_scale_mismatch | at most 500 mV | 326 mV | ss_cold | extracted | met |
+| end_gain_mismatch | at most 0.25 | 0.038 | ss_hot | extracted | met |
+| gain_spread, sigma over mean | at most 0.03 | 0.0165 | ss_cold (0.0153 at ss_hot) | extracted | met |
+| enc_stretch, gain_spread_stretch | 150 e, 0.01 | 290 e, 0.0165 | | extracted | stretch, missed |
+| code_step_low, code step up to 4 photons | at most 0.5 photon | 0.156 to 0.183 photon | worst ss_hot | model | met |
+| code_step_sqrt, code step over sqrt(n) up to 1000 photons | at most 0.25 | 0.220 to 0.223 | worst ss_cold (at 60 photons) | model | met |
+| model_agreement, model against transistors | at most 2 % of full scale | 1.56 % | tt | model against extracted | met |
 | logic_bench, failures of the self-checking bench | 0 | 0 | one run | logic | met |
 | logic_reset, unknown outputs after reset | 0 | 0 | one run | logic | met |
 | flow_violations, detailed route violations | at most 0 | 0 | slow and fast Liberty | flow | met |
 | flow_setup_slow, flow_setup_fast, with the flow_derate of 5 % early and late | at least 0 ns (derate at least 5 %) | 0.964 ns slow, 2.968 ns fast (derate 5.00 %) | slow and fast Liberty | flow | met |
 | flow_hold_slow, flow_hold_fast | at least 0 ns | 0.416 ns slow, 0.139 ns fast | slow and fast Liberty | flow | met |
 
+Rows of our own, from the same run (drift points from signoff/drift.toml):
+
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| drift_one_photon, one photon at a drift point | at least 2 mV | 2.78 to 3.35 mV | worst ss_hot at 50 C | extracted | met |
+| drift_recovery | at most 1 mV | 0.030 to 0.049 mV | worst tt at 1.85 V | extracted | met |
+| drift_gain, gain against the setting at the supply points | at most 5 % | 0.36 and 0.53 % | tt at 1.75 and 1.85 V | extracted | met |
+| skew_gap, least gap, phase lines skewed by 1 ns | above 0 ns | 0.187 ns | ff_cold | extracted | met |
+| skew_one_photon, skew_recovery | at least 2 mV, at most 1 mV | 3.08 mV, 0.066 mV | ss_cold, ff_cold | extracted | met |
+| supply_full_ratio, full-scale frame over empty frame | at most 1.2 | 1.15 to 1.42 | worst ff_cold | extracted | missed, open |
+| power_full, every frame at full scale | at most 0.9 mW | 0.873 mW | tt | extracted | met |
+| settling of the reset switch (signoff/reset_switch.toml) | at most 0.5 mV | 0.04 to 0.11 mV | worst ff_cold | extracted switch, generator schematic | open until the generator is drawn |
+
 Design figures from the same runs: the least ratio of the transfer's secant
-slopes to the code-step bound of 1.95 mV/sqrt(n) from 30 photons up is 1.19
-at ss_hot and 1.23 at ss_cold (1.12 to 1.31 over the seeds), the least gap
-between switches that must not overlap is 0.37 ns, the two integration
-windows agree within 0.06 ns, and vbn less sum moves 4.9 to 5.9 mV from rest
-to full scale. The trim codes are 23 to 35 over the corners, 19 to 28 over
-the seeds at ss_cold and 31 to 39 at ss_hot. doc/crossings.rst holds the
-crossing runs, which were made on the schematic before the layout and before
-the input stage's clamps.
+slopes to the code-step bound of 1.95 mV/sqrt(n) from 30 photons up is 1.17
+at ss_hot and 1.22 at ss_cold (1.11 to 1.28 over the seeds), the least gap
+between switches that must not overlap is 0.19 ns (ff_cold) to 0.44 ns
+(ss_cold), the two integration windows agree within 0.03 ns, and vbn less
+sum moves 4.9 to 6.0 mV from rest to full scale. The trim codes are 23 to 35
+over the corners, 18 to 29 over the seeds at ss_cold and 30 to 40 at ss_hot.
+doc/crossings.rst holds the crossing runs (`make crossings`, with the reset
+level generator and the drivers of this release).
 
 ## Drawn blocks
 
@@ -104,7 +121,7 @@ alone to one row of its budget in a short testbench at the four corners.
 | Block | Size | Area | Matching | Row of its own, extracted layout, worst corner (`signoff run signoff/BLOCK.toml`) |
 |---|---|---|---|---|
 | input_stage | 54.3 x 23.9 um | 1298 um2 | MN1, MN2, MN3 and the replica interdigitated in one row at L = 1 between dummies; each PMOS branch in its own well between dummies, and the low-Vt clamps on d1 and d3 in wells of their own | photon current at least 156 nA: 245 nA at ss_hot |
-| reset_switch | 4.26 x 5.45 um | 23 um2 | none; the in side is one junction of each device | settling to the level from its generator at most 0.5 mV: {rs_settle} (generator from its schematic, so the row stands open until it is drawn) |
+| reset_switch | 4.26 x 5.45 um | 23 um2 | none; the in side is one junction of each device | settling to the level from its generator at most 0.5 mV: 0.11 mV at ff_cold (generator from its schematic, so the row stands open until it is drawn) |
 | subtract_mirror | 123.3 x 126.3 um | 15575 um2 | reference between the four output units in one row, 63 trim units in four rows with every cell centred on the array, dummies at every row's ends | largest trim step at most 2 %: 0.73 % at ff_cold |
 
 ![input stage](doc/layout_input_stage.png)
@@ -152,23 +169,34 @@ kept. Its four points are those that the former fixed level failed or came
 closest to failing, and `make drift` runs the whole table
 (benches/drift_all.toml, outside CI). The bench fails if the trim search or
 the frames at the setting fail, and never searches the trim again at the
-point. Extracted core, `make drift`:
+point. Extracted core, `make drift` at commit 5a04bcf:
 
 | Point | Setting | One photon | Recovery | Gain against the setting | Residual current |
 |---|---|---|---|---|---|
-{drift_rows}
+| tt at 1.75 V (CI) | tt, 1.80 V, 27 C | 3.32 mV | 0.030 mV | -0.36 % | -0.16 uA |
+| tt at 1.85 V (CI) | tt, 1.80 V, 27 C | 3.35 mV | 0.049 mV | +0.53 % | +0.48 uA |
+| tt at 7 C | tt, 1.80 V, 27 C | 3.48 mV | 0.025 mV | +4.48 % | -0.22 uA |
+| tt at 47 C | tt, 1.80 V, 27 C | 3.20 mV | 0.060 mV | -4.04 % | +0.59 uA |
+| ss_cold at 1.67 V | ss_cold, 1.62 V, -20 C | 3.12 mV | 0.029 mV | -0.85 % | +0.38 uA |
+| ss_cold at 0 C (CI) | ss_cold, 1.62 V, -20 C | 3.00 mV | 0.033 mV | -4.82 % | +0.43 uA |
+| ss_hot at 1.67 V | ss_hot, 1.62 V, 70 C | 2.66 mV | 0.008 mV | -0.60 % | +0.37 uA |
+| ss_hot at 50 C (CI) | ss_hot, 1.62 V, 70 C | 2.78 mV | 0.032 mV | +3.86 % | -0.51 uA |
+| ff_cold at 1.93 V | ff_cold, 1.98 V, -20 C | 4.32 mV | 0.064 mV | -0.85 % | -0.45 uA |
+| ff_cold at 0 C | ff_cold, 1.98 V, -20 C | 4.13 mV | 0.064 mV | -5.24 % | +0.04 uA |
 
 Rows of our own: one photon at least 2 mV and recovery at most 1 mV at every
-point, and the gain within 5 % of the setting's at the supply points.
+point, and the gain within 5 % of the setting's at the supply points. At the
+temperature points the gain moves 4 to 5 % with the input stage's gm, which
+no row bounds.
 
 ## Supply current
 
 The frame bench prints the mean supply current of the empty and of the
 full-scale frame and their ratio, and the power with every frame at full
 scale from a short deck of full-scale frames of its own. The d1 and d3
-clamps take M1's and M3's excess to vss, so the ratio is {ratio_range},
+clamps take M1's and M3's excess to vss, so the ratio is 1.15 (ss_cold) to 1.42 (ff_cold), 1.28 at tt,
 against the 1.2 of our own row, which stands open in signoff/pending with
-its attempt. The power with every frame at full scale is {power_full} at tt,
+its attempt. The power with every frame at full scale is 0.873 mW at tt,
 against 0.9 mW.
 
 ## Pins
@@ -278,21 +306,23 @@ transistors and prints the largest gap between model and transistors in
 percent of the transistor full scale. `make linearity` runs 1e5 frames with
 noise at ss_cold, ss_hot and tt from the parameter files of a sign-off run
 (build/signoff/maincompress, or `RUNS=DIR`) and writes doc/linearity.rst.
-From the parameters of the CI run above, every band of the three records met
-its allowed code step: the rms error of the read-back count is 0.073 to
-0.092 photon up to 4 photons (0.5 allowed) and 2.08 to 2.80 photons from 501
-to 1000 (5.6 allowed), from the model.
+doc/linearity.rst holds the records from the parameters of the CI run of
+commit a31e18f, before the reset level generator and the present drivers;
+there every band of the three records met its allowed code step (the rms
+error of the read-back count was 0.073 to 0.092 photon up to 4 photons, 0.5
+allowed, and 2.08 to 2.80 photons from 501 to 1000, 5.6 allowed, from the
+model). They have not been made again from the present run.
 
 | Figure | Corner | Value (model) |
 |---|---|---|
-| code_step_low_ph, largest code step up to 4 photons | ss_cold, ss_hot | 0.154, 0.180 photon |
-| code_step_sqrt_ratio, largest code step over sqrt(n) from 4 to 1000 photons | ss_cold, ss_hot | 0.221 (at 60 photons), 0.217 (at 404) |
-| agreement_pct, model against 19 transistor points, share of full scale | tt | 1.75 % (at 300 photons) |
-| rest_gain_ratio, model's one-photon gain over the transistors' | ss_cold, ss_hot, tt | 0.997, 0.997, 0.998 |
+| code_step_low_ph, largest code step up to 4 photons | ss_cold, ss_hot | 0.156, 0.183 photon |
+| code_step_sqrt_ratio, largest code step over sqrt(n) from 4 to 1000 photons | ss_cold, ss_hot | 0.223 (at 60 photons), 0.220 (at 408) |
+| agreement_pct, model against 19 transistor points, share of full scale | tt | 1.56 % (at 300 photons) |
+| rest_gain_ratio, model's one-photon gain over the transistors' | ss_cold, ss_hot, tt | 0.996, 1.000, 0.998 |
 
 These come from the model bench in the CI run above (parameters from block
 runs of the extracted channel at each corner). From 50 photons up the model
-reads 3.5 to 6.2 mV below the transistors at tt. The gap forms between 20 and
+reads 2.9 to 5.5 mV below the transistors at tt. The gap forms between 20 and
 75 photons, around branch 1's knee, and then stays. The stage table comes
 from the stage alone with sum held, and what the whole channel adds there has
 not been run down. The
