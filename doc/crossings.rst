@@ -19,16 +19,16 @@ Crossing               Process  Supply  Temp.   Resistors and  Reference  Reset
                                                 capacitors     current    level
 =====================  =======  ======  ======  =============  =========  =======
 slow_cold              ss       1.62 V  -20 C   high           2.53 uA    0.498 V
-fast_hot_low_supply    ff       1.62 V  70 C    low            2.02 uA    0.710 V
-fast_passives_high     ff       1.98 V  -20 C   high           1.97 uA    0.899 V
-slow_passives_low      ss       1.62 V  70 C    low            2.63 uA    0.663 V
+fast_hot_low_supply    ff       1.62 V  70 C    low            2.01 uA    0.711 V
+fast_passives_high     ff       1.98 V  -20 C   high           1.99 uA    0.897 V
+slow_passives_low      ss       1.62 V  70 C    low            2.62 uA    0.664 V
 =====================  =======  ======  ======  =============  =========  =======
 
 Results
 -------
 
 Every figure below comes from one run of ``make crossings`` at commit
-453549b (ngspice 45 and Icarus). The input stage, the reset switch and the
+648e0bd (ngspice 45 and Icarus). The input stage, the reset switch and the
 subtraction mirror ran from their extracted layouts (capacitance only), as in
 the channel's sign-off. The OTA, flip filter, follower, drivers, bias and
 rest-level generator ran as schematics with junction areas and estimated
@@ -39,22 +39,22 @@ every row of a run, extracted blocks or not.
 Figure (budget)                                    slow cold   fast hot,   fast, high  slow, low
                                                                low supply  passives    passives
 =================================================  ==========  ==========  ==========  ==========
-one photon, frame bench (at least 2 mV)            3.15 mV     3.39 mV     3.14 mV     3.73 mV
-recovery, frame bench (at most 1 mV)               0.058 mV    0.201 mV    0.045 mV    0.064 mV
-power, frame bench                                 0.600 mW    0.621 mW    0.787 mW    0.608 mW
-full-scale over empty supply current               1.09        1.08        1.11        1.07
+one photon, frame bench (at least 2 mV)            3.15 mV     3.39 mV     3.11 mV     3.76 mV
+recovery, frame bench (at most 1 mV)               0.044 mV    0.156 mV    0.037 mV    0.036 mV
+power, frame bench                                 0.609 mW    0.649 mW    0.838 mW    0.628 mW
+full-scale over empty supply current               1.15        1.26        1.37        1.20
 trim code, frame bench                             23          26          28          34
 least switch gap, frame bench (above 0 ns)         0.44 ns     0.29 ns     0.19 ns     0.43 ns
-window mismatch, frame bench (at most 0.1 ns)      0.027 ns    0.027 ns    0.023 ns    0.033 ns
-phase margin, loop bench (at least 60 deg)         74.9        64.9        78.9        67.7
-knee margin of vrst (at least 20 mV)               33.5 mV     42.5 mV     31.0 mV     31.5 mV
-rest current of the stage                          34.9 uA     36.3 uA     36.9 uA     38.6 uA
-reset level less vrst                              -0.12 mV    0.18 mV     -0.16 mV    -0.07 mV
-the same, 20 K below and above                     -2.94 and   -0.11 and   -1.92 and   -0.13 and
-                                                   2.25 mV     0.42 mV     1.11 mV     -0.96 mV
+window mismatch, frame bench (at most 0.1 ns)      0.027 ns    0.026 ns    0.023 ns    0.033 ns
+phase margin, loop bench (at least 60 deg)         74.6        64.4        78.6        67.1
+knee margin of vrst (at least 20 mV)               33.5 mV     43.0 mV     31.0 mV     31.0 mV
+rest current of the stage                          34.9 uA     36.1 uA     37.0 uA     38.5 uA
+reset level less vrst                              0.00 mV     0.16 mV     -0.09 mV    -0.03 mV
+the same, 20 K below and above                     -2.80 and   0.38 and    -1.82 and   -0.07 and
+                                                   2.35 mV     0.40 mV     1.14 mV     -0.94 mV
 flip settling, OTA testbench (at most 10 ns)       8.28 ns     9.49 ns     9.97 ns     9.22 ns
-reset settling error (at most 0.5 mV)              0.089 mV    0.053 mV    0.075 mV    0.064 mV
-reset settling time to 0.5 mV                      25.7 ns     39.1 ns     27.6 ns     39.7 ns
+reset settling error (at most 0.5 mV)              0.089 mV    0.052 mV    0.075 mV    0.063 mV
+reset settling time to 0.5 mV                      25.7 ns     39.3 ns     27.4 ns     39.9 ns
 least trim step (above 0)                          0.328 uA    0.335 uA    0.340 uA    0.320 uA
 largest trim step (at most 2 % of 50 uA)           0.71 %      0.74 %      0.75 %      0.70 %
 least switch gap, drivers alone (above 0 ns)       0.52 ns     0.33 ns     0.22 ns     0.50 ns
@@ -62,9 +62,11 @@ window mismatch, drivers alone (at most 0.1 ns)    0.046 ns    0.012 ns    0.019
 failed checks of the drivers deck (0)              0           0           0           0
 =================================================  ==========  ==========  ==========  ==========
 
-Every row holds at all four crossings. One photon gives at least 3.14 mV,
-the largest recovery is 0.20 mV with the fast process at 70 C and 1.62 V,
-and the trim codes lie between 23 and 34. The reset level follows the bias
+Every row holds at all four crossings. One photon gives at least 3.11 mV,
+the largest recovery is 0.16 mV with the fast process at 70 C and 1.62 V,
+and the trim codes lie between 23 and 34. The full-scale frame draws up to
+1.37 times an empty one (fast process, high passives), above the 1.2 of our
+own row, which is open in signoff/pending. The reset level follows the bias
 rule within 3 mV at every crossing, also 20 K to either side with the
 corner's own current, and the knee margin stays at 31 mV or more.
 
@@ -100,7 +102,7 @@ Thin figures and failures
 -------------------------
 
 Two figures are thin. The flip settles in 9.97 ns with high capacitors and
-the fast process at 1.98 V, and the phase margin is 64.9 degrees with the
+the fast process at 1.98 V, and the phase margin is 64.4 degrees with the
 fast process at 70 C and 1.62 V.
 
 The follower testbench's headroom copy gives no value for i_145 and in_145
