@@ -253,6 +253,16 @@ def sample_edges_expected(tfirst, frames):
     return tfirst + np.arange(frames) * FRAME_CYCLES * CLOCK + 24 * CLOCK
 
 
+def frames_deck(context, values, name, frames, vectors, header=None):
+    """The frame bench's first FRAMES frames, writing out, sample and VECTORS to NAME.txt."""
+    tfirst = first_cycle_time("frame.sp")
+    end = sample_edges_expected(tfirst, frames)[-1] + 60e-9
+    saved = " ".join(["v(out)", "v(sample)", *vectors])
+    control = "\n".join([".control", "set num_threads=1", f"save {saved}", f"tran 0.05n {end * 1e9:.1f}n 0 1n",
+                         f"wrdata {name}.txt {saved}", ".endc"])
+    return build_deck(context, "frame.sp", values, control=control, header=header)
+
+
 def edges_and_held(context, wave, tfirst, frames):
     """Sample openings and held outputs, each opening within 1.5 ns of the end of its frame's cycle 23."""
     time, output, sample = wave[:, 0], wave[:, 1], wave[:, 3]

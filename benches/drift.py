@@ -33,15 +33,6 @@ def moved_header(text, vdd, temperature):
     return text
 
 
-def frames_deck(context, values, name, header=None):
-    """The frame bench's five frames, writing NAME.txt."""
-    tfirst = decks.first_cycle_time("frame.sp")
-    end = decks.sample_edges_expected(tfirst, FRAMES)[-1] + 60e-9
-    control = "\n".join([".control", "set num_threads=1", "save v(out) v(sample) i(vsupply)",
-                         f"tran 0.05n {end * 1e9:.1f}n 0 1n", f"wrdata {name}.txt v(out) v(sample) i(vsupply)", ".endc"])
-    return decks.build_deck(context, "frame.sp", values, control=control, header=header)
-
-
 def residual_control():
     return "\n".join([".control", "set num_threads=1", "op", "print i(vforce)", ".endc"])
 
@@ -64,8 +55,8 @@ def bench_drift(context):
                          f"{error}") from error
     values = {**bias.values(), **decks.trim_values(code)}
 
-    started = [decks.start_ngspice(context, "drift_setting", frames_deck(context, values, "drift_setting", header)),
-               decks.start_ngspice(context, "drift_point", frames_deck(context, values, "drift_point"))]
+    started = [decks.start_ngspice(context, "drift_setting", decks.frames_deck(context, values, "drift_setting", FRAMES, ["i(vsupply)"], header)),
+               decks.start_ngspice(context, "drift_point", decks.frames_deck(context, values, "drift_point", FRAMES, ["i(vsupply)"]))]
     try:
         residual_text = decks.run_ngspice(context, "drift_residual",
                                           decks.build_deck(context, "trim.sp", values, control=residual_control()))

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from decks import (CLOCK, FRAME_CYCLES, BenchError, build_deck, find_trim, finish_ngspice, first_cycle_time,  # noqa: E402
-                   held_from_wave, read_bias, run_ngspice, sample_edges_expected, start_ngspice, trim_values)
+                   frames_deck, held_from_wave, read_bias, run_ngspice, start_ngspice, trim_values)
 
 
 WINDOW = 8 * CLOCK
@@ -92,11 +92,7 @@ def band_median(frequency, values, name, spread=0.1):
 
 def short_frames_deck(context, values, name):
     """Deck of settle, empty and one-photon frames, writing NAME.txt."""
-    tfirst = first_cycle_time("frame.sp")
-    end = sample_edges_expected(tfirst, 3)[-1] + 60e-9
-    control = "\n".join([".control", "set num_threads=1", "save v(out) v(sample) v(in)",
-                         f"tran 0.05n {end * 1e9:.1f}n 0 1n", f"wrdata {name}.txt v(out) v(sample) v(in)", ".endc"])
-    return build_deck(context, "frame.sp", values, control=control)
+    return frames_deck(context, values, name, 3, ["v(in)"])
 
 
 def short_frames(context, values, name, started=None):
