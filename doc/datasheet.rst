@@ -78,9 +78,10 @@ the channel keeps its rows with the supply 50 mV away and the temperature
 points of the table, and the gain within 0.85 % of the setting's at the
 supply points, from ``make drift`` at commit 5a04bcf, extracted core).
 
-An empty frame draws 378 uA from the supply at tt. The d1 and d3 clamps
-take M1's and M3's excess to vss, so a full-scale frame draws 1.15 (ss_cold) to 1.42 (ff_cold), 1.28 at tt
-times as much over the corners, a step that every lit pixel takes from the
+An empty frame draws 378 uA from the supply at tt (frame bench, CI run of
+commit 5a04bcf, extracted core). The d1 and d3 clamps
+take M1's and M3's excess to vss, so a full-scale frame draws 1.15 (ss_cold)
+to 1.42 (ff_cold) times as much, 1.28 at tt, a step that every lit pixel takes from the
 shared supply at once, and the power with every frame at full scale is
 0.873 mW at tt. The project's own bound on that ratio, 1.2, is not met
 yet and stands open in signoff/pending.

@@ -142,7 +142,8 @@ the gate within the reset. The level therefore moves with the supply, and
 with temperature and process as M1 does, and one reference current per
 corner sets it on the rest-point rule (12 mV above the gm peak, away from the
 knee). The generator draws 9.9 uA at tt besides its 2.4 uA reference (a DC
-run of the schematic), and holds about 700 um2 of device gate and 2160 um2 of
+operating point of its schematic alone with the tt models), and
+holds about 700 um2 of device gate and 2160 um2 of
 MIM capacitor, which can sit above the devices.
 
 `make bias` writes design/bias.csv. For each corner it finds the rule's
@@ -194,7 +195,8 @@ no row bounds.
 The frame bench prints the mean supply current of the empty and of the
 full-scale frame and their ratio, and the power with every frame at full
 scale from a short deck of full-scale frames of its own. The d1 and d3
-clamps take M1's and M3's excess to vss, so the ratio is 1.15 (ss_cold) to 1.42 (ff_cold), 1.28 at tt,
+clamps take M1's and M3's excess to vss, so the ratio is 1.15 (ss_cold) to
+1.42 (ff_cold), 1.28 at tt (CI run of 5a04bcf, extracted core),
 against the 1.2 of our own row, which stands open in signoff/pending with
 its attempt. The power with every frame at full scale is 0.873 mW at tt,
 against 0.9 mW.
