@@ -60,6 +60,11 @@ that puts it there is set once for each corner. ``make bias`` finds both on
 nominal devices and writes them to design/bias.csv. The level moves 30 to
 34 mV per uA of irst, so the reference must hold irst within about 0.1 uA.
 
+After power-up the filtered bias nodes take about 70 us to settle, and frames
+before then carry no valid signal. A power-up with the sequencer running gives
+no photon signal in its first microseconds, and no run has been carried on to
+settling.
+
 ======= ====== ===== ============ ========= ======== ========== =========== ========== ===========
 Corner  vdd    Temp  irst, source irst, pin Level    Rule -20 K Level -20 K Rule +20 K Level +20 K
 ======= ====== ===== ============ ========= ======== ========== =========== ========== ===========
@@ -118,8 +123,11 @@ Cycles    Time    Phase                             Phases asserted
 ========= ======= ================================= ==================
 
 With rst_n low or enable low the sequencer holds the reset phase, and a frame
-that has started always runs through cycle 24. Cycle 0 starts on the 12th
-rising clock edge, counted from the first edge that samples enable high.
+that has started always runs through cycle 24. The reset level's loop is open
+while the reset phase is held, so after a held reset the first few frames
+start with the gate below its level and are not valid. With enable kept high
+between bursts the loop stays closed. Cycle 0 starts on the 12th rising clock
+edge, counted from the first edge that samples enable high.
 
 Each phase line can reach a pixel with its own delay, since the sequencer is
 shared by the array. A switch that hands over to another closes only once the

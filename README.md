@@ -162,6 +162,11 @@ CI rebuilds the table and fails if it differs.
 The level moves 30 to 34 mV per uA, so a reference must hold irst within
 about 0.1 uA for 3 mV of level.
 
+After power-up the filtered bias nodes take about 70 us to settle and frames
+before then carry no valid signal: a power-up with the sequencer running gives
+no photon signal in its first microseconds, and no run has been carried on to
+settling.
+
 ## Drift
 
 signoff/drift.toml sets the bias and the trim at a corner's own supply and
@@ -268,8 +273,11 @@ The sequencer runs from a 166.7 MHz clock (6 ns). A frame is 37 cycles.
 | 25 to 34 | reset | rst, pre, unity |
 | 35 to 36 | release | unity |
 
-With rst_n low or enable low the sequencer holds the reset phase. A frame
-that has started always runs through cycle 24. Cycle 0 starts on the 12th
+With rst_n low or enable low the sequencer holds the reset phase. The reset
+level's loop is open while the reset phase is held, so after a held reset the
+first few frames start with the gate below its level and are not valid. With
+enable kept high between bursts the loop stays closed. A frame that has
+started always runs through cycle 24. Cycle 0 starts on the 12th
 rising clock edge counted from the first edge that samples enable high.
 
 The drivers (design/drivers.spice) close a switch that hands over to another
