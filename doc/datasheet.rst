@@ -60,10 +60,11 @@ that puts it there is set once for each corner. ``make bias`` finds both on
 nominal devices and writes them to design/bias.csv. The level moves 30 to
 34 mV per uA of irst, so the reference must hold irst within about 0.1 uA.
 
-After power-up the filtered bias nodes take about 70 us to settle, and frames
-before then carry no valid signal. A power-up with the sequencer running gives
-no photon signal in its first microseconds, and no run has been carried on to
-settling.
+After power-up the filtered bias nodes take about 70 us to settle (worked by
+hand from 1 MOhm into about 10 pF in the design review, section Review of the
+changes, row E4), and frames before then carry no valid signal. A power-up
+with the sequencer running gives no photon signal in its first microseconds,
+and no run has been carried on to settling.
 
 ======= ====== ===== ============ ========= ======== ========== =========== ========== ===========
 Corner  vdd    Temp  irst, source irst, pin Level    Rule -20 K Level -20 K Rule +20 K Level +20 K

@@ -162,8 +162,9 @@ CI rebuilds the table and fails if it differs.
 The level moves 30 to 34 mV per uA, so a reference must hold irst within
 about 0.1 uA for 3 mV of level.
 
-After power-up the filtered bias nodes take about 70 us to settle and frames
-before then carry no valid signal: a power-up with the sequencer running gives
+After power-up the filtered bias nodes take about 70 us to settle (worked by
+hand from 1 MOhm into about 10 pF, design review row E4) and frames before
+then carry no valid signal: a power-up with the sequencer running gives
 no photon signal in its first microseconds, and no run has been carried on to
 settling.
 
